@@ -1,0 +1,60 @@
+# ==========================================================================
+# Makefile  build, simulate and sign off trilna
+# ==========================================================================
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON_BASE ?= python3
+VENV        := .venv
+PY          := $(VENV)/bin/python
+CONFIG      := signoff/trilna.toml
+BENCHES     := sp noise wake startup power pd p1db
+
+.PHONY: all venv build sizing sim test signoff pytest clean
+
+all: build
+
+# --------------------------------------------------------------------------
+# Python environment
+# --------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# --------------------------------------------------------------------------
+# Build from source
+# --------------------------------------------------------------------------
+
+build: venv
+	$(MAKE) -C rtl cosim
+
+# fT and NFmin table of npn13G2, committed with its plot
+sizing: venv
+	$(PY) sizing/ft_nfmin.py --out sizing
+
+# --------------------------------------------------------------------------
+# Simulation and sign-off
+# --------------------------------------------------------------------------
+
+# every bench once at the typical corner, schematic
+sim: build
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ | grep -v '^row '; done
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: build
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

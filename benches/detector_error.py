@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# detector_error.py  detector reading law and error after offset
+# ==========================================================================
+"""Reading and error of the trilna power detector.
+
+The tester takes one offset, the ratio k, with RF off at 27 C. Every later
+reading is v = (det_ref - det_out) - k (vdd - det_ref), which cancels any
+branch mismatch that scales with the load current. The reading is mapped to
+output power by
+
+    p = a + b L + c L^2,   L = log10(v / 1 V)
+
+A pure square-law detector gives b = 10 and c = 0. The HBT pair follows
+I0(x) - 1, which grows faster than x^2/4 near x = 2, and the base and emitter
+resistances compress it again, so one curvature term is enough over
+-25 to -10 dBm. The law is linear in its constants, so the fit is a plain
+least-squares solve with no starting guess, and it stays monotonic over the
+fitted span. The inverse of the I0 characteristic has only two constants but
+cannot follow the compression, so it was not used.
+
+Every function raises ValueError on missing, empty, non-finite, garbled or
+mismatched input rather than returning a number.
+"""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+LAW_CONSTANTS = 3
+
+
+# --------------------------------------------------------------------------
+# Input checks
+# --------------------------------------------------------------------------
+
+def _vector(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    if isinstance(values, (str, bytes)):
+        raise ValueError(f"{name} is text, not numbers")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim == 0:
+        array = array.reshape(1)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _scalar(name, value):
+    if isinstance(value, (bool, np.bool_)):
+        raise ValueError(f"{name} is a boolean, not a voltage")
+    array = _vector(name, value)
+    if array.size != 1:
+        raise ValueError(f"{name} must be one number, got {array.size}")
+    return float(array[0])
+
+
+def _same_length(**vectors):
+    lengths = {name: vector.size for name, vector in vectors.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"lengths differ: {lengths}")
+
+
+# --------------------------------------------------------------------------
+# Offset and reading
+# --------------------------------------------------------------------------
+
+def ratio_offset(det_ref, det_out, vdd):
+    """k = (det_ref - det_out) / (vdd - det_ref) at 27 C with RF off."""
+    det_ref = _scalar("det_ref", det_ref)
+    det_out = _scalar("det_out", det_out)
+    vdd = _scalar("vdd", vdd)
+    drop = vdd - det_ref
+    if drop <= 0:
+        raise ValueError(f"det_ref ({det_ref} V) is not below vdd ({vdd} V)")
+    return (det_ref - det_out) / drop
+
+
+def reading(det_ref, det_out, vdd, k):
+    """v = (det_ref - det_out) - k (vdd - det_ref), element by element.
+
+    det_ref, det_out and vdd are each one number or one list, and lists must
+    have equal length. k is one number.
+    """
+    k = _scalar("k", k)
+    arrays = {"det_ref": _vector("det_ref", det_ref),
+              "det_out": _vector("det_out", det_out),
+              "vdd": _vector("vdd", vdd)}
+    lists = {name: array for name, array in arrays.items() if array.size > 1}
+    if lists:
+        _same_length(**lists)
+    det_ref, det_out, vdd = arrays["det_ref"], arrays["det_out"], arrays["vdd"]
+    value = (det_ref - det_out) - k * (vdd - det_ref)
+    return float(value[0]) if value.size == 1 else value
+
+
+# --------------------------------------------------------------------------
+# Reading law
+# --------------------------------------------------------------------------
+
+def _log_reading(v):
+    v = _vector("v", v)
+    if np.any(v <= 0):
+        raise ValueError("a reading is zero or negative, below the law's range")
+    return np.log10(v)
+
+
+def _constants(constants):
+    constants = _vector("constants", constants)
+    if constants.size != LAW_CONSTANTS:
+        raise ValueError(f"the law takes {LAW_CONSTANTS} constants, got {constants.size}")
+    return constants
+
+
+def law_dbm(v, constants):
+    """Output power in dBm for reading v (V)."""
+    a, b, c = _constants(constants)
+    scalar_input = np.ndim(v) == 0
+    level = _log_reading(v)
+    power = a + b * level + c * level**2
+    return float(power[0]) if scalar_input else power
+
+
+def fit_law(v_points, p_dbm_points):
+    """Constants (a, b, c) of the law, least squares through the points."""
+    level = _log_reading(v_points)
+    power = _vector("p_dbm_points", p_dbm_points)
+    _same_length(v_points=level, p_dbm_points=power)
+    if np.unique(level).size < LAW_CONSTANTS:
+        raise ValueError(f"the fit needs at least {LAW_CONSTANTS} distinct readings")
+    basis = np.column_stack([np.ones_like(level), level, level**2])
+    constants, _, rank, _ = np.linalg.lstsq(basis, power, rcond=None)
+    if rank < LAW_CONSTANTS:
+        raise ValueError("the readings do not determine the law")
+    if not np.all(np.isfinite(constants)):
+        raise ValueError("the fit did not converge to finite constants")
+    return constants
+
+
+# --------------------------------------------------------------------------
+# Error
+# --------------------------------------------------------------------------
+
+def error_max_db(p_out_dbm, readings_dbm):
+    """Largest |reading - true output power| in dB."""
+    truth = _vector("p_out_dbm", p_out_dbm)
+    read = _vector("readings_dbm", readings_dbm)
+    _same_length(p_out_dbm=truth, readings_dbm=read)
+    return float(np.max(np.abs(read - truth)))
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def _load_points(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    if not isinstance(data, dict):
+        raise ValueError(f"{path} must hold one JSON object")
+    for key in ("offset", "points"):
+        if key not in data:
+            raise ValueError(f"{path} has no '{key}'")
+    return data
+
+
+def evaluate(data, constants=None):
+    """Error of one corner from a measurement record (see main)."""
+    offset = data["offset"]
+    k = ratio_offset(offset["det_ref"], offset["det_out"], offset["vdd"])
+    points = data["points"]
+    if not isinstance(points, list) or not points:
+        raise ValueError("points is empty")
+    for point in points:
+        if not isinstance(point, dict):
+            raise ValueError(f"garbled point {point!r}")
+        missing = {"p_dbm", "det_ref", "det_out", "vdd"} - set(point)
+        if missing:
+            raise ValueError(f"point {point!r} lacks {sorted(missing)}")
+    power = [point["p_dbm"] for point in points]
+    v = reading([point["det_ref"] for point in points],
+                [point["det_out"] for point in points],
+                [point["vdd"] for point in points], k)
+    if constants is None:
+        constants = fit_law(v, power)
+    return error_max_db(power, law_dbm(v, constants)), k, v, constants
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="detector error of one corner")
+    parser.add_argument("record", help="JSON: offset {det_ref, det_out, vdd}, "
+                        "points [{p_dbm, det_ref, det_out, vdd}, ...]")
+    parser.add_argument("--law", help="JSON list of the three law constants; "
+                        "without it the law is fitted to this record")
+    args = parser.parse_args(argv)
+    data = _load_points(args.record)
+    constants = None
+    if args.law:
+        constants = _constants(json.loads(args.law))
+    error, k, _, constants = evaluate(data, constants)
+    print(f"k = {k:.6g}")
+    print("law = " + json.dumps([float(c) for c in constants]))
+    print(f"error_max_db = {error:.4f}")
+    return 0 if math.isfinite(error) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

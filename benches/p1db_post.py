@@ -1,0 +1,45 @@
+# ==========================================================================
+# p1db_post.py  output compression point of the p1db bench
+# ==========================================================================
+"""Reads p1db.txt from $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+TONE   = 28e9
+STEP   = 1.5e-9
+STEPS  = 16
+WINDOW = 0.75e-9
+
+
+def figures(folder):
+    table = measure.read_table(Path(folder) / "p1db.txt", ["time", "v(rfout)", "v(amp)"])
+    time = table["time"]
+    pin, pout = [], []
+    for index in range(STEPS):
+        stop = (index + 1) * STEP - 0.02e-9
+        start = stop - WINDOW
+        source = np.interp(start, time, table["v(amp)"])
+        pin.append(measure.dbm(source / 2))
+        pout.append(measure.dbm(measure.fundamental_amplitude(time, table["v(rfout)"], TONE, start, stop)))
+    return {
+        "op1db_dbm": measure.compression_point(pin, pout),
+        "gain_small_db": pout[0] - pin[0],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+* ==========================================================================
+* pd.sp  supply current in power-down, from a transient
+* ==========================================================================
+
+.include circuits/lna_core.sp
+.include circuits/trilna.sp
+.include benches/mixer_load.sp
+
+* supplies
+vdd    vdd    0  {vdd}
+vddd   vddd   0  {vddd}
+
+* control, power-down
+ven    en     0  0
+vmd1   mode1  0  0
+vmd0   mode0  0  0
+vclk   cmp_clk 0 0
+vthr   vthr   0  1.4
+
+rsrc   rfin   0  50
+xload  rfout  0  mixer_load
+ctdo   det_out 0 100p
+ctdr   det_ref 0 100p
+
+xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 trilna
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 100p 400n
+meas tran ia avg i(vdd)  from=200n to=400n
+meas tran ib avg i(vddd) from=200n to=400n
+let current_ua = -(ia + ib) * 1e6
+let vdd_ua = -ia * 1e6
+echo "current_ua = $&current_ua"
+echo "vdd_ua = $&vdd_ua"
+.endc
+
+.end

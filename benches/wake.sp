@@ -1,0 +1,56 @@
+* ==========================================================================
+* wake.sp  wake from power-down with a 28 GHz tone, and Vce of every HBT
+* ==========================================================================
+
+.include circuits/lna_core.sp
+.include circuits/trilna.sp
+.include benches/mixer_load.sp
+.include benches/vce_save.inc
+.save v(rfout) v(xdut.xcore.vcas1) v(xdut.xcore.vcas2)
+
+* The run starts from the power-down operating point, which is the state
+* after a sleep of any length: the keep-alive divider holds both cascode
+* bases at their power-down level, so the drivers slew the whole step.
+.param ton=20n awake=0
+.param tone_amp=20m
+
+* supplies
+vdd    vdd    0  {vdd}
+vddd   vddd   0  {vddd}
+
+* enable edge through a driver's output resistance
+ven    enx    0  pwl(0 {awake*vddd} {ton} {awake*vddd} {ton+0.2n} {vddd})
+ren    enx    en  100
+vmd1   mode1  0  0
+vmd0   mode0  0  0
+vclk   cmp_clk 0 0
+vthr   vthr   0  1.4
+
+* 28 GHz tone, -30 dBm available, on 5 ns before enable
+vsrc   src    0  sin(0 {tone_amp} 28e9 {ton-5n})
+rsrc   src    rfin  50
+
+xload  rfout  0  mixer_load
+ctdo   det_out 0 100p
+ctdr   det_ref 0 100p
+
+xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 trilna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+
+* wake from power-down
+tran 0.5p 170n 0 1p
+wrdata wake.txt all
+
+* final amplitude, from the awake operating point
+alterparam awake=1
+reset
+tran 0.5p 12n 0 1p
+wrdata final.txt v(rfout)
+.endc
+
+.end

@@ -1,0 +1,68 @@
+# ==========================================================================
+# wake_post.py  settle error and largest Vce of the wake bench
+# ==========================================================================
+"""Reads wake.txt and final.txt from $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hbt_nets  # noqa: E402
+import measure   # noqa: E402
+
+TONE       = 28e9
+ENABLE     = 20e-9
+CHECK      = 100e-9
+FINAL_SPAN = 2e-9
+
+
+def column(net):
+    return "vss" if net in hbt_nets.GROUNDS else net
+
+
+def figures(folder):
+    folder = Path(folder)
+    found = hbt_nets.pairs()
+    nets = sorted({column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
+    wake = measure.read_table(folder / "wake.txt", ["time", "rfout", "xdut.xcore.vcas1"] + nets)
+    final = measure.read_table(folder / "final.txt", ["time", "rfout"])
+
+    # final amplitude over the last 2 ns of the awake run
+    tail = final["time"] >= final["time"][-1] - FINAL_SPAN
+    _, amplitudes = measure.cycle_amplitude(final["time"][tail], final["rfout"][tail], TONE)
+    final_amplitude = float(np.median(amplitudes))
+
+    error = measure.settle_error_db(wake["time"], wake["rfout"], TONE, ENABLE + CHECK, final_amplitude)
+
+    # largest collector-emitter voltage
+    zero = np.zeros_like(wake["time"])
+    worst, worst_pair = -np.inf, None
+    for collector, emitter in found:
+        vce = (zero if collector in hbt_nets.GROUNDS else wake[collector]) - \
+              (zero if emitter in hbt_nets.GROUNDS else wake[emitter])
+        if vce.max() > worst:
+            worst, worst_pair = float(vce.max()), (collector, emitter)
+
+    before = wake["time"] <= ENABLE
+    return {
+        "settle_error_db": error,
+        "final_amplitude_mv": final_amplitude * 1e3,
+        "vce_max_v": worst,
+        "vcas1_at_enable_v": float(wake["xdut.xcore.vcas1"][before][-1]),
+    }, worst_pair
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    result, pair = figures(folder)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    print(f"vce_max device: collector {pair[0]}, emitter {pair[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+* ==========================================================================
+* output_buffer.sp  emitter follower into the mixer input
+* ==========================================================================
+
+.subckt output_buffer outc rfout ib_buf vdd vss
+
+* follower
+* series base resistor damps the negative input resistance that a
+* follower into a capacitive load shows above 40 GHz
+xrb    outc   efb    vss    rppd  w=6u  l=0.7u
+xqefa  vdd    efb    efe    vss   npn13G2  Nx=10
+xqefb  vdd    efb    efe    vss   npn13G2  Nx=10
+
+* sink, 40:1 from 200 uA
+* sg13_hv NMOS because it sees about 1.8 V in power-down, where an npn
+* would pass its 1.6 V limit
+xmref  ib_buf ib_buf vss    vss   sg13_hv_nmos  w=3.75u  l=0.45u  ng=1
++ as=1.28p  ad=1.28p  ps=8.18u  pd=8.18u
+xmsink efe    ib_buf vss    vss   sg13_hv_nmos  w=150u   l=0.45u  ng=20
++ as=25.5p  ad=22.5p  ps=168u   pd=165u
+
+* output coupling
+* 0.25 pF keeps the charge that the sink must move at wake to about
+* 0.2 pC, about 25 ns at 8 mA, for 0.4 dB of loss at 28 GHz
+xcout  efe    rfout  cap_cmim  w=12.9u  l=12.9u
+
+.ends output_buffer

@@ -1,0 +1,20 @@
+* ==========================================================================
+* trilna.sp  top level, core with coils, detector and comparator
+* ==========================================================================
+
+.subckt trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref
++ vdd vddd vss
+
+xcore  rfin  rfout  gin  gbase  emit  p1  p2  p2c  p3  p3c
++      en  mode1  mode0  cmp_clk  clk_h  ib_det  vdd  vddd  vss  lna_core
+xcoil  gin  gbase  emit  p1  p2  p2c  p3  p3c  vdd  vss  coils
+
+* self-test
+xdet   rfout  det_out  det_ref  det_int  ib_det  vdd  vss  detector
+xcmp   det_int  vthr  clk_h  cmp  vdd  vddd  vss  comparator
+
+* estimated wire loads
+xwdi   det_int  vss  cparasitic  c=10f
+xwck   clk_h    vss  cparasitic  c=10f
+
+.ends trilna

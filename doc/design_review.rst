@@ -1,0 +1,92 @@
+.. ==========================================================================
+.. design_review.rst  findings of the plan review and their cover
+.. ==========================================================================
+
+=====================================
+trilna design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work, by reading only. Table 1 lists each finding with its failing case, its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R11 come from the first review, and C1 to C3 from a second reading of the plan.
+
+.. list-table:: Table 1. Review findings
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The detector current rises with power, so det_out falls. A comparator that is 1 for det_out above vthr reads code 2 for a good part at 30 GHz.
+     - serious
+     - cmp is 1 when det_out is below vthr. The comparator senses det_int, which follows det_out at DC.
+     - top bench, selftest_typ and selftest_all rows
+   * - R2
+     - RL of 150 ohm at 4 mA leaves Qcas 0.36 V at slow_hot and puts the follower at 1.62 V at slow_cold.
+     - serious
+     - RL is 90 ohm of rppd, so I·RL is 0.36 V at 27 C.
+     - wake bench, vce_max row at every corner
+   * - R3
+     - With 10 % area mismatch per instance, a detector pair's offset changes with temperature and swamps the -25 dBm reading.
+     - serious
+     - The tester's offset is the ratio k = (det_ref - det_out)/(vdd - det_ref). Each branch is at least 16 separate instances under a cascode.
+     - det bench, detector and detector_mismatch rows
+   * - R4
+     - A cascode base held at 1.75 V in power-down puts about 1.7 V across Q1 at slow_hot.
+     - serious
+     - The keep-alive divider holds both cascode bases at 1.35 V in power-down, and the drivers slew them at wake.
+     - wake bench from the power-down operating point, vce_max row
+   * - R5
+     - The follower's emitter floats toward vdd in power-down, and an 8 mA sink needs about 125 ns per pF to pull Cout back.
+     - serious
+     - The sink is an sg13_hv NMOS. Cout is 0.25 pF, so the sink moves its charge in about 25 ns.
+     - wake bench, wake and vce_max rows
+   * - R6
+     - gm_main drawn DC-coupled to port 1 forward-biases its base-collector junction.
+     - minor
+     - gm_main is fed through Cc with its own base feed. The secondaries feed gm_low and gm_high through their windings.
+     - sp bench
+   * - R7
+     - Nothing bounded high-band gain at 30 GHz, so the self-test margin could shrink to the detector error.
+     - minor
+     - Design target of high-band gain at 30 GHz within 1 dB of wideband.
+     - sp bench, hb_offset_30_db figure
+   * - R8
+     - A start within 30 ns of en strobed the comparator before the output settled.
+     - minor
+     - The sequencer holds en during the test and waits WAKE cycles.
+     - top bench
+   * - R9
+     - A switched-off load leaves a collector floating, and leakage pulls it to vdd.
+     - minor
+     - No HBT collector floats behind a switched-off load. Off gm cells have their bases held instead.
+     - wake bench, vce_max row
+   * - R10
+     - npn13G2 emitters are fixed, so emitter length is no sizing knob.
+     - minor
+     - Devices are sized by Nx and the number of instances.
+     - none needed
+   * - R11
+     - Self-heating settles to 1 % in about 25 ns, not 5 ns.
+     - minor
+     - The wake budget keeps 20 ns in reserve.
+     - wake bench
+   * - C1
+     - A wake bench that sleeps for under 10 ns starts with the cascode bases still at their operating level, so it never slews them.
+     - serious
+     - The wake bench starts from the power-down operating point, which is the state after a sleep of any length, and prints the cascode base voltage at the enable edge.
+     - wake bench, vcas1_at_enable_v figure
+   * - C2
+     - A tester's 100 pF on det_out gives 200 ns of settling, and the low-band strobe latches the previous mode's level.
+     - serious
+     - The comparator senses the internal node det_int. The pins det_out and det_ref are reached through series resistors of tens of kohm.
+     - top bench, with 100 pF on both pins
+   * - C3
+     - A start together with en_in skips the wake wait, so pass[0] can latch before the amplifier settles.
+     - serious
+     - The sequencer always waits WAKE cycles after start, whatever en_in is.
+     - top bench, where en_in rises 190 ns before start; the logic bench will add the case of start with en_in

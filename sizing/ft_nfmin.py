@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# ft_nfmin.py  npn13G2 fT and NFmin against current density
+# ==========================================================================
+"""Sweep one npn13G2 (Nx=1) over Vbe at Vce = 1.0 V and 27 C.
+
+fT is |h21| times frequency at 20 GHz, with the collector shorted for AC.
+NFmin at 28 GHz comes from a source pull: .noise at nine source impedances,
+fitted to F = Fmin + Rn/Gs |Ys - Yopt|^2 by linear least squares.
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+EMITTER_AREA_UM2 = 0.07 * 0.9          # one Nx unit, drawn emitter window
+BOLTZMANN        = 1.380649e-23
+T0               = 290.0
+F_FT             = 20e9
+F_NOISE          = 28e9
+VCE              = 1.0
+
+# source pull points, ohm (series R, series X >= 0 through an inductor)
+SOURCE_R = (50.0, 150.0, 400.0)
+SOURCE_X = (0.0, 150.0, 400.0)
+
+
+def deck(vbe):
+    lines = [
+        "* ft_nfmin point",
+        f".lib {PDK_MODELS}/cornerHBT.lib hbt_typ",
+        ".temp 27",
+        f"vbe   b0  0  {vbe}",
+        "lbias b0  b  1",
+        "vs    s   0  dc 0 ac 1",
+        "rs    s   s1 50 temp=16.85",
+        "ls    s1  s2 1e-15",
+        "cblk  s2  b  1",
+        f"vce   cc  0  {VCE}",
+        "vm    cc  c  0",
+        "hout  out 0  vm 1",
+        "xq    c   b  0  0  npn13G2  Nx=1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo \"ic = $&i(vm)\"",
+        f"ac lin 1 {F_FT} {F_FT}",
+        "let h21 = abs(i(vm) / i(vs))",
+        "let h21_0 = h21",
+        "echo \"h21 = $&h21_0\"",
+    ]
+    for index, (resistance, reactance) in enumerate((r, x) for r in SOURCE_R for x in SOURCE_X):
+        inductance = max(reactance / (2 * np.pi * F_NOISE), 1e-15)
+        lines += [
+            f"alter rs = {resistance}",
+            f"alter ls = {inductance}",
+            f"noise v(out) vs lin 1 {F_NOISE} {F_NOISE}",
+            "let density = inoise_spectrum",
+            f"echo \"pull {index} {resistance} {reactance} $&density\"",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_point(vbe, folder):
+    path = Path(folder) / f"point_{vbe:.3f}.sp"
+    path.write_text(deck(vbe))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    text = result.stdout
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed at vbe={vbe}: {result.stderr[-400:]}")
+    ic = float(re.search(r"^ic = (\S+)", text, re.M).group(1))
+    h21 = float(re.search(r"^h21 = (\S+)", text, re.M).group(1))
+    pulls = [tuple(float(v) for v in m.groups()) for m in
+             re.finditer(r"^pull \d+ (\S+) (\S+) (\S+)", text, re.M)]
+    if len(pulls) != len(SOURCE_R) * len(SOURCE_X):
+        raise RuntimeError(f"source pull incomplete at vbe={vbe}")
+    return abs(ic), h21 * F_FT, pulls
+
+
+def noise_parameters(pulls):
+    """Fit Fmin, Rn, Yopt from (R, X, input noise density) points.
+
+    F Gs = (Fmin - 2 Rn Gopt) Gs + Rn |Ys|^2 - 2 Rn Bopt Bs + Rn |Yopt|^2
+    is linear in its four unknowns.
+    """
+    rows, rhs = [], []
+    for resistance, reactance, density in pulls:
+        factor = density ** 2 / (4 * BOLTZMANN * T0 * resistance)
+        admittance = 1 / complex(resistance, reactance)
+        conductance, susceptance = admittance.real, admittance.imag
+        rows.append([conductance, abs(admittance) ** 2, susceptance, 1.0])
+        rhs.append(factor * conductance)
+    a, rn, c, d = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)[0]
+    if rn <= 0:
+        raise ValueError("fit gave a negative noise resistance")
+    bopt = -c / (2 * rn)
+    gopt = np.sqrt(max(d / rn - bopt ** 2, 0.0))
+    fmin = a + 2 * rn * gopt
+    zopt = 1 / complex(gopt, bopt)
+    return 10 * np.log10(fmin), rn, zopt
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="sizing")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    rows = []
+    with tempfile.TemporaryDirectory() as folder:
+        for vbe in np.arange(0.80, 1.061, 0.02):
+            ic, ft, pulls = run_point(float(vbe), folder)
+            nfmin, rn, zopt = noise_parameters(pulls)
+            jc = ic * 1e3 / EMITTER_AREA_UM2
+            rows.append([vbe, ic * 1e3, jc, ft / 1e9, nfmin, rn, zopt.real, zopt.imag])
+            print(f"vbe {vbe:.3f}  ic {ic*1e3:7.3f} mA  jc {jc:6.2f} mA/um2  "
+                  f"ft {ft/1e9:6.1f} GHz  nfmin {nfmin:5.2f} dB  zopt {zopt.real:6.0f}{zopt.imag:+6.0f}j")
+
+    header = ["vbe_v", "ic_ma", "jc_ma_per_um2", "ft_ghz", "nfmin_28ghz_db",
+              "rn_ohm", "ropt_ohm", "xopt_ohm"]
+    with open(out / "npn13g2_ft_nfmin.csv", "w", newline="") as handle:
+        handle.write("# generated by sizing/ft_nfmin.py (make sizing); npn13G2 Nx=1, Vce 1.0 V, 27 C, tt\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{v:.4g}" for v in row])
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    table = np.array(rows)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    axis.semilogx(table[:, 2], table[:, 3], "b-o", markersize=3, label="fT")
+    axis.set_xlabel("Jc (mA/um2)")
+    axis.set_ylabel("fT (GHz)", color="b")
+    axis.grid(True, which="both", alpha=0.3)
+    twin = axis.twinx()
+    twin.semilogx(table[:, 2], table[:, 4], "r-s", markersize=3, label="NFmin 28 GHz")
+    twin.set_ylabel("NFmin at 28 GHz (dB)", color="r")
+    axis.set_title("npn13G2, Vce 1.0 V, 27 C (sizing/ft_nfmin.py)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "npn13g2_ft_nfmin.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+# ==========================================================================
+# conftest.py  import path for the bench measurements
+# ==========================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))

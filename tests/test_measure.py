@@ -1,0 +1,192 @@
+# ==========================================================================
+# test_measure.py  known answers for the RF measurements
+# ==========================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+
+# --------------------------------------------------------------------------
+# mu
+# --------------------------------------------------------------------------
+
+def test_mu_known_answer():
+    # S11 = 0.5, S22 = 0.2, S12 = 0.1, S21 = 2: delta = 0.1 - 0.2 = -0.1,
+    # |S22 - delta S11*| = |0.2 + 0.05| = 0.25, |S12 S21| = 0.2, mu = 0.75 / 0.45
+    value = measure.mu([0.5], [0.1], [2.0], [0.2])
+    assert value[0] == pytest.approx(0.75 / 0.45, rel=1e-9)
+
+
+def test_mu_input_side_not_output_side():
+    # swapping S11 and S22 gives the output-side mu', which differs here
+    forward = measure.mu([0.5], [0.1], [2.0], [0.2])[0]
+    swapped = measure.mu([0.2], [0.1], [2.0], [0.5])[0]
+    assert forward == pytest.approx(1.6667, abs=1e-3)
+    assert swapped == pytest.approx(0.96 / 0.72, abs=1e-3)      # |0.5 + 0.02| + 0.2
+
+
+def test_mu_unstable_below_one():
+    # |S11| above 1 is a negative input resistance
+    assert measure.mu([1.2], [0.0], [1.0], [0.1])[0] < 0
+
+
+def test_mu_minimum_whichever_order():
+    low = (0.9, 0.05, 3.0, 0.3)
+    high = (0.1, 0.01, 1.0, 0.1)
+    for first, second in ((low, high), (high, low)):
+        values = measure.mu(*[[first[i], second[i]] for i in range(4)])
+        assert np.min(values) == pytest.approx(measure.mu(*[[x] for x in low])[0])
+
+
+def test_mu_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.mu([0.5, 0.4], [0.1], [2.0], [0.2])
+    with pytest.raises(ValueError):
+        measure.mu([], [], [], [])
+    with pytest.raises(ValueError):
+        measure.mu([math.nan], [0.1], [2.0], [0.2])
+    with pytest.raises(ValueError):
+        measure.mu(None, [0.1], [2.0], [0.2])
+
+
+# --------------------------------------------------------------------------
+# noise figure
+# --------------------------------------------------------------------------
+
+def test_noise_figure_known_answer():
+    # a noiseless amplifier shows only the source: F = 1; twice the noise power is 3.01 dB
+    source = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50)
+    assert measure.noise_figure_db([source])[0] == pytest.approx(0.0, abs=1e-9)
+    assert measure.noise_figure_db([source * math.sqrt(2)])[0] == pytest.approx(3.0103, abs=1e-4)
+    # density, not power: a factor of 2 in density is 6.02 dB
+    assert measure.noise_figure_db([2 * source])[0] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_noise_figure_depends_on_source_resistance():
+    density = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 100)
+    assert measure.noise_figure_db([density], 100.0)[0] == pytest.approx(0.0, abs=1e-9)
+    assert measure.noise_figure_db([density], 50.0)[0] == pytest.approx(3.0103, abs=1e-4)
+
+
+def test_noise_figure_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.noise_figure_db([])
+    with pytest.raises(ValueError):
+        measure.noise_figure_db([-1e-9])
+    with pytest.raises(ValueError):
+        measure.noise_figure_db([1e-10])      # below the source's own noise
+    with pytest.raises(ValueError):
+        measure.noise_figure_db([math.inf])
+
+
+# --------------------------------------------------------------------------
+# band and point selection
+# --------------------------------------------------------------------------
+
+def test_band_and_at():
+    frequency = np.array([20e9, 24e9, 27e9, 30e9, 33e9])
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert list(measure.band(frequency, values, 24e9, 30e9)) == [2.0, 3.0, 4.0]
+    assert measure.at(frequency, values, 30e9) == 4.0
+    with pytest.raises(ValueError):
+        measure.at(frequency, values, 28.5e9)
+    with pytest.raises(ValueError):
+        measure.band(frequency, values, 40e9, 50e9)
+
+
+# --------------------------------------------------------------------------
+# settle error
+# --------------------------------------------------------------------------
+
+def tone(amplitude_of_time, frequency=28e9, stop=20e-9, points_per_cycle=40):
+    time = np.arange(0, stop, 1 / frequency / points_per_cycle)
+    return time, amplitude_of_time(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_settle_error_known_answer():
+    # amplitude 0.5 before 10 ns and 1.0 after: 6.02 dB before, 0 after
+    time, voltage = tone(lambda t: np.where(t < 10e-9, 0.5, 1.0))
+    assert measure.settle_error_db(time, voltage, 28e9, 10.1e-9, 1.0) == pytest.approx(0.0, abs=0.01)
+    assert measure.settle_error_db(time, voltage, 28e9, 2e-9, 1.0) == pytest.approx(6.02, abs=0.02)
+
+
+def test_settle_error_catches_late_droop_and_overshoot():
+    # worst cycle anywhere after the check time, above or below the final value
+    droop, voltage = tone(lambda t: np.where(t > 15e-9, 0.8, 1.0))
+    assert measure.settle_error_db(droop, voltage, 28e9, 5e-9, 1.0) == pytest.approx(1.94, abs=0.02)
+    peak, voltage = tone(lambda t: np.where((t > 6e-9) & (t < 7e-9), 1.26, 1.0))
+    assert measure.settle_error_db(peak, voltage, 28e9, 5e-9, 1.0) == pytest.approx(2.01, abs=0.02)
+
+
+def test_settle_error_rejects_bad_input():
+    time, voltage = tone(lambda t: np.ones_like(t))
+    with pytest.raises(ValueError):
+        measure.settle_error_db(time, voltage, 28e9, 30e-9, 1.0)      # after the record
+    with pytest.raises(ValueError):
+        measure.settle_error_db(time, voltage, 28e9, 5e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_error_db(time[::-1], voltage, 28e9, 5e-9, 1.0)
+    with pytest.raises(ValueError):
+        measure.settle_error_db(time, voltage[:-3], 28e9, 5e-9, 1.0)
+    with pytest.raises(ValueError):
+        measure.settle_error_db(time[::20], voltage[::20], 28e9, 5e-9, 1.0)   # too sparse
+
+
+# --------------------------------------------------------------------------
+# wrdata files
+# --------------------------------------------------------------------------
+
+def test_read_table(tmp_path):
+    path = tmp_path / "sp.txt"
+    path.write_text(" frequency s_2_1 s_2_1\n 1e9 0.5 -0.25\n 2e9 1.0 0.0\n")
+    table = measure.read_table(path, ["frequency", "s_2_1", "s_2_1_imag"])
+    assert measure.complex_column(table, "s_2_1")[0] == pytest.approx(0.5 - 0.25j)
+
+
+def test_read_table_rejects_garbled(tmp_path):
+    path = tmp_path / "bad.txt"
+    with pytest.raises(ValueError):
+        measure.read_table(path, ["frequency"])                       # missing
+    path.write_text(" frequency gain\n 1e9 abc\n")
+    with pytest.raises(ValueError):
+        measure.read_table(path, ["frequency", "gain"])                # unparsed
+    path.write_text(" frequency gain\n 1e9 1.0 2.0\n")
+    with pytest.raises(ValueError):
+        measure.read_table(path, ["frequency", "gain"])                # extra field
+    path.write_text(" frequency gain\n 1e9 1.0\n")
+    with pytest.raises(ValueError):
+        measure.read_table(path, ["frequency", "loss"])                # no such column
+    path.write_text(" frequency gain\n")
+    with pytest.raises(ValueError):
+        measure.read_table(path, ["frequency", "gain"])                # no rows
+
+
+# --------------------------------------------------------------------------
+# compression
+# --------------------------------------------------------------------------
+
+def test_fundamental_amplitude_known_answer():
+    time, voltage = tone(lambda t: 0.3 + 0 * t, stop=2e-9, points_per_cycle=64)
+    voltage = voltage + 0.1 * np.sin(2 * np.pi * 56e9 * time) + 0.05
+    assert measure.fundamental_amplitude(time, voltage, 28e9, 0.2e-9, 1.8e-9) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_compression_point_known_answer():
+    # gain 20 dB, falling 0.5 dB per dB above -20 dBm in: -1 dB at -18 dBm in, +1 dBm out
+    pin = np.arange(-30.0, -10.0, 1.0)
+    pout = pin + 20 - 0.5 * np.clip(pin + 20, 0, None)
+    assert measure.compression_point(pin, pout) == pytest.approx(1.0, abs=1e-9)
+    assert measure.dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compression_point_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.compression_point([-30, -20, -10], [-10, 0, 10])          # never compresses
+    with pytest.raises(ValueError):
+        measure.compression_point([-10, -20, -30], [5, 0, -10])           # falling input
+    with pytest.raises(ValueError):
+        measure.compression_point([-30, -20], [-10, 0])                   # too few
