@@ -11,7 +11,7 @@ PY          := $(VENV)/bin/python
 CONFIG      := signoff/trilna.toml
 BENCHES     := sp noise wake startup power pd p1db
 
-.PHONY: all venv build sizing sim test signoff pytest clean
+.PHONY: all venv build sizing detector-law sim test signoff pytest clean
 
 all: build
 
@@ -36,6 +36,10 @@ build: venv
 # fT and NFmin table of npn13G2, committed with its plot
 sizing: venv
 	$(PY) sizing/ft_nfmin.py --out sizing
+
+# reading law of the detector, from the typical schematic without mismatch
+detector-law: build
+	TRILNA_DET_FIT=1 signoff sim $(CONFIG) det --corner typ --samples 0
 
 # --------------------------------------------------------------------------
 # Simulation and sign-off

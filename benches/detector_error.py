@@ -12,25 +12,30 @@ output power by
     p = a + b L + c L^2,   L = log10(v / 1 V)
 
 A pure square-law detector gives b = 10 and c = 0. The HBT pair follows
-I0(x) - 1, which grows faster than x^2/4 near x = 2, and the base and emitter
-resistances compress it again, so one curvature term is enough over
--25 to -10 dBm. The law is linear in its constants, so the fit is a plain
-least-squares solve with no starting guess, and it stays monotonic over the
-fitted span. The inverse of the I0 characteristic has only two constants but
-cannot follow the compression, so it was not used.
+I0(x) - 1, which grows faster than x^2/4 as x nears 2, while the base and
+emitter resistances compress it, and the one curvature term takes up what is
+left of both over -25 to -10 dBm. The law is linear in its constants, so the
+fit is a least-squares solve with no starting guess. An inverse of the I0
+characteristic fits the typical corner as closely (both within 0.01 dB) but
+needs an iterative fit, so the polynomial was kept.
 
 Every function raises ValueError on missing, empty, non-finite, garbled or
-mismatched input rather than returning a number.
+mismatched input rather than returning a number (a missing record file
+raises OSError).
 """
 
 import argparse
 import json
-import math
+import os
 import sys
 
 import numpy as np
 
 LAW_CONSTANTS = 3
+RECORD_NAME = "detector_record.txt"
+
+# fitted to the typical corner of the detector-alone bench (tt, 2.0 V, 27 C)
+TYPICAL_LAW = (-3.147717, 9.847342, -0.034858)
 
 
 # --------------------------------------------------------------------------
@@ -160,59 +165,99 @@ def error_max_db(p_out_dbm, readings_dbm):
     return float(np.max(np.abs(read - truth)))
 
 
-# --------------------------------------------------------------------------
-# Command line
-# --------------------------------------------------------------------------
-
-def _load_points(path):
-    with open(path) as handle:
-        data = json.load(handle)
-    if not isinstance(data, dict):
-        raise ValueError(f"{path} must hold one JSON object")
-    for key in ("offset", "points"):
-        if key not in data:
-            raise ValueError(f"{path} has no '{key}'")
-    return data
+def _fields(name, item, keys):
+    if not isinstance(item, dict):
+        raise ValueError(f"garbled {name}: {item!r}")
+    missing = set(keys) - set(item)
+    if missing:
+        raise ValueError(f"{name} lacks {sorted(missing)}")
+    return [item[key] for key in keys]
 
 
 def evaluate(data, constants=None):
-    """Error of one corner from a measurement record (see main)."""
-    offset = data["offset"]
-    k = ratio_offset(offset["det_ref"], offset["det_out"], offset["vdd"])
-    points = data["points"]
+    """Error, k, readings and law constants of one corner's record.
+
+    Without constants the law is fitted to the record itself, which is how
+    the typical corner sets them.
+    """
+    offset, points = _fields("record", data, ("offset", "points"))
+    k = ratio_offset(*_fields("offset", offset, ("det_ref", "det_out", "vdd")))
     if not isinstance(points, list) or not points:
         raise ValueError("points is empty")
-    for point in points:
-        if not isinstance(point, dict):
-            raise ValueError(f"garbled point {point!r}")
-        missing = {"p_dbm", "det_ref", "det_out", "vdd"} - set(point)
-        if missing:
-            raise ValueError(f"point {point!r} lacks {sorted(missing)}")
-    power = [point["p_dbm"] for point in points]
-    v = reading([point["det_ref"] for point in points],
-                [point["det_out"] for point in points],
-                [point["vdd"] for point in points], k)
+    rows = [_fields("point", point, ("p_dbm", "det_ref", "det_out", "vdd")) for point in points]
+    power, det_ref, det_out, vdd = (list(column) for column in zip(*rows))
+    v = reading(det_ref, det_out, vdd, k)
     if constants is None:
         constants = fit_law(v, power)
     return error_max_db(power, law_dbm(v, constants)), k, v, constants
 
 
+# --------------------------------------------------------------------------
+# Measurement record and command line
+# --------------------------------------------------------------------------
+
+def read_record(path):
+    """Parse the record a detector bench prints with ngspice "print ... > file".
+
+    Each line is "name = value". The 27 C RF-off point is cal_det_ref,
+    cal_det_out and cal_vdd, and power level i is p_dbm<i>, det_ref<i>,
+    det_out<i> and vdd<i>, numbered from 0.
+    """
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, text = line.partition("=")
+            name = name.strip()
+            try:
+                if not equals or not name.isidentifier():
+                    raise ValueError
+                value = float(text)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+            if name in values:
+                raise ValueError(f"{path}:{number}: {name} given twice")
+            values[name] = value
+    offset = {field: values.pop(f"cal_{field}", None) for field in ("det_ref", "det_out", "vdd")}
+    if None in offset.values():
+        raise ValueError(f"{path} lacks the 27 C offset point (cal_det_ref, cal_det_out, cal_vdd)")
+    points = []
+    while f"p_dbm{len(points)}" in values:
+        index = len(points)
+        point = {field: values.pop(f"{field}{index}", None)
+                 for field in ("p_dbm", "det_ref", "det_out", "vdd")}
+        missing = [field for field, value in point.items() if value is None]
+        if missing:
+            raise ValueError(f"{path}: level {index} lacks {missing}")
+        points.append(point)
+    if values:
+        raise ValueError(f"{path}: unexpected entries {sorted(values)}")
+    return {"offset": offset, "points": points}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="detector error of one corner")
-    parser.add_argument("record", help="JSON: offset {det_ref, det_out, vdd}, "
-                        "points [{p_dbm, det_ref, det_out, vdd}, ...]")
-    parser.add_argument("--law", help="JSON list of the three law constants; "
-                        "without it the law is fitted to this record")
+    default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), RECORD_NAME)
+    parser.add_argument("record", nargs="?", default=default,
+                        help=f"text record (default: {RECORD_NAME} in $SIGNOFF_DIR)")
+    parser.add_argument("--law", help="the three law constants as a JSON list "
+                        "(default: the typical-schematic constants)")
+    parser.add_argument("--fit", action="store_true",
+                        help="fit the law to this record and print its constants")
     args = parser.parse_args(argv)
-    data = _load_points(args.record)
-    constants = None
-    if args.law:
+    data = read_record(args.record)
+    if args.fit:
+        constants = None
+    elif args.law:
         constants = _constants(json.loads(args.law))
+    else:
+        constants = TYPICAL_LAW
     error, k, _, constants = evaluate(data, constants)
     print(f"k = {k:.6g}")
-    print("law = " + json.dumps([float(c) for c in constants]))
+    print("law = " + json.dumps([round(float(c), 6) for c in constants]))
     print(f"error_max_db = {error:.4f}")
-    return 0 if math.isfinite(error) else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -15,6 +15,9 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0        = 290.0
 
+# an amplitude read from fewer points a cycle is too coarse to trust
+MIN_POINTS_PER_CYCLE = 10
+
 
 # --------------------------------------------------------------------------
 # input checks
@@ -169,8 +172,8 @@ def cycle_amplitude(time, voltage, frequency):
     for index in range(cycles):
         start = time[0] + index * period
         inside = (time >= start) & (time < start + period)
-        if np.count_nonzero(inside) < 4:
-            raise ValueError("fewer than 4 points in a carrier cycle")
+        if np.count_nonzero(inside) < MIN_POINTS_PER_CYCLE:
+            raise ValueError(f"fewer than {MIN_POINTS_PER_CYCLE} points in a carrier cycle")
         window = voltage[inside]
         centres.append(start + period / 2)
         amplitudes.append((window.max() - window.min()) / 2)
@@ -181,13 +184,16 @@ def settle_error_db(time, voltage, frequency, from_time, final_amplitude):
     """Largest |20 log10(A / A_final)| over every carrier cycle after from_time."""
     if final_amplitude is None or not np.isfinite(final_amplitude) or final_amplitude <= 0:
         raise ValueError("final amplitude must be positive")
-    centres, amplitudes = cycle_amplitude(time, voltage, frequency)
-    after = centres - 0.5 / frequency >= from_time
-    if not np.any(after):
-        raise ValueError("no whole carrier cycle after the check time")
-    if np.any(amplitudes[after] <= 0):
+    time = _array(time, "time")
+    voltage = _array(voltage, "voltage")
+    _same_length(time=time, voltage=voltage)
+    after = time >= from_time
+    if np.count_nonzero(after) < 2:
+        raise ValueError("no record after the check time")
+    _, amplitudes = cycle_amplitude(time[after], voltage[after], frequency)
+    if np.any(amplitudes <= 0):
         return math.inf
-    return float(np.max(np.abs(20 * np.log10(amplitudes[after] / final_amplitude))))
+    return float(np.max(np.abs(20 * np.log10(amplitudes / final_amplitude))))
 
 
 # --------------------------------------------------------------------------
@@ -205,8 +211,8 @@ def fundamental_amplitude(time, voltage, frequency, start, stop):
         raise ValueError("window is shorter than one cycle")
     stop = start + cycles * period
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 8 * cycles:
-        raise ValueError("fewer than 8 points a cycle in the window")
+    if np.count_nonzero(inside) < MIN_POINTS_PER_CYCLE * cycles:
+        raise ValueError(f"fewer than {MIN_POINTS_PER_CYCLE} points a cycle in the window")
     t, v = time[inside], voltage[inside]
     phase = np.exp(-2j * np.pi * frequency * t)
     integral = np.trapezoid(v * phase, t)

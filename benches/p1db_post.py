@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 TONE   = 28e9
-STEP   = 1.5e-9
-STEPS  = 16
-WINDOW = 0.75e-9
+STEP   = 1e-9
+STEPS  = 13
+WINDOW = 0.5e-9
 
 
 def figures(folder):

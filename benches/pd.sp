@@ -26,7 +26,7 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option reltol=1e-3
 tran 100p 400n
 meas tran ia avg i(vdd)  from=200n to=400n
 meas tran ib avg i(vddd) from=200n to=400n

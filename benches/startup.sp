@@ -11,7 +11,7 @@
 
 * Operation from t = 0, power-down from 100 ns, wake at twake. The 3.5 us in
 * power-down lets the keep-alive dividers bring both cascode bases down from
-* their operating level.
+* their operating level. The measurement times in .control assume twake.
 vsupply     vdd         0           {vdd}
 venable     en_drive    0           pwl(0 {vdd} 100n {vdd} {100n+tedge} 0 {twake} 0 {twake+tedge} {vdd})
 venableb    enb_drive   0           pwl(0 0 100n 0 {100n+tedge} {vdd} {twake} {vdd} {twake+tedge} 0)

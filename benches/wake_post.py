@@ -14,7 +14,7 @@ import hbt_nets  # noqa: E402
 import measure   # noqa: E402
 
 TONE       = 28e9
-ENABLE     = 20e-9
+ENABLE     = 5e-9
 CHECK      = 100e-9
 FINAL_SPAN = 2e-9
 
@@ -28,11 +28,11 @@ def figures(folder):
     found = hbt_nets.pairs()
     nets = sorted({column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
     wake = measure.read_table(folder / "wake.txt", ["time", "rfout", "xdut.xcore.vcas1"] + nets)
-    final = measure.read_table(folder / "final.txt", ["time", "rfout"])
+    final = measure.read_table(folder / "final.txt", ["time", "v(rfout)"])
 
     # final amplitude over the last 2 ns of the awake run
     tail = final["time"] >= final["time"][-1] - FINAL_SPAN
-    _, amplitudes = measure.cycle_amplitude(final["time"][tail], final["rfout"][tail], TONE)
+    _, amplitudes = measure.cycle_amplitude(final["time"][tail], final["v(rfout)"][tail], TONE)
     final_amplitude = float(np.median(amplitudes))
 
     error = measure.settle_error_db(wake["time"], wake["rfout"], TONE, ENABLE + CHECK, final_amplitude)

@@ -4,6 +4,11 @@
 
 .subckt bias en_h enb_h vcas1 vcas2 ib_in ib_main ib_low ib_high ib_buf ib_det vdd vss
 
+* Parallel units of one size and one connection are a single instance with
+* m here, which keeps the transient benches fast. They are drawn as
+* separate units, and LVS merges them back. The PTAT core mirror keeps its
+* units apart because its matching sets the reference.
+
 * --------------------------------------------------------------------------
 * PTAT core
 * --------------------------------------------------------------------------
@@ -69,10 +74,12 @@ xmisolate      mirror_gate     en_h            core_collector  vss             s
 * xmsense holds start_gate low once core_base reaches Vbe, which leaves
 * only the 2 uA of xrstart flowing in operation.
 xrstart        vdd             start_gate      vss                             rhigh         w=0.5u l=300u
+* wide to sink xrstart's current at the lowest Vbe
 xmsense        start_gate      core_base       vss             vss             sg13_hv_nmos  w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u
 
 * pull-down on the gate line
-* Square and short so it drains mirror_gate in a few ns at every corner.
+* 1u by 1u limits the pull-down to 80 to 140 uA, enough to drain mirror_gate
+* within a few ns at every corner without a deep undershoot.
 xmstart        mirror_gate     start_gate      start_source    vss             sg13_hv_nmos  w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmstartenable  start_source    en_h            vss             vss             sg13_hv_nmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -101,12 +108,8 @@ xmclamp2       gate2           en_h            vcas2           vcas2           s
 * --------------------------------------------------------------------------
 
 * two feed units halve the line's rise time at wake
-xmfeed1        sink_gate       mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmfeed2        sink_gate       mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmsink1        sink_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsink2        sink_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsink3        sink_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsink4        sink_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmfeed1        sink_gate       mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=2
+xmsink1        sink_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=4
 
 * --------------------------------------------------------------------------
 * vcas1 reference and driver
@@ -119,36 +122,23 @@ xmsink4        sink_gate       sink_gate       vss             vss             s
 xqlevel        vdd             vdd             diode1          vss             npn13G2       Nx=1
 xrtop1         vdd             level1          vss                             rppd          w=0.5u l=15.6u
 xrbot1         level1          diode1          vss                             rppd          w=0.5u l=67u
-xmdiode1       diode1          sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmdiode2       diode1          sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmdiode3       diode1          sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmdiode1       diode1          sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=3
 
 * replica of one follower unit
-* xmon1 is wide so its drop stays below 5 mV.
+* xmenable1 is wide so its drop stays below 5 mV.
 xmenable1      replica1        enb_h           level1          vdd             sg13_hv_pmos  w=40u l=0.5u as=12p ad=12p ps=80.6u pd=80.6u
 xmreplica1     gate1           gate1           replica1        replica1        sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmgatesink1    gate1           sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * driver
-* xrpull1 sources 150 uA from the fixed drop, so the followers keep
-* conducting with a 60 uA base load and the output settles without a slew
+* xrpull1 sources about 140 uA from the fixed drop, so the followers keep
+* conducting with a 60 uA base load and the output rises without a slew
 * limit at wake.
 xmpull1        pull1           enb_h           vdd             vdd             sg13_hv_pmos  w=80u l=0.5u as=24p ad=24p ps=160.6u pd=160.6u
 xrpull1        pull1           vcas1           vss                             rppd          w=4u l=21.2u
-* 13 units match the replica's density at the 20 uA nominal load
-xmfollow1a     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1b     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1c     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1d     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1e     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1f     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1g     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1h     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1i     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1j     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1k     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1l     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow1m     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* 13 units match the replica's density at the 20 uA nominal load. Narrow
+* 6u units keep gate1 light, so it follows the replica quickly at wake.
+xmfollow1a     vss             gate1           vcas1           vcas1           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u m=13
 
 * --------------------------------------------------------------------------
 * vcas2 reference and driver
@@ -157,8 +147,7 @@ xmfollow1m     vss             gate1           vcas1           vcas1           s
 * level2
 * level2 is 1.53 Vbe(xqmult) plus the PTAT drop across xrptat2, flat over
 * temperature and referred to vss.
-xmlevel1       level2          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmlevel2       level2          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmlevel1       level2          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=2
 xrptat2        level2          stack2          vss                             rppd          w=0.5u l=30.3u
 xrmult2        stack2          base2           vss                             rhigh         w=0.5u l=28.5u
 xrmult1        base2           vss             vss                             rhigh         w=0.5u l=54u
@@ -172,113 +161,58 @@ xmgatesink2    gate2           sink_gate       vss             vss             s
 * pull-up line, 20 uA per unit
 * Kept off mirror_gate, so swings on vcas2 at wake do not couple into the
 * output currents.
-xmpullsink1    pull_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmpullsink2    pull_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpullsink1    pull_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmpulldiode    pull_gate       pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 
 * driver, 140 uA pull-up and 12 follower units
-xmpull2a       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2b       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2c       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2d       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2e       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2f       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmpull2g       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmfollow2a     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2b     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2c     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2d     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2e     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2f     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2g     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2h     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2i     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2j     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2k     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmfollow2l     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmpull2a       vcas2           pull_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=7
+xmfollow2a     vss             gate2           vcas2           vcas2           sg13_hv_pmos  w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u m=12
 
 * --------------------------------------------------------------------------
 * Keep-alive dividers
 * --------------------------------------------------------------------------
 
-* 0.673 vdd at 1.1 uA each
-xrkeep1t       vdd             vcas1           vss                             rhigh         w=0.5u l=180u
-xrkeep1b       vcas1           vss             vss                             rhigh         w=0.5u l=370u
-xrkeep2t       vdd             vcas2           vss                             rhigh         w=0.5u l=180u
-xrkeep2b       vcas2           vss             vss                             rhigh         w=0.5u l=370u
+* 0.673 vdd at 0.93 uA each
+xrkeep1t       vdd             vcas1           vss                             rhigh         w=0.5u l=218u
+xrkeep1b       vcas1           vss             vss                             rhigh         w=0.5u l=448u
+xrkeep2t       vdd             vcas2           vss                             rhigh         w=0.5u l=218u
+xrkeep2b       vcas2           vss             vss                             rhigh         w=0.5u l=448u
 
 * --------------------------------------------------------------------------
 * Outputs, 20 uA per unit
 * --------------------------------------------------------------------------
 
 * ib_in
-xmin1          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin2          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin3          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin4          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin5          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin6          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin7          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin8          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin9          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmin10         ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmin1          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
 
 * ib_buf
-xmbuf1         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf2         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf3         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf4         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf5         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf6         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf7         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf8         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf9         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmbuf10        ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmbuf1         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
 
 * ib_det
-xmdet1         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmdet2         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmdet3         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmdet4         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmdet5         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmdet1         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=5
 
 * switched outputs
-* ib_main, ib_low and ib_high each have a gate line of their own, fed from
+* ib_main, ib_low and ib_high, 200 uA each, have a gate line of their own, fed from
 * the sink line. A short on one output then moves only its own line. Each
 * diode is 4 % wider than a unit to cancel the channel-length modulation of
 * the two extra mirror stages.
 
 * ib_main
-xmmainsink1    main_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmmainsink2    main_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmmainsink1    main_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmmaindiode    main_gate       main_gate       vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmmainoff      main_gate       en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmmain1        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmmain2        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmmain3        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmmain4        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmmain5        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmmain1        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
 
 * ib_low
-xmlowsink1     low_gate        sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmlowsink2     low_gate        sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmlowsink1     low_gate        sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmlowdiode     low_gate        low_gate        vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmlowoff       low_gate        en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmlow1         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmlow2         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmlow3         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmlow4         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmlow5         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmlow1         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
 
 * ib_high
-xmhighsink1    high_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmhighsink2    high_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmhighsink1    high_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmhighdiode    high_gate       high_gate       vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmhighoff      high_gate       en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmhigh1        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmhigh2        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmhigh3        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmhigh4        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmhigh5        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmhigh1        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
 
 .ends bias

@@ -8,8 +8,14 @@
 * transformer paper, Section II, equations (3) and (4)).
 
 .subckt coils gin gbase emit p1 p2 p2c p3 p3c vdd vss
+
+* Values come from a search over lg, le, l1, l2, l3 and the port 2 and
+* port 3 tank capacitors, at typ and slow_hot together: flat wideband gain,
+* S11 under -10.5 dB, low band 13.5 dB down at 30 GHz, high band within
+* 1 dB of wideband at 30 GHz. Port 1 carries no tank capacitor beyond its
+* devices, so L1 is larger than a tuned primary would be.
 .param q=12 f0=28e9
-.param lg=148p le=60p l1=600p l2=570p l3=90p k12=0.5 k13=0.5
+.param lg=188p le=61p l1=900p l2=520p l3=100p k12=0.5 k13=0.5
 
 * input coils
 lg    gin    lgr    {lg}

@@ -8,86 +8,120 @@
 * Mirror reference
 * --------------------------------------------------------------------------
 
-* 11 units take ib, so each 16-unit branch carries 145 uA
-xqmirror1           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror2           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror3           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror4           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror5           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror6           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror7           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror8           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror9           ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror10          ib                    ib                    vss                   vss  npn13G2  Nx=1
-xqmirror11          ib                    ib                    vss                   vss  npn13G2  Nx=1
-xcmirror            ib                    vss                   cap_cmim  w=20u  l=20u
+* 11 units at 9.1 uA each, so every 16-unit branch carries 145 uA
+xqmirror1             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror2             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror3             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror4             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror5             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror6             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror7             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror8             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror9             ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror10            ib                  ib                  vss                 vss                 npn13G2       Nx=1
+xqmirror11            ib                  ib                  vss                 vss                 npn13G2       Nx=1
+* 0.6 pF, RF ground for the base rail
+xcmirror              ib                  vss                 cap_cmim      w=20u  l=20u
 
 * --------------------------------------------------------------------------
 * Cascode bias
 * --------------------------------------------------------------------------
 
-* the diode runs at the cascodes' current density, so the PTAT drop across
-* xrheadroom reappears as the collector-emitter voltage of the square-law units
-xqbias              mirror_gate           ib                    vss                   vss  npn13G2  Nx=1
-xmpdiode            mirror_gate           mirror_gate           vdd                   vdd  sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xmpsource           cascode_bias          mirror_gate           vdd                   vdd  sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xrheadroom          cascode_bias          cascode_diode         vss                   rppd  w=0.5u  l=95u
-xqcasdiode          cascode_diode         cascode_diode         vss                   vss  npn13G2  Nx=1
-xccascode           cascode_bias          vss                   cap_cmim  w=20u  l=20u
+* The diode runs at the cascodes' current density, so the PTAT drop across
+* xrheadroom (57 k, 0.49 V at 27 C) reappears as the collector-emitter
+* voltage of the square-law units.
+xqbias                mirror_gate         ib                  vss                 vss                 npn13G2       Nx=1
+* long PMOS for matching, mismatch here only moves the headroom
+xmpdiode              mirror_gate         mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xmpsource             cascode_bias        mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xrheadroom            cascode_bias        cascode_diode       vss                 rppd          w=0.5u  l=110u
+xqcasdiode            cascode_diode       cascode_diode       diode_foot          vss                 npn13G2       Nx=1
+xmdiode_switch        diode_foot          awake               vss                 vss                 sg13_hv_nmos  w=4u  l=0.45u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* 0.6 pF, because 150 fF let the cascode VCE overshoot to 1.65 V at wake
+xccascode             cascode_bias        vss                 cap_cmim      w=20u  l=20u
+
+* --------------------------------------------------------------------------
+* Power-down hold
+* --------------------------------------------------------------------------
+
+* With ib at zero each load pulls its collector node to vdd. xmclamp then
+* lifts the cascode bases to 1.3 to 1.6 V while xmdiode_switch opens the diode
+* path and xmmirror_off shuts the PMOS mirror, so the supply splits between
+* each cascode and its square-law units and every HBT stays below 1.4 V.
+* Nothing here draws current in either state.
+xqsense               asleep              ib                  vss                 vss                 npn13G2       Nx=1
+* 10u long, so the 9 uA of xqsense always pulls asleep low
+xmsense_load          asleep              vss                 vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=10u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmawake_p             awake               asleep              vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmawake_n             awake               asleep              vss                 vss                 sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmmirror_off          mirror_gate         awake               vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmclamp               vdd                 asleep              cascode_bias        vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * --------------------------------------------------------------------------
 * Signal branch
 * --------------------------------------------------------------------------
 
-xctap               rf                    base_signal           cap_cmim  w=5.1u  l=5.1u
-xrbase_signal       ib                    base_signal           vss                   rppd  w=0.5u  l=3u
-xqsignal1           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal2           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal3           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal4           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal5           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal6           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal7           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal8           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal9           collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal10          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal11          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal12          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal13          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal14          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal15          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqsignal16          collector_signal      base_signal           vss                   vss  npn13G2  Nx=1
-xqcascode_signal1   det_int               cascode_bias          collector_signal      vss  npn13G2  Nx=8
-xqcascode_signal2   det_int               cascode_bias          collector_signal      vss  npn13G2  Nx=8
-xrload_signal       vdd                   det_int               vss                   rsil  w=0.5u  l=250u
-xcfilter_signal     det_int               vdd                   cap_cmim  w=26u  l=26u
-xrpin_signal        det_int               det_out               vss                   rhigh  w=0.5u  l=68u
+* 40 fF against the 78 fF of the bases puts 0.36 of rf on them (x = 1.8 at
+* -10 dBm and -40 C) and loads rf with 26 fF
+xctap                 rf                  base_signal         cap_cmim      w=5.1u  l=5.1u
+* 1.7 k keeps the base rail's decoupling off the tap
+xrbase_signal         ib                  base_signal         vss                 rppd          w=0.5u  l=3u
+* 16 separate units, because the kit draws area mismatch per instance
+xqsignal1             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal2             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal3             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal4             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal5             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal6             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal7             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal8             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal9             collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal10            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal11            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal12            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal13            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal14            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal15            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+xqsignal16            collector_signal    base_signal         vss                 vss                 npn13G2       Nx=1
+* two Nx=8 cascodes match the density of xqcasdiode
+xqcascode_signal1     det_int             cascode_bias        collector_signal    vss                 npn13G2       Nx=8
+xqcascode_signal2     det_int             cascode_bias        collector_signal    vss                 npn13G2       Nx=8
+* 3.3 k of rsil gives Ic*RL = 0.46 V at 27 C, and its tempco keeps
+* Ic*RL/VT^2 flat with the PTAT current
+xrload_signal         vdd                 det_int             vss                 rsil          w=0.5u  l=240u
+* 1 pF, 3.4 ns with RL against the 28 GHz ripple
+xcfilter_signal       det_int             vdd                 cap_cmim      w=26u  l=26u
+* 200 k keeps the tester's 100 pF to a drag of under 2 % on det_int at 40 ns
+xrpin_signal          det_int             det_out             vss                 rhigh         w=0.5u  l=68u
 
 * --------------------------------------------------------------------------
 * Reference branch
 * --------------------------------------------------------------------------
 
-xrbase_reference    ib                    base_reference        vss                   rppd  w=0.5u  l=3u
-xqreference1        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference2        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference3        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference4        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference5        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference6        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference7        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference8        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference9        collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference10       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference11       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference12       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference13       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference14       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference15       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqreference16       collector_reference   base_reference        vss                   vss  npn13G2  Nx=1
-xqcascode_reference1 reference_out         cascode_bias          collector_reference   vss  npn13G2  Nx=8
-xqcascode_reference2 reference_out         cascode_bias          collector_reference   vss  npn13G2  Nx=8
-xrload_reference    vdd                   reference_out         vss                   rsil  w=0.5u  l=250u
-xcfilter_reference  reference_out         vdd                   cap_cmim  w=26u  l=26u
-xrpin_reference     reference_out         det_ref               vss                   rhigh  w=0.5u  l=68u
+* the same network as the signal branch, without the tap
+xrbase_reference      ib                  base_reference      vss                 rppd          w=0.5u  l=3u
+* 16 separate units, because the kit draws area mismatch per instance
+xqreference1          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference2          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference3          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference4          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference5          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference6          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference7          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference8          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference9          collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference10         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference11         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference12         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference13         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference14         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference15         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+xqreference16         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
+* two Nx=8 cascodes match the density of xqcasdiode
+xqcascode_reference1  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
+xqcascode_reference2  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
+xrload_reference      vdd                 reference_out       vss                 rsil          w=0.5u  l=240u
+xcfilter_reference    reference_out       vdd                 cap_cmim      w=26u  l=26u
+xrpin_reference       reference_out       det_ref             vss                 rhigh         w=0.5u  l=68u
 
 .ends detector

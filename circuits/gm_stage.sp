@@ -4,7 +4,7 @@
 
 .subckt gm_stage p1 p2 p2c p3 p3c vcas2 ib_main ib_low ib_high
 + m1_h m1b_h m0_h m0b_h outc vdd vss
-.param c1w=3u c2w=3u c3w=15.5u
+.param c1w=3u c2w=2.2u c3w=13.2u
 
 * ------------------------------------------------------------------------
 * gm_main, reads port 1 through Cc
@@ -69,9 +69,9 @@ xc3    p3       vss      cap_cmim  w={c3w}  l={c3w}
 * shared cascode and load
 * ------------------------------------------------------------------------
 
-* Qcas at 4 mA, same density as the cells
-xqca   outc     vcas2    cc     vss  npn13G2  Nx=10
-xqcb   outc     vcas2    cc     vss  npn13G2  Nx=10
+* Qcas at 4 mA in one Nx 10 device, 6.3 mA/um2, to halve its collector
+* capacitance on the load, whose pole sets the gain at 30 GHz
+xqcas  outc     vcas2    cc     vss  npn13G2  Nx=10
 xccas  vcas2    vss      cap_cmim  w=36.5u  l=36.5u
 
 * RL about 90 ohm keeps I*RL at or below 0.40 V at 27 C, so Qcas and the

@@ -8,8 +8,9 @@
 * series base resistor damps the negative input resistance that a
 * follower into a capacitive load shows above 40 GHz
 xrb    outc   efb    vss    rppd  w=6u  l=0.7u
-xqefa  vdd    efb    efe    vss   npn13G2  Nx=10
-xqefb  vdd    efb    efe    vss   npn13G2  Nx=10
+* one Nx 10 device at 8 mA (12.7 mA/um2, fT near 300 GHz) keeps its
+* base-collector capacitance off the load node
+xqef   vdd    efb    efe    vss   npn13G2  Nx=10
 
 * sink, 40:1 from 200 uA
 * sg13_hv NMOS because it sees about 1.8 V in power-down, where an npn
