@@ -33,9 +33,8 @@ import numpy as np
 
 LAW_CONSTANTS = 3
 RECORD_NAME = "detector_record.txt"
-
-# fitted to the typical corner of the detector-alone bench (tt, 2.0 V, 27 C)
-TYPICAL_LAW = (-3.147717, 9.847342, -0.034858)
+LAW_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir,
+                        "model", "detector_law.json")
 
 
 # --------------------------------------------------------------------------
@@ -48,7 +47,10 @@ def _vector(name, values):
     if isinstance(values, (str, bytes)):
         raise ValueError(f"{name} is text, not numbers")
     try:
-        array = np.asarray(values, dtype=float)
+        raw = np.asarray(values)
+        if raw.dtype.kind not in "iuf":
+            raise ValueError(f"holds {raw.dtype} values")
+        array = raw.astype(float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not numeric: {error}") from None
     if array.ndim == 0:
@@ -63,8 +65,6 @@ def _vector(name, values):
 
 
 def _scalar(name, value):
-    if isinstance(value, (bool, np.bool_)):
-        raise ValueError(f"{name} is a boolean, not a voltage")
     array = _vector(name, value)
     if array.size != 1:
         raise ValueError(f"{name} must be one number, got {array.size}")
@@ -242,7 +242,7 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", default=default,
                         help=f"text record (default: {RECORD_NAME} in $SIGNOFF_DIR)")
     parser.add_argument("--law", help="the three law constants as a JSON list "
-                        "(default: the typical-schematic constants)")
+                        "(default: the constants of model/detector_law.json)")
     parser.add_argument("--fit", action="store_true",
                         help="fit the law to this record and print its constants")
     args = parser.parse_args(argv)
@@ -252,7 +252,8 @@ def main(argv=None):
     elif args.law:
         constants = _constants(json.loads(args.law))
     else:
-        constants = TYPICAL_LAW
+        with open(LAW_FILE) as handle:
+            constants = _constants(json.load(handle).get("constants"))
     error, k, _, constants = evaluate(data, constants)
     print(f"k = {k:.6g}")
     print("law = " + json.dumps([round(float(c), 6) for c in constants]))

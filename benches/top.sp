@@ -33,18 +33,18 @@ rstart    start_drive  start  100
 * Tester
 * --------------------------------------------------------------------------
 
-* -30 dBm available: 28 GHz from 110 ns for the gain, 30 GHz from 135 ns
-* for the tester's wideband reading, and again from 325 ns, 30 ns before
-* the first strobe, for the self-test. The tone is off where nothing is
-* measured, because the run is charged by the RF time step; the detector
-* follows the tone with a 3.4 ns time constant.
-vgate28   gate28  0  pwl(0 0  110n 0  110.05n 1  135n 1  135.05n 0)
-vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  170n 1  170.05n 0  325n 0  325.05n 1)
+* -30 dBm available: 28 GHz from 115 to 135 ns for the gain, and 30 GHz
+* from 320 ns, 35 ns before the first strobe, to the end. The tone is off
+* where nothing is measured, because the run is charged by the RF time
+* step; the detector follows the tone with a 3.4 ns time constant.
+vgate28   gate28  0  pwl(0 0  115n 0  115.05n 1  135n 1  135.05n 0)
+vgate30   gate30  0  pwl(0 0  320n 0  320.05n 1)
 bsrc      src     0  v = 20m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
 
-* threshold, set at 170 ns from the tester's own readings
+* threshold, set at 350 ns from the tester's own wideband reading, taken
+* in wideband mode with the tone settled, 5 ns before the first strobe
 * The tester's DC readings are taken behind the pin resistors, where the
 * pins settle to at DC; through 100 pF the pins themselves take
 * microseconds.
@@ -81,9 +81,9 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 
 .control
 set num_threads=1
-option reltol=1e-3 trtol=1
+option reltol=1e-3 trtol=3
 save rfout vdd vddd en mode1 mode0 cmp pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
-stop when time = 170n
+stop when time = 350n
 tran 10p 515n
 
 * tester calibration: ratio offset with the tone off, wideband reading at 30 GHz
@@ -91,8 +91,8 @@ meas tran ref_off avg v(xdut.xdet.reference_out) from=100n to=110n
 meas tran out_off avg v(xdut.det_int)            from=100n to=110n
 meas tran vdd_off avg v(vdd)                     from=100n to=110n
 let k = (ref_off - out_off) / (vdd_off - ref_off)
-meas tran ref_wb  avg v(xdut.xdet.reference_out) from=160n to=170n
-meas tran out_wb  avg v(xdut.det_int)            from=160n to=170n
+meas tran ref_wb  avg v(xdut.xdet.reference_out) from=343n to=350n
+meas tran out_wb  avg v(xdut.det_int)            from=343n to=350n
 let v_wb = (ref_wb - out_wb) - k * (vdd_off - ref_wb)
 
 * threshold 5 dB below the wideband reading, square-law reading

@@ -180,6 +180,10 @@ def test_fit_rejects(v, p):
     ([0.0, 1.0], [0.0]),
     ([0.0, math.nan], [0.0, 1.0]),
     ([0.0, 1.0], "0.0 1.0"),
+    ([0.0, 1.0], [True, False]),
+    ([0.0, 1.0], [0.5, [1.0]]),
+    ([0.0, 1.0], [0.5, "1.0"]),
+    ([0.0, 1.0], [0.5, None]),
 ])
 def test_error_rejects(truth, read):
     with pytest.raises(ValueError):
