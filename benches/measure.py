@@ -8,6 +8,7 @@ mismatched input, because a measurement that cannot run must fail.
 """
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -242,3 +243,15 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
             share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
             return float(pout[index - 1] + share * (pout[index] - pout[index - 1]))
     raise ValueError("gain never fell by the drop within the swept range")
+
+
+# --------------------------------------------------------------------------
+# post-processing entry
+# --------------------------------------------------------------------------
+
+def report(figures):
+    """Print the figures of the run folder in $SIGNOFF_DIR as 'name = value'."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.4f}")
+    return 0

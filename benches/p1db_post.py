@@ -3,7 +3,6 @@
 # ==========================================================================
 """Reads p1db.txt from $SIGNOFF_DIR."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -34,12 +33,5 @@ def figures(folder):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in figures(folder).items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.report(figures))

@@ -3,7 +3,6 @@
 # ==========================================================================
 """Reads sp_wb.txt, sp_lb.txt and sp_hb.txt from $SIGNOFF_DIR."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -57,12 +56,5 @@ def figures(folder):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in figures(folder).items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.report(figures))

@@ -30,10 +30,11 @@ xcmirror              ib                  vss                 cap_cmim      w=20
 * The diode runs at the cascodes' current density, so the PTAT drop across
 * xrheadroom (57 k, 0.49 V at 27 C) reappears as the collector-emitter
 * voltage of the square-law units.
-* xmbias_cascode holds xqbias below cascode_bias, because mirror_gate
-* rises to vdd in power-down
+* xmbias_cascode holds xqbias a threshold below vdd, because mirror_gate
+* rises to vdd in power-down. Its gate is on vdd, not on cascode_bias,
+* which is low until the branch runs and would lock the detector asleep.
 xqbias                bias_collector         ib                  vss                 vss                 npn13G2       Nx=1
-xmbias_cascode        mirror_gate         cascode_bias        bias_collector      vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmbias_cascode        mirror_gate         vdd                 bias_collector      vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * long PMOS for matching, mismatch here only moves the headroom
 xmpdiode              mirror_gate         mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xmpsource             cascode_bias        mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
@@ -52,10 +53,10 @@ xccascode             cascode_bias        vss                 cap_cmim      w=20
 * path and xmmirror_off shuts the PMOS mirror, so the supply splits between
 * each cascode and its square-law units and every HBT stays below 1.4 V.
 * Nothing here draws current in either state.
-* xmsense_cascode keeps the sense device's collector below cascode_bias, so
-* it does not carry the full supply while asleep sits at vdd in power-down
+* xmsense_cascode keeps the sense device's collector a threshold below vdd,
+* so it does not carry the full supply while asleep sits at vdd
 xqsense               sense_collector     ib                  vss                 vss                 npn13G2       Nx=1
-xmsense_cascode       asleep              cascode_bias        sense_collector     vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmsense_cascode       asleep              vdd                 sense_collector     vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * 10u long, so the 9 uA of xqsense always pulls asleep low
 xmsense_load          asleep              vss                 vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=10u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmawake_p             awake               asleep              vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u

@@ -17,3 +17,18 @@ The first chain with the transistor bias cell gave 10.7 dB of minimum wideband g
 ===================================
 
 With two Nx 10 devices each for Qcas and the emitter follower, the wideband gain fell from 23 dB at 26 GHz to 15 dB at 30 GHz at typ, and the minimum was 9.7 dB at slow_hot (sp bench, schematic, bias cell on transistors and the self-test blocks as stand-ins). The 90 ohm load against about 70 fF of collector and base-collector capacitance puts a pole near 25 GHz. Qcas and the follower are now one Nx 10 device each, which gave 3 dB more at 30 GHz.
+
+3. Detector devices at the full supply in power-down
+====================================================
+
+The wake bench at typ reported vce_max_v = 2.02 V, then 2.00 V, against the 1.6 V limit (wake bench, schematic). In power-down the detector's ib is zero, and the collectors of its sense device xqsense and its mirror device xqbias were pulled to vdd by PMOS loads, with the emitters at ground. Each now sits under an sg13_hv NMOS cascode whose gate is the detector's cascode bias, which is held near 1.3 to 1.6 V in power-down. The same run then gave 1.39 V, on the emitter follower.
+
+4. Transient benches too slow for CI
+====================================
+
+With every block on transistors, a 2 ns run of the p1db bench took 42 s of CPU against 7 s with bench sources for the bias cell, and the first top bench did not finish in 40 minutes. The bias cell's parallel mirror units were separate PSP instances, and every bench forced a 1 ps step with gear integration at reltol 1e-4. Parallel units of one size are now one instance with m in the schematic. The benches use trapezoidal integration at reltol 1e-3 with a tighter truncation-error tolerance, and the tone is on only where a figure is measured. A 2 ns comparison at typ put the fundamental within 0.4 dB of the 1 ps gear run.
+
+5. Final amplitude read from too few points
+===========================================
+
+The first wake run at typ gave a settle error of 1.57 dB (wake bench, schematic). The awake run that sets the final amplitude had taken about 7 time points a carrier cycle under truncation-error control, so it read 83.5 mV against the 100 mV that the wake run, at 16 points a cycle, settled to. The awake run now has a 1.5 ps maximum step, and the cycle measurement refuses fewer than 10 points a cycle, so a coarse run fails instead of reading low. The same run then gave 0.27 dB.

@@ -43,7 +43,7 @@ The plan was reviewed against the specification before design work, by reading o
    * - R5
      - The follower's emitter floats toward vdd in power-down, and an 8 mA sink needs about 125 ns per pF to pull Cout back.
      - serious
-     - The sink is an sg13_hv NMOS. Cout is 0.25 pF, so the sink moves its charge in about 25 ns.
+     - The sink is an sg13_hv NMOS. Cout is 0.25 pF, so the 8 mA sink moves its charge in about 25 ns, which replaces the 15 ns hold or kick of the plan.
      - wake bench, wake and vce_max rows
    * - R6
      - gm_main drawn DC-coupled to port 1 forward-biases its base-collector junction.
@@ -89,4 +89,4 @@ The plan was reviewed against the specification before design work, by reading o
      - A start together with en_in skips the wake wait, so pass[0] can latch before the amplifier settles.
      - serious
      - The sequencer always waits WAKE cycles after start, whatever en_in is.
-     - top bench, where en_in rises 190 ns before start; the logic bench will add the case of start with en_in
+     - top bench, where en_in rises 160 ns before start; the case of start with en_in is listed for the logic bench, which is not built yet

@@ -1,0 +1,139 @@
+.. ==========================================================================
+.. datasheet.rst  trilna 24 to 30 GHz reconfigurable LNA
+.. ==========================================================================
+
+==============================================
+trilna, 24 to 30 GHz LNA with three-winding load
+==============================================
+
+1. Description
+==============
+
+trilna is the receive LNA of one element of a 5G millimetre-wave phased-array chip on IHP SG13G2. It amplifies 24 to 30 GHz from a 50 ohm feed into the channel's mixer, whose input is modelled as 50 ohm in parallel with 40 fF. The first stage is an npn13G2 cascode with inductive degeneration. Its load is a three-winding transformer: the primary (port 1) couples with k = 0.5 to two secondaries that are not coupled to each other, port 2 tuned low and port 3 tuned high, which places three poles and two zeros in Z11 (the three-winding transformer paper, Section II, equations (3) and (4)). Three switched gm cells read port 1 through a coupling capacitor, or port 2 or port 3 through their windings, into a shared cascode, a 90 ohm load and an emitter follower. The mode therefore changes without touching the input match, as in the reconfigurable LNA of the same paper, Section III-B.
+
+A PTAT bias cell with start-up feeds every block through mirrors and holds the cascode bases with followers. In power-down a keep-alive divider holds both cascode bases at 1.35 V. A square-law detector and a matched reference branch tap the output, and a StrongARM comparator compares the detector against a threshold that the tester sets. A SystemVerilog sequencer steps the three modes, strobes the comparator and reports three pass bits.
+
+The transformer, Lg and Le are one lumped coupled-inductor model with Q = 12 at 28 GHz, outside the drawn core. Everything else is kit transistors, resistors and capacitors.
+
+2. Ports
+========
+
+The top subcircuit is ``trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd vss``. Table 1 lists its ports.
+
+.. list-table:: Table 1. Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - rfin
+     - in
+     - RF, 50 ohm
+     - input, AC coupled inside
+   * - rfout
+     - out
+     - RF
+     - to the mixer input, AC coupled inside
+   * - vdd
+     - supply
+     - 1.9 to 2.1 V
+     - amplifier, bias, detector, comparator
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - low side of the level shifters and the comparator's output stage
+   * - vss
+     - ground
+     - 0 V
+     - one ground
+   * - en
+     - in
+     - vddd CMOS
+     - 1 wakes, 0 powers down
+   * - mode1, mode0
+     - in
+     - vddd CMOS
+     - band mode, Table 2
+   * - cmp_clk
+     - in
+     - vddd CMOS
+     - comparator strobe, rising edge latches
+   * - cmp
+     - out
+     - vddd CMOS
+     - 1 when det_out is below vthr, that is, when the output power is above the threshold
+   * - vthr
+     - in
+     - DC, 0.5 to 1.9 V
+     - comparator threshold
+   * - det_out, det_ref
+     - out
+     - DC
+     - detector and reference branch through 200 kohm each; det_out falls as output power rises
+
+3. Modes
+========
+
+Table 2 gives the band modes. An off gm cell has its mirror reference shorted by an sg13_hv NMOS switch.
+
+.. list-table:: Table 2. Band modes
+   :header-rows: 1
+
+   * - mode[1:0]
+     - Mode
+     - Cell on
+   * - 00
+     - wideband
+     - gm_main, port 1
+   * - 01
+     - low band
+     - gm_low, port 2
+   * - 10
+     - high band
+     - gm_high, port 3
+   * - 11
+     - wideband (reserved code)
+     - gm_main, port 1
+
+4. Self-test
+============
+
+The tester takes one offset at 27 C with the RF off, the ratio k = (det_ref - det_out)/(vdd - det_ref). A reading is v = (det_ref - det_out) - k (vdd - det_ref), and the reading law p = a + b L + c L^2 with L = log10(v / 1 V) maps it to dBm. The constants a, b and c in ``model/detector_law.json`` were set once from the typical schematic by ``make detector-law``. The pins settle through 200 kohm into the tester's capacitance (20 us into 100 pF), so the tester reads them after about 100 us.
+
+For the self-test the tester applies a 30 GHz tone and sets vthr = det_ref - k (vdd - det_ref) - v_thr, with v_thr 5 dB below the wideband reading. The sequencer then waits 12 cycles of its 100 MHz clock after start, whatever en_in is, and for each of wideband, low band and high band waits 6 cycles, strobes the comparator and stores cmp. A good part returns code 5 (wideband 1, low band 0, high band 1).
+
+5. Sizing
+=========
+
+Devices are sized from the fT and NFmin table of one npn13G2 against collector current density in ``sizing/`` (``make sizing``, typical model, Vce 1.0 V, 27 C). NFmin at 28 GHz is lowest, about 1.2 dB, near 3 to 4 mA/um2, where fT is about 170 GHz. Q1 is three Nx 10 devices at 6 mA (3.2 mA/um2), whose noise resistance of about 9 ohm makes the 50 ohm source cost under 0.1 dB against NFmin. Each gm cell is two Nx 10 devices at 4 mA, and Qcas and the follower are one Nx 10 device each, at 4 mA and 8 mA. The follower's sink is an sg13_hv NMOS mirror at 8 mA.
+
+.. figure:: ../sizing/npn13g2_ft_nfmin.png
+
+   Figure 1. fT and NFmin at 28 GHz of npn13G2 (Nx 1) against current density, from ``sizing/ft_nfmin.py``.
+
+The load was set by a search over Lg, Le, L1, L2, L3 and the port 2 and port 3 tank capacitors, at typ and slow_hot together, on the schematic. Table 3 lists the result.
+
+.. list-table:: Table 3. Lumped coils, Q = 12 at 28 GHz
+   :header-rows: 1
+
+   * - Coil
+     - Value
+   * - Lg, Le
+     - 188 pH, 61 pH
+   * - L1, L2, L3
+     - 900 pH, 520 pH, 100 pH
+   * - k12, k13, k23
+     - 0.5, 0.5, 0
+
+L1 is larger than the 250 to 350 pH of a tuned primary because port 1 carries only its devices' capacitance and no tank capacitor.
+
+6. Electrical characteristics
+=============================
+
+RESULTS_SECTION
+
+7. Not yet built
+================
+
+The behavioural model, the sequencer's self-checking bench, reset test and OpenROAD flow, the drawn core with its DRC, LVS and extracted simulation, and the four planted faults are not built yet. Each stands in ``signoff/pending``, and every row of the specification that depends on them is open.
