@@ -131,7 +131,229 @@ L1 is larger than the 250 to 350 pH of a tuned primary because port 1 carries on
 6. Electrical characteristics
 =============================
 
-RESULTS_SECTION
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 5106396, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. Every figure is from the schematic. The worst corner is named under Where.
+
+.. list-table:: Table 4. Electrical characteristics, schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Gain into the mixer load, 24 to 30 GHz
+     - at least 10
+     - 13.333
+     - dB
+     - slow_hot
+     - 13.333
+     - 22.863
+     - met on the schematic
+   * - Noise figure from .noise, 24 to 30 GHz
+     - at most 5
+     - 4.1501
+     - dB
+     - slow_hot
+     - 1.6448
+     - 4.1501
+     - met on the schematic
+   * - S11, 24 to 30 GHz
+     - at most -7
+     - -10.625
+     - dB
+     - fast_cold
+     - -11.507
+     - -10.625
+     - met on the schematic
+   * - Gain at 30 GHz, wideband mode less low-band mode
+     - at least 10
+     - 9.6187
+     - dB
+     - fast_cold
+     - 9.6187
+     - 12.547
+     - missed on the schematic
+   * - Least mu from 1 to 60 GHz, wideband mode
+     - at least 1
+     - 1.0038
+     -  
+     - fast_cold
+     - 1.0038
+     - 1.0056
+     - met on the schematic
+   * - Least mu from 1 to 60 GHz, low-band mode
+     - at least 1
+     - 1.004
+     -  
+     - fast_cold
+     - 1.004
+     - 1.0056
+     - met on the schematic
+   * - Least mu from 1 to 60 GHz, high-band mode
+     - at least 1
+     - 1.004
+     -  
+     - fast_cold
+     - 1.004
+     - 1.0057
+     - met on the schematic
+   * - Output amplitude against its final value, from 100 ns after enable
+     - at most 1
+     - 0.5044
+     - dB
+     - slow_hot
+     - 0.1817
+     - 0.5044
+     - met on the schematic
+   * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
+     - at most 1.6
+     - 1.6952
+     - V
+     - fast_cold
+     - 1.4517
+     - 1.6952
+     - missed on the schematic
+   * - Supply power in operation
+     - at most 60
+     - 36.495
+     - mW
+     - typ
+     - 36.495
+     - 36.495
+     - met on the schematic
+   * - Bias reference current 100 ns after enable from power-down, over its final value
+     - at least 0.9, at most 1.1
+     - 1
+     -  
+     - typ
+     - 1
+     - 1
+     - met on the schematic
+   * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
+     - at most 2
+     - 0.3956
+     - dB
+     - slow_hot
+     - 0.0025
+     - 0.3956
+     - met on the schematic
+   * - Output 1 dB compression point at 28 GHz
+     - at least -5
+     - -7.6037
+     - dBm
+     - slow_cold
+     - -7.6037
+     - -4.0125
+     - missed on the schematic (stretch)
+   * - Supply current in power-down at 85 C
+     - at most 10
+     - 3.0873
+     - uA
+     - fast_cold temp=85
+     - 1.6263
+     - 3.0873
+     - met on the schematic (stretch)
+   * - Whole circuit in transient, wideband gain at 28 GHz after wake
+     - at least 10
+     - 20.05
+     - dB
+     - typ
+     - 20.05
+     - 20.05
+     - met on the schematic
+   * - Whole circuit in transient, wideband gain at 28 GHz after wake
+     - at least 10
+     - 15.106
+     - dB
+     - slow_hot
+     - 15.106
+     - 23.135
+     - met on the schematic
+   * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
+     - at least 5, at most 5
+     - 5
+     -  
+     - typ
+     - 5
+     - 5
+     - met on the schematic
+   * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
+     - at least 5, at most 5
+     - 7
+     -  
+     - slow_hot
+     - 5
+     - 7
+     - missed on the schematic
+   * - Gain into the mixer load, 24 to 30 GHz, mismatch samples
+     - at least 10
+     - 17.282
+     - dB
+     - typ sample 2
+     - 17.282
+     - 19.552
+     - met on the schematic
+   * - Detector reading error at both ends of temperature after the 27 C offset, mismatch samples
+     - at most 2
+     - 0.4086
+     - dB
+     - typ temp=85 sample 3
+     - 0.0491
+     - 0.4086
+     - met on the schematic
+   * - Behavioural model against transistors, gain at 28 GHz, worst of the three modes
+     - at most 1
+     -  
+     - dB
+     -  
+     -  
+     -  
+     - not measured
+   * - Errors of the self-checking sequencer bench
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Sequencer outputs unknown after reset, in Icarus
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup or hold slack of the routed sequencer, slow corner
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup or hold slack of the routed sequencer, fast corner
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Routing and antenna violations of the routed sequencer
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+
+Four rows are open. Low-band rejection is 9.62 dB at fast_cold. The largest collector-emitter voltage is 1.70 V at fast_cold and 1.62 V at typ, on two detector devices at wake. The self-test reads code 7 at slow_hot and slow_cold, where the low-band bit passes. The stretch compression point is -7.6 dBm at slow_cold. Each is described in ``signoff/pending`` and in the design failure notes.
 
 7. Not yet built
 ================

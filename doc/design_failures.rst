@@ -32,3 +32,13 @@ With every block on transistors, a 2 ns run of the p1db bench took 42 s of CPU a
 ===========================================
 
 The first wake run at typ gave a settle error of 1.57 dB (wake bench, schematic). The awake run that sets the final amplitude had taken about 7 time points a carrier cycle under truncation-error control, so it read 83.5 mV against the 100 mV that the wake run, at 16 points a cycle, settled to. The awake run now has a 1.5 ps maximum step, and the cycle measurement refuses fewer than 10 points a cycle, so a coarse run fails instead of reading low. The same run then gave 0.27 dB.
+
+6. Detector locked asleep at 85 C
+=================================
+
+After fix 3, the det bench of a clean-clone run read 5.08 dB at slow_hot (schematic), and an operating point at typ and 85 C showed the same state. The first cascodes had their gates on the detector's cascode_bias, which is only 0.64 to 0.67 V at 85 C until the branch runs, so neither the sense device nor the mirror device could conduct and the wake-up latch never released. Both cascode gates are now on vdd. The next run gave 0.40 dB at slow_hot and at most 0.41 dB over the mismatch samples.
+
+7. Detector devices still above 1.6 V at wake
+=============================================
+
+With the cascode gates on vdd, xqsense and xqbias sit a threshold below vdd in power-down, 1.48 V at typ and 1.56 V at fast_cold, and rise for about 2 ns at wake to 1.62 V and 1.70 V (wake bench of the same run, schematic). The vce_max row is therefore open at typ and fast_cold. A larger drop between vdd and these collectors in power-down is needed, for example a second device in series or a gate voltage below vdd, without moving the wake-up latch's threshold.

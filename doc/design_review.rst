@@ -9,7 +9,7 @@ trilna design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by reading only. Table 1 lists each finding with its failing case, its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R11 come from the first review, and C1 to C3 from a second reading of the plan.
+Before design work the plan was checked against the specification by reading alone, with no simulation. Table 1 lists each finding with its failing case, its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R11 come from the first review, and C1 to C3 from a second reading of the plan.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1

@@ -53,7 +53,7 @@ Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four 
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, tester's threshold, self-test at 30 GHz
      - gain_db, selftest_code
-     - over 40 min (see section 3)
+     - 24 min
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C).
 
@@ -91,6 +91,6 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 
 The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1 (top: trtol 3), and keep the tone on only where a figure is measured. A 2 ns comparison at typ put the 28 GHz fundamental within 0.4 dB of a run with a fixed 1 ps step and gear integration at reltol 1e-4. The awake run of the wake bench and the stepped run of the det bench set a maximum step of 1.5 ps and 2.5 ps. The wake run itself and the top bench rely on truncation-error control, which gave 16 points a cycle in the wake run at typ; the top bench's gain reads its peak-to-peak swing without that check.
 
-The top bench is the longest single run. Its first form, with the tone on for 250 ns and trtol 1, had not finished after 40 minutes of CPU at typ. The whole CI is therefore well over the 150 CPU-minute aim of the plan, and it needs the cores of this machine to stay within its time limit.
+The top bench is the longest single run. Its first form, with the tone on for 250 ns, had not finished after 40 minutes of CPU at typ; the present form took 24 minutes at typ. XSPICE sets trtol back to 1 in a run with digital devices. The spec check of ``.ci/run`` at commit 5106396 took 1654 s on the 8 cores of this machine. Its CPU time, about 250 minutes, is well over the 150 CPU-minute aim of the plan, so on a machine with 2 cores the run would pass the 120-minute limit of CI. That is open.
 
 The wake bench starts from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The det bench leaves the tester's 100 pF off the pins, which changes only their settling. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC.
