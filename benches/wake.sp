@@ -28,8 +28,8 @@ vthr   vthr   0  1.4
 
 * 28 GHz tone, -30 dBm available
 * It starts 8 ns before the check window, because the run is charged by the
-* RF time step; the input network settles to the tone within 1 ns, and a
-* -30 dBm tone does not move the bias wake.
+* RF time step; in the awake run the output settled to the tone within
+* about 1 ns. The bias wake was not simulated with the tone on throughout.
 vgate  gate   0  pwl(0 0 {ton+92n} 0 {ton+92.05n} {1-awake} {ton+120n} {1-awake}) 
 bsrc   src    0  v = {tone_amp} * max(v(gate), {awake}) * sin(6.283185307 * 28e9 * time)
 rsrc   src    rfin  50

@@ -10,9 +10,10 @@
 .subckt coils gin gbase emit p1 p2 p2c p3 p3c vdd vss
 
 * Values come from a search over lg, le, l1, l2, l3 and the port 2 and
-* port 3 tank capacitors, at typ and slow_hot together: flat wideband gain,
-* S11 under -10.5 dB, low band 13.5 dB down at 30 GHz, high band within
-* 1 dB of wideband at 30 GHz. Port 1 carries no tank capacitor beyond its
+* port 3 tank capacitors, at typ and slow_hot together. It aimed at flat
+* wideband gain, S11 under -10.5 dB, low band 13.5 dB down at 30 GHz and
+* high band within 1 dB of wideband at 30 GHz; the sp bench gives the
+* figures reached. Port 1 carries no tank capacitor beyond its
 * devices, so L1 is larger than a tuned primary would be.
 .param q=12 f0=28e9
 .param lg=188p le=61p l1=900p l2=520p l3=100p k12=0.5 k13=0.5
