@@ -45,9 +45,13 @@ detector-law: build
 # Simulation and sign-off
 # --------------------------------------------------------------------------
 
-# every bench once at the typical corner, schematic
+# every bench once at the typical corner; a missed row fails at the end
 sim: build
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typ | grep -v '^row '; done
+	@status=0; \
+	for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 pytest: venv
 	$(PY) -m pytest -q tests

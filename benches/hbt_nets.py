@@ -90,6 +90,31 @@ def pairs(top="trilna", instance="xdut", top_nodes=None, folder=CIRCUITS):
     return found
 
 
+def column(net):
+    return "vss" if net in GROUNDS else net
+
+
+def largest_vce(table, found):
+    """Largest collector-emitter voltage over a run, and its (collector, emitter) pair."""
+    if not found:
+        raise ValueError("no HBT to judge")
+    length = len(table["time"])
+    zero = [0.0] * length
+    worst, worst_pair = None, None
+    for collector, emitter in found:
+        high = zero if collector in GROUNDS else table[collector]
+        low = zero if emitter in GROUNDS else table[emitter]
+        if len(high) != length or len(low) != length:
+            raise ValueError(f"columns of {collector} or {emitter} do not match the time axis")
+        vce = [h - l for h, l in zip(high, low)]
+        if any(value != value for value in vce):
+            raise ValueError(f"Vce of {collector}, {emitter} is not a number")
+        peak = max(vce)
+        if worst is None or peak > worst:
+            worst, worst_pair = float(peak), (collector, emitter)
+    return worst, worst_pair
+
+
 def node(name):
     return "0" if name in GROUNDS else name
 

@@ -5,6 +5,8 @@
 .include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
+.include benches/vce_save.inc
+.save v(rfout) v(amp)
 
 * supplies
 vdd    vdd    0  {vdd}
@@ -38,9 +40,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3 trtol=1
-save v(rfout) v(amp)
 tran 10p 13n
 wrdata p1db.txt v(rfout) v(amp)
+wrdata vce.txt all
 .endc
 
 .end

@@ -19,14 +19,10 @@ CHECK      = 100e-9
 FINAL_SPAN = 2e-9
 
 
-def column(net):
-    return "vss" if net in hbt_nets.GROUNDS else net
-
-
 def figures(folder):
     folder = Path(folder)
     found = hbt_nets.pairs()
-    nets = sorted({column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
+    nets = sorted({hbt_nets.column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
     wake = measure.read_table(folder / "wake.txt", ["time", "rfout", "xdut.xcore.vcas1"] + nets)
     final = measure.read_table(folder / "final.txt", ["time", "v(rfout)"])
 
@@ -38,13 +34,7 @@ def figures(folder):
     error = measure.settle_error_db(wake["time"], wake["rfout"], TONE, ENABLE + CHECK, final_amplitude)
 
     # largest collector-emitter voltage
-    zero = np.zeros_like(wake["time"])
-    worst, worst_pair = -np.inf, None
-    for collector, emitter in found:
-        vce = (zero if collector in hbt_nets.GROUNDS else wake[collector]) - \
-              (zero if emitter in hbt_nets.GROUNDS else wake[emitter])
-        if vce.max() > worst:
-            worst, worst_pair = float(vce.max()), (collector, emitter)
+    worst, worst_pair = hbt_nets.largest_vce(wake, found)
 
     before = wake["time"] <= ENABLE
     return {

@@ -182,8 +182,8 @@ xrkeep2b       vcas2           vss             vss                             r
 * Outputs, 20 uA per unit
 * --------------------------------------------------------------------------
 
-* ib_in
-xmin1          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
+* ib_in, 240 uA for 7.2 mA in Q1
+xmin1          ib_in           mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=12
 
 * ib_buf
 xmbuf1         ib_buf          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
@@ -192,7 +192,7 @@ xmbuf1         ib_buf          mirror_gate     vdd             vdd             s
 xmdet1         ib_det          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=5
 
 * switched outputs
-* ib_main, ib_low and ib_high, 200 uA each, have a gate line of their own, fed from
+* ib_main, ib_low and ib_high, 240 uA each, have a gate line of their own, fed from
 * the sink line. A short on one output then moves only its own line. Each
 * diode is 4 % wider than a unit to cancel the channel-length modulation of
 * the two extra mirror stages.
@@ -201,18 +201,18 @@ xmdet1         ib_det          mirror_gate     vdd             vdd             s
 xmmainsink1    main_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmmaindiode    main_gate       main_gate       vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmmainoff      main_gate       en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmmain1        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
+xmmain1        ib_main         main_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=12
 
 * ib_low
 xmlowsink1     low_gate        sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmlowdiode     low_gate        low_gate        vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmlowoff       low_gate        en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmlow1         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
+xmlow1         ib_low          low_gate        vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=12
 
 * ib_high
 xmhighsink1    high_gate       sink_gate       vss             vss             sg13_hv_nmos  w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u m=2
 xmhighdiode    high_gate       high_gate       vdd             vdd             sg13_hv_pmos  w=12.5u l=0.5u as=3.75p ad=3.75p ps=25.6u pd=25.6u
 xmhighoff      high_gate       en_h            vdd             vdd             sg13_hv_pmos  w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmhigh1        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=10
+xmhigh1        ib_high         high_gate       vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=12
 
 .ends bias

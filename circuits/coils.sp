@@ -9,14 +9,18 @@
 
 .subckt coils gin gbase emit p1 p2 p2c p3 p3c vdd vss
 
-* Values come from a search over lg, le, l1, l2, l3 and the port 2 and
-* port 3 tank capacitors, at typ and slow_hot together. It aimed at flat
-* wideband gain, S11 under -10.5 dB, low band 13.5 dB down at 30 GHz and
-* high band within 1 dB of wideband at 30 GHz; the sp bench gives the
-* figures reached. Port 1 carries no tank capacitor beyond its
-* devices, so L1 is larger than a tuned primary would be.
+* l1, l2, l3, k12, k13 and the three tank capacitors come from a search at
+* all four corners, with the ports' device admittances taken from the
+* transistor circuit and the load solved as a linear network, each point
+* also with 12 fF more on every port for the drawn core. It aimed at the
+* highest least wideband gain with at most 3 dB of ripple, low band 13 dB
+* down at 30 GHz and high band within 1.5 dB of wideband at 30 GHz; the sp
+* bench gives the figures reached. Port 1 carries about 230 fF of device
+* capacitance (gm_main through Cc, Q2), so a tuned primary would need
+* under 150 pH, and the search kept L1 near a choke and let the
+* secondaries shape the band.
 .param q=12 f0=28e9
-.param lg=188p le=61p l1=900p l2=520p l3=100p k12=0.5 k13=0.5
+.param lg=188p le=61p l1=1400p l2=390p l3=170p k12=0.3 k13=0.4
 
 * input coils
 lg    gin    lgr    {lg}

@@ -4,7 +4,7 @@
 
 .subckt gm_stage p1 p2 p2c p3 p3c vcas2 ib_main ib_low ib_high
 + m1_h m1b_h m0_h m0b_h outc vdd vss
-.param c1w=3u c2w=2.2u c3w=13.2u
+.param c1w=5.2u c2w=4.1u c3w=2u
 
 * ------------------------------------------------------------------------
 * gm_main, reads port 1 through Cc
@@ -14,7 +14,7 @@
 * 1 pF against the cell's 100 fF input costs about 1 dB
 xcc    p1       gmb      cap_cmim  w=25.8u  l=25.8u
 
-* bias, 20:1 mirror from 200 uA
+* bias, 20:1 mirror from 240 uA
 xqrm   ib_main  refmb    vss    vss  npn13G2  Nx=1
 xrcm   ib_main  refmb    vss    rhigh  w=0.5u  l=14.3u
 xrfm   ib_main  gmb      vss    rhigh  w=1u    l=1.45u
@@ -69,13 +69,13 @@ xc3    p3       vss      cap_cmim  w={c3w}  l={c3w}
 * shared cascode and load
 * ------------------------------------------------------------------------
 
-* Qcas at 4 mA in one Nx 10 device, 6.3 mA/um2, to halve its collector
+* Qcas at 4.8 mA in one Nx 10 device, 7.6 mA/um2, to halve its collector
 * capacitance on the load, whose pole sets the gain at 30 GHz
 xqcas  outc     vcas2    cc     vss  npn13G2  Nx=10
 xccas  vcas2    vss      cap_cmim  w=36.5u  l=36.5u
 
-* RL about 90 ohm keeps I*RL at or below 0.40 V at 27 C, so Qcas and the
-* follower keep their headroom at every corner
-xrl    vdd      outc     vss    rppd  w=12u  l=4u
+* RL about 75 ohm at 4.8 mA keeps I*RL at or below 0.40 V at 27 C, so
+* Qcas and the follower keep their headroom at every corner
+xrl    vdd      outc     vss    rppd  w=14.4u  l=4u
 
 .ends gm_stage

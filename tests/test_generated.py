@@ -37,3 +37,44 @@ def test_hbt_pairs_reject_port_count(tmp_path):
     except ValueError:
         return
     raise AssertionError("a wrong port count must fail")
+
+
+# --------------------------------------------------------------------------
+# Largest Vce
+# --------------------------------------------------------------------------
+
+def vce_table():
+    return {"time": [0.0, 1.0, 2.0],
+            "c1": [1.2, 1.55, 1.3], "e1": [0.0, 0.1, 0.0],
+            "c2": [1.0, 1.1, 1.62], "e2": [0.1, 0.1, 0.1]}
+
+
+def test_largest_vce_known_answer():
+    value, pair = hbt_nets.largest_vce(vce_table(), [("c1", "e1"), ("c2", "e2")])
+    assert abs(value - 1.52) < 1e-12 and pair == ("c2", "e2")
+
+
+def test_largest_vce_whichever_order():
+    forward = hbt_nets.largest_vce(vce_table(), [("c1", "e1"), ("c2", "e2")])
+    backward = hbt_nets.largest_vce(vce_table(), [("c2", "e2"), ("c1", "e1")])
+    assert forward == backward
+
+
+def test_largest_vce_sign_and_ground():
+    table = vce_table()
+    # emitter at ground reads the collector alone; a swapped pair reads negative
+    assert hbt_nets.largest_vce(table, [("c1", "vss")])[0] == 1.55
+    assert hbt_nets.largest_vce(table, [("e1", "c1")])[0] < 0
+
+
+def test_largest_vce_rejects_bad_input():
+    table = vce_table()
+    for found, bad in (([], table),
+                       ([("c3", "e1")], table),
+                       ([("c1", "e1")], dict(table, c1=[1.0, 1.0])),
+                       ([("c1", "e1")], dict(table, c1=[1.0, float("nan"), 1.0]))):
+        try:
+            hbt_nets.largest_vce(bad, found)
+        except (ValueError, KeyError):
+            continue
+        raise AssertionError(f"{found} must fail")
