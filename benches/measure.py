@@ -154,9 +154,12 @@ def noise_figure_db(input_noise, source_resistance=50.0):
 # --------------------------------------------------------------------------
 
 def cycle_amplitude(time, voltage, frequency):
-    """Half the peak-to-peak value in each whole carrier cycle.
+    """Amplitude of the carrier in each whole cycle.
 
-    Returns the centre time of each cycle and its amplitude.
+    Each cycle's samples are fitted by least squares with an offset and the
+    carrier's cosine and sine, so the figure does not depend on whether a
+    time point falls on the peak. Returns the centre time of each cycle and
+    its amplitude.
     """
     time = _array(time, "time")
     voltage = _array(voltage, "voltage")
@@ -175,9 +178,11 @@ def cycle_amplitude(time, voltage, frequency):
         inside = (time >= start) & (time < start + period)
         if np.count_nonzero(inside) < MIN_POINTS_PER_CYCLE:
             raise ValueError(f"fewer than {MIN_POINTS_PER_CYCLE} points in a carrier cycle")
-        window = voltage[inside]
+        phase = 2 * np.pi * frequency * time[inside]
+        basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+        coefficients, *_ = np.linalg.lstsq(basis, voltage[inside], rcond=None)
         centres.append(start + period / 2)
-        amplitudes.append((window.max() - window.min()) / 2)
+        amplitudes.append(math.hypot(coefficients[1], coefficients[2]))
     return np.array(centres), np.array(amplitudes)
 
 

@@ -47,13 +47,16 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 
 * wake from power-down
-tran 10p 115n
+* Both runs take the same 2.5 ps step cap, because the amplitude that a run
+* reads depends on its step; halving the cap moved the settle error by
+* 0.01 dB at slow_cold.
+tran 10p 115n 0 2.5p
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
 alterparam awake=1
 reset
-tran 10p 6n 0 1.5p
+tran 10p 6n 0 2.5p
 wrdata final.txt v(rfout)
 .endc
 

@@ -190,3 +190,11 @@ def test_compression_point_rejects_bad_input():
         measure.compression_point([-10, -20, -30], [5, 0, -10])           # falling input
     with pytest.raises(ValueError):
         measure.compression_point([-30, -20], [-10, 0])                   # too few
+
+
+def test_cycle_amplitude_does_not_depend_on_sampling():
+    # 14 points a cycle with a phase that keeps the samples off the peaks
+    time = np.arange(0, 2e-9, 1 / 28e9 / 14) + 0.3e-12
+    voltage = 0.2 + 0.08 * np.sin(2 * np.pi * 28e9 * time + 0.11)
+    _, amplitudes = measure.cycle_amplitude(time, voltage, 28e9)
+    assert np.allclose(amplitudes, 0.08, rtol=1e-6)
