@@ -1,0 +1,646 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# lna_core.py  gdstk layout of the trilna amplifier core
+# ==========================================================================
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, 'build', 'layout')
+PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+
+
+# --------------------------------------------------------------------------
+# One PCell into one GDS, run under $PYTHON_EXE
+# --------------------------------------------------------------------------
+
+def write_pcell(kind, name, params, path):
+    lib_path = os.path.join(PDK, 'ihp-sg13g2', 'libs.tech', 'klayout', 'python')
+    sys.path[:0] = [lib_path, os.path.join(lib_path, 'pycell4klayout-api', 'source', 'python')]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcell = layout.create_cell(kind, 'SG13_dev', params)
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    top.flatten(-1, True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(top.cell_index())
+    layout.write(path, options)
+
+
+if __name__ == '__main__' and sys.argv[1:2] == ['--pcell']:
+    write_pcell(sys.argv[2], sys.argv[3], json.loads(sys.argv[4]), sys.argv[5])
+    sys.exit(0)
+
+import gdstk  # noqa: E402
+
+
+# --------------------------------------------------------------------------
+# Layers and rules
+# --------------------------------------------------------------------------
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+TGO = (44, 0)
+MIM = (36, 0)
+
+# metal index 1 to 5, then TopMetal1 (6) and TopMetal2 (7)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+
+# via k joins metal k and k+1: cut, space, lower and upper enclosure
+CUT = {1: (0.19, 0.29, 0.06, 0.06), 2: (0.19, 0.29, 0.06, 0.06), 3: (0.19, 0.29, 0.06, 0.06),
+       4: (0.19, 0.29, 0.06, 0.06), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
+MIN_WIDTH = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 0.4, 6: 1.64, 7: 2.0}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    if x1 > x0 and y1 > y0:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, k, x0, y0, x1, y1):
+    """Fill a box that already holds the enclosures with an array of via k."""
+    size, space, _, _ = CUT[k]
+    nx = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+    ny = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
+    left = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+    bottom = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            rect(cell, VIA[k], x, y, x + size, y + size)
+
+
+def via(cell, x, y, lo, hi, w=0.4, h=None):
+    """Pads on metals lo to hi centred on (x, y), with the cuts between them."""
+    h = w if h is None else h
+    if lo > hi:
+        lo, hi = hi, lo
+    for m in range(lo, hi + 1):
+        a = max(w, MIN_WIDTH[m]) / 2
+        b = max(h, MIN_WIDTH[m]) / 2
+        rect(cell, METAL[m], x - a, y - b, x + a, y + b)
+    for k in range(lo, hi):
+        size, _, enc_lo, enc_hi = CUT[k]
+        a = min(max(w, MIN_WIDTH[k]) / 2 - enc_lo, max(w, MIN_WIDTH[k + 1]) / 2 - enc_hi)
+        b = min(max(h, MIN_WIDTH[k]) / 2 - enc_lo, max(h, MIN_WIDTH[k + 1]) / 2 - enc_hi)
+        a, b = max(a, size / 2), max(b, size / 2)
+        cuts(cell, k, x - a, y - b, x + a, y + b)
+
+
+def label(cell, m, x, y, text):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[m][0], texttype=25))
+
+
+# --------------------------------------------------------------------------
+# Kit devices
+# --------------------------------------------------------------------------
+
+LIBRARY = gdstk.Library('lna_core', unit=1e-6, precision=1e-9)
+CELLS = {}
+
+
+def pcell(kind, **params):
+    """A kit PCell, made once under $PYTHON_EXE and read back as a flat cell."""
+    text = '_'.join(f'{key}{value}' for key, value in sorted(params.items()))
+    name = re.sub(r'[^A-Za-z0-9_]', 'p', f'{kind}_{text}') if text else kind
+    if name in CELLS:
+        return CELLS[name]
+    folder = os.path.join(BUILD, 'pcells')
+    path = os.path.join(folder, name + '.gds')
+    if not os.path.exists(path):
+        os.makedirs(os.path.join(folder, 'tmp'), exist_ok=True)
+        # The PCell library writes into $TMPDIR, so each run gets the folder alone.
+        env = dict(os.environ, TMPDIR=os.path.join(folder, 'tmp'))
+        python = os.environ.get('PYTHON_EXE', 'python3')
+        subprocess.run([python, os.path.abspath(__file__), '--pcell', kind, name,
+                        json.dumps(params), path], env=env, check=True)
+    source = gdstk.read_gds(path).cells[0]
+    cell = gdstk.Cell(name)
+    # The ntap's own nBuLay notches the one that the deck grows under wide wells.
+    cell.add(*[p for p in source.polygons if not (kind == 'ntap1' and p.layer == 32)])
+    LIBRARY.add(cell)
+    CELLS[name] = cell
+    return cell
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(set(found))
+
+
+class Macro:
+    """A device or an array with its own cell and its pins (name, x, y, metal, side, width)."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        LIBRARY.add(self.cell)
+        self.pins = []
+        self.hv = False
+        self.well = None
+
+    def pin(self, name, x, y, metal, side, width=None):
+        self.pins.append((name, x, y, metal, side, width))
+
+    def box(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+def unique(name):
+    base, n = name, 1
+    while name in CELLS:
+        n += 1
+        name = f'{base}_{n}'
+    CELLS[name] = None
+    return name
+
+
+def mos(kind, w, l, ng=1):
+    """MOS with its gate contact and source at the bottom, drain at the top."""
+    key = f'm_{kind}_{w}_{l}_{ng}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w=f'{w}u', l=f'{l}u', ng=ng)
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    strips = [b for b in boxes(device, METAL[1])]
+    gates = boxes(device, GATPOLY)
+    finger = strips[0][3]
+    sources, drains = strips[0::2], strips[1::2]
+
+    # gate bar and contact
+    gx = gates[0][0] - 0.95
+    rect(cell, GATPOLY, gx - 0.15, -0.75, gates[-1][2], -0.45)
+    for g in gates:
+        rect(cell, GATPOLY, g[0], -0.45, g[2], g[1])
+    rect(cell, CONT, gx - 0.08, -0.68, gx + 0.08, -0.52)
+    rect(cell, METAL[1], gx - 0.2, -0.8, gx + 0.2, -0.4)
+    macro.pin('g', gx, -0.6, 1, 'bottom')
+
+    # source bus below, drain bus above
+    for s in sources:
+        rect(cell, METAL[1], s[0], -1.25, s[2], s[1] + 0.1)
+    rect(cell, METAL[1], sources[0][0], -1.55, sources[-1][2], -1.25)
+    sx = (sources[0][0] + sources[0][2]) / 2
+    macro.pin('s', sx, -1.4, 1, 'bottom')
+    for d in drains:
+        rect(cell, METAL[1], d[0], d[3] - 0.1, d[2], finger + 0.45)
+    rect(cell, METAL[1], drains[0][0], finger + 0.45, drains[-1][2], finger + 0.75)
+    dx = (drains[0][0] + drains[-1][2]) / 2
+    macro.pin('d', dx, finger + 0.6, 1, 'top')
+
+    macro.hv = kind.endswith('HV')
+    macro.pmos = kind.startswith('pmos')
+    wells = boxes(device, NWELL)
+    macro.well = wells[0] if wells else None
+    CELLS[key] = macro
+    return macro
+
+
+def tap(kind):
+    """ptap1 to vss or ntap1 to its well, one pin at each side."""
+    key = f't_{kind}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w='1u', l='1u') if kind == 'ntap1' else pcell(kind)
+    macro = Macro(unique(key))
+    macro.cell.add(gdstk.Reference(device))
+    x0, y0, x1, y1 = boxes(device, ACTIV)[0]
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    rect(macro.cell, METAL[1], cx - 0.2, y0 - 0.6, cx + 0.2, y1 + 0.6)
+    macro.pin('t', cx, y0 - 0.4, 1, 'bottom')
+    macro.pin('t', cx, y1 + 0.4, 1, 'top')
+    macro.well = (x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7) if kind == 'ntap1' else None
+    CELLS[key] = macro
+    return macro
+
+
+def npn(pins='ctbb'):
+    """One npn13G2 with Nx=1: collector and emitter at the top, base at the bottom."""
+    key = 'q_single'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    rect(cell, METAL[1], -0.925, 1.01, 1.6, 1.25)
+    rect(cell, METAL[1], 1.2, 1.01, 1.6, 2.0)
+    macro.pin('c', 1.4, 1.8, 1, 'top')
+    rect(cell, METAL[1], -1.6, -1.26, 0.975, -1.02)
+    rect(cell, METAL[1], -1.6, -2.0, -1.2, -1.02)
+    macro.pin('b', -1.4, -1.8, 1, 'bottom')
+    macro.pin('e', 0.0, 0.0, 2, 'top')
+    CELLS[key] = macro
+    return macro
+
+
+def resistor(kind, w, l, segments=1):
+    """rppd or rhigh, as equal straight segments in series; a at the bottom."""
+    key = f'r_{kind}_{w}_{l}_{segments}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w=f'{w}u', l=f'{snap(l / segments)}u')
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    cell = macro.cell
+    low, high = boxes(device, METAL[1])[:2]
+    pitch = snap(w + 1.4)
+    for i in range(segments):
+        cell.add(gdstk.Reference(device, (i * pitch, 0)))
+    for i in range(segments - 1):
+        c = high if i % 2 == 0 else low
+        rect(cell, METAL[1], i * pitch + c[0], c[1], (i + 1) * pitch + c[2], c[3])
+    cx = (low[0] + low[2]) / 2
+    cy_low, cy_high = (low[1] + low[3]) / 2, (high[1] + high[3]) / 2
+    via(cell, cx, cy_low, 1, 1)
+    macro.pin('a', cx, cy_low, 1, 'bottom')
+    end = (segments - 1) * pitch + cx
+    if segments % 2:
+        via(cell, end, cy_high, 1, 1)
+        macro.pin('b', end, cy_high, 1, 'top')
+    else:
+        via(cell, end, cy_low, 1, 1)
+        macro.pin('b', end, cy_low, 1, 'bottom')
+    CELLS[key] = macro
+    return macro
+
+
+def capacitor(w, pins=1):
+    """cap_cmim with the top plate taken up and out on TopMetal1, the bottom plate down on Metal5."""
+    key = f'c_{w}_{pins}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('cmim', w=f'{w}u', l=f'{w}u')
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    for i in range(pins):
+        x = w * (i + 1) / (pins + 1)
+        rect(cell, METAL[6], x - 1.0, w - 1.5, x + 1.0, w + 3.4)
+        via(cell, x, w + 2.4, 2, 6, 1.0)
+        macro.pin('t', x, w + 2.4, 2, 'top', 1.0)
+        rect(cell, METAL[5], x - 1.0, -3.4, x + 1.0, 0)
+        via(cell, x, -2.4, 2, 5, 1.0)
+        macro.pin('b', x, -2.4, 2, 'bottom', 1.0)
+    CELLS[key] = macro
+    return macro
+
+
+# --------------------------------------------------------------------------
+# Rows, channels and trunks
+# --------------------------------------------------------------------------
+
+class Row:
+    """Macros left to right on a common bottom edge, with the nets of their pins."""
+
+    def __init__(self, hv=False, x=0.0):
+        self.items = []
+        self.cursor = x
+        self.hv = hv
+        self.y = 0.0
+
+    def add(self, macro, nets, gap=0.4, well=None, x=None):
+        x0, y0, x1, y1 = macro.box()
+        if x is not None:
+            self.cursor = x
+        elif self.items:
+            self.cursor += gap
+        self.items.append(dict(macro=macro, x=self.cursor - x0, y=-y0, nets=nets, well=well,
+                               hv=self.hv))
+        self.cursor += x1 - x0
+        return self
+
+    def skip(self, dx):
+        self.cursor += dx
+        return self
+
+    def merge(self, other, dx):
+        for it in other.items:
+            self.items.append(dict(it, x=it['x'] + dx))
+        self.items.sort(key=lambda it: it['x'] + it['macro'].box()[0])
+        return self
+
+    def height(self):
+        return max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
+
+    def extent(self, items=None):
+        items = self.items if items is None else items
+        lefts = [it['macro'].box()[0] + it['x'] for it in items]
+        rights = [it['macro'].box()[2] + it['x'] for it in items]
+        return min(lefts), max(rights)
+
+
+class Chip:
+    """Rows stacked bottom to top, with a channel of Metal3 tracks under and over each
+    row, Metal2 stubs from pins to tracks, and Metal4 trunks between channels."""
+
+    SPACE = 0.45
+
+    def __init__(self, name, widths, power=('vdd', 'vss')):
+        self.cell = gdstk.Cell(name)
+        LIBRARY.add(self.cell)
+        self.rows = []
+        self.widths = widths
+        self.power = power
+        self.trunks = {}
+        self.ports = {}
+        self.left = self.right = 0.0
+
+    def width(self, net):
+        return self.widths.get(net, 0.3)
+
+    def net_pins(self):
+        pins = []
+        for r, row in enumerate(self.rows):
+            for it in row.items:
+                for name, x, y, metal, side, width in it['macro'].pins:
+                    net = it['nets'].get(name)
+                    if net is None:
+                        raise SystemExit(f'pin {name} of {it["macro"].cell.name} has no net')
+                    if net == '-':
+                        continue
+                    channel = r + 1 if side == 'top' else r
+                    pins.append(dict(net=net, x=x + it['x'], y=y + it['y'], metal=metal,
+                                     channel=channel, side=side, row=row,
+                                     width=width or 0.3))
+        return pins
+
+    def build(self, trunk_x, left, right, trunk_pitch=1.2):
+        """Place the rows and draw every channel; trunk_x fixes some trunks' x."""
+        pins = self.net_pins()
+        channels = {}
+        for p in pins:
+            channels.setdefault(p['channel'], []).append(p)
+        spread = {}
+        for p in pins:
+            spread.setdefault(p['net'], set()).add(p['channel'])
+        for net, where in spread.items():
+            if len([p for p in pins if p['net'] == net]) < 2 and net not in self.ports:
+                raise SystemExit(f'net {net} has a single pin')
+
+        # trunk columns
+        self.left, self.right = left, right
+        cursor = {'left': left - 1.5, 'right': right + 1.5}
+        trunk = {}
+        for net in sorted(spread):
+            if net in trunk_x:
+                trunk[net] = [trunk_x[net]]
+            elif net in self.power:
+                w = self.width(net) * 3
+                trunk[net] = []
+                for side, sign in (('left', -1), ('right', 1)):
+                    cursor[side] += sign * w / 2
+                    trunk[net].append(cursor[side])
+                    cursor[side] += sign * (w / 2 + trunk_pitch)
+        for net in sorted(spread):
+            if net in trunk or (len(spread[net]) < 2 and net not in self.ports):
+                continue
+            xs = [p['x'] for p in pins if p['net'] == net]
+            side = 'left' if sum(xs) / len(xs) < (left + right) / 2 else 'right'
+            sign = -1 if side == 'left' else 1
+            trunk[net] = [cursor[side]]
+            cursor[side] += sign * trunk_pitch
+        self.trunk = trunk
+        self.outer = (cursor['left'] - 1.0, cursor['right'] + 1.0)
+
+        # tracks level by level, upward, with the vertical constraints of stubs
+        y = 0.0
+        self.track_y = {}
+        for c in range(len(self.rows) + 1):
+            if c > 0:
+                row = self.rows[c - 1]
+                row.y = y
+                y += row.height()
+            levels = self.assign(channels.get(c, []), trunk)
+            y += 0.9
+            for level in levels:
+                h = max(self.width(net) for net, _, _ in level)
+                for net, x0, x1 in level:
+                    self.track_y[(c, net)] = (y + h / 2, x0, x1)
+                y += h + self.SPACE
+            y += 0.9 - self.SPACE if levels else 1.1
+        self.height = y
+
+        self.draw_rows()
+        for p in pins:
+            self.draw_pin(p)
+        for net, xs in trunk.items():
+            ys = [ty for (c, n), (ty, _, _) in self.track_y.items() if n == net]
+            if net in self.ports:
+                edge = self.ports[net][0]
+                ys.append(self.height + 1.0 if edge == 'top' else -1.0)
+            w = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+            for x in xs:
+                rect(self.cell, METAL[4], x - w / 2, min(ys) - w / 2, x + w / 2, max(ys) + w / 2)
+        for (c, net), (ty, x0, x1) in self.track_y.items():
+            w = self.width(net)
+            rect(self.cell, METAL[3], x0, ty - w / 2, x1, ty + w / 2)
+            for x in trunk.get(net, []):
+                tw = max(0.4, self.width(net) * 3 if net in self.power else w)
+                cuts(self.cell, 3, x - tw / 2 + 0.06, ty - w / 2 + 0.06, x + tw / 2 - 0.06, ty + w / 2 - 0.06)
+
+    def assign(self, pins, trunk):
+        nets = {}
+        for p in pins:
+            a, b = p['x'] - p['width'] / 2, p['x'] + p['width'] / 2
+            lo, hi = nets.get(p['net'], (a, b))
+            nets[p['net']] = (min(lo, a), max(hi, b))
+        for net in nets:
+            lo, hi = nets[net]
+            for x in trunk.get(net, []):
+                tw = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+                lo, hi = min(lo, x - tw / 2), max(hi, x + tw / 2)
+            if hi - lo < 0.8:
+                lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+            nets[net] = (lo, hi)
+        below = {net: set() for net in nets}
+        ups = [p for p in pins if p['side'] == 'top']
+        downs = [p for p in pins if p['side'] == 'bottom']
+        for p in ups:
+            for q in downs:
+                if p['net'] != q['net'] and abs(p['x'] - q['x']) < (p['width'] + q['width']) / 2 + 0.35:
+                    below[q['net']].add(p['net'])
+        levels, done = [], set()
+        while len(done) < len(nets):
+            ready = sorted((n for n in nets if n not in done and below[n] <= done),
+                           key=lambda n: nets[n][0])
+            if not ready:
+                raise SystemExit(f'stub cycle among {sorted(set(nets) - done)}')
+            level, end = [], None
+            for n in ready:
+                lo, hi = nets[n]
+                if end is None or lo > end + 0.6:
+                    level.append((n, lo, hi))
+                    end = hi
+            levels.append(level)
+            done |= {n for n, _, _ in level}
+        return levels
+
+    def draw_rows(self):
+        for row in self.rows:
+            for it in row.items:
+                self.cell.add(gdstk.Reference(it['macro'].cell, (snap(it['x']), snap(it['y'] + row.y))))
+            runs, wells = [], []
+            for it in row.items:
+                if it['hv'] and runs and runs[-1][-1]['hv']:
+                    runs[-1].append(it)
+                elif it['hv']:
+                    runs.append([it])
+                else:
+                    runs.append([it])
+                well = it['macro'].well
+                if it['well'] is None or well is None:
+                    wells.append(None)
+                    continue
+                box = [well[0] + it['x'], well[1] + it['y'], well[2] + it['x'], well[3] + it['y']]
+                if wells and wells[-1] is not None and wells[-1][0] == it['well']:
+                    g = wells[-1][1]
+                    wells[-1][1] = [min(g[0], box[0]), min(g[1], box[1]), max(g[2], box[2]), max(g[3], box[3])]
+                else:
+                    wells.append([it['well'], box])
+            for run in runs:
+                if run[0]['hv']:
+                    x0, x1 = row.extent(run)
+                    rect(self.cell, TGO, x0 - 0.4, row.y - 0.4, x1 + 0.4, row.y + row.height() + 0.4)
+            for group in wells:
+                if group is not None:
+                    x0, y0, x1, y1 = group[1]
+                    rect(self.cell, NWELL, x0, y0 + row.y, x1, y1 + row.y)
+
+    def draw_pin(self, p):
+        row = p['row']
+        x, y = p['x'], p['y'] + row.y
+        ty, _, _ = self.track_y[(p['channel'], p['net'])]
+        w = p['width']
+        tw = self.width(p['net'])
+        if p['metal'] != 2:
+            via(self.cell, x, y, p['metal'], 2, max(w, 0.4))
+        rect(self.cell, METAL[2], x - w / 2, min(y, ty - tw / 2), x + w / 2, max(y, ty + tw / 2))
+        cuts(self.cell, 2, x - w / 2 + 0.06, ty - tw / 2 + 0.06, x + w / 2 - 0.06, ty + tw / 2 - 0.06)
+
+    def finish(self):
+        """Port pads and labels at the edges."""
+        for net, (edge, metal) in self.ports.items():
+            x = self.trunk[net][0]
+            y = self.height + 1.0 if edge == 'top' else -1.0
+            w = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+            if metal > 4:
+                via(self.cell, x, y, 4, metal, max(w, 2.0))
+            label(self.cell, metal, x, y, net)
+
+
+# --------------------------------------------------------------------------
+# Level shifters, vddd to vdd
+# --------------------------------------------------------------------------
+
+def level_shifter(n):
+    # device   (kind, w, l, ng) of xm<channel>_<device>
+    sizes = {
+        'inv_p':  ('pmos',   1.0, 0.13, 1),
+        'inv_n':  ('nmos',   0.5, 0.13, 1),
+        'pull':   ('nmosHV', 8.0, 0.45, 2),
+        'pull_n': ('nmosHV', 8.0, 0.45, 2),
+        'hold':   ('pmosHV', 1.5, 0.45, 1),
+        'hold_n': ('pmosHV', 1.5, 0.45, 1),
+        'out_p':  ('pmosHV', 4.0, 0.45, 1),
+        'out_n':  ('nmosHV', 2.0, 0.45, 1),
+        'outb_p': ('pmosHV', 4.0, 0.45, 1),
+        'outb_n': ('nmosHV', 2.0, 0.45, 1),
+    }
+    channels = [('en', 'en', 'en_h', 'enb_h'), ('m1', 'mode1', 'm1_h', 'm1b_h'),
+                ('m0', 'mode0', 'm0_h', 'm0b_h'), ('clk', 'cmp_clk', 'clk_h', None)]
+
+    def dev(name):
+        return mos(*sizes[name])
+
+    nmos_row, lv_row, pmos_row = Row(hv=True), Row(), Row(hv=True)
+    lv_row.add(tap('ptap1'), {'t': n('vss')})
+    for ch, inp, out, outb in channels:
+        low, high, inv = n(ch + '_low'), n(ch + '_high'), n(ch + '_n')
+        nmos_row.add(tap('ptap1'), {'t': n('vss')}, gap=1.0)
+        nmos_row.add(dev('pull'), {'g': n(inp), 's': n('vss'), 'd': low})
+        nmos_row.add(dev('pull_n'), {'g': inv, 's': n('vss'), 'd': high})
+        nmos_row.add(dev('out_n'), {'g': low, 's': n('vss'), 'd': n(out)})
+        pmos_row.add(tap('ntap1'), {'t': n('vdd')}, well=n('vdd'))
+        pmos_row.add(dev('hold'), {'g': high, 's': n('vdd'), 'd': low}, well=n('vdd'))
+        pmos_row.add(dev('hold_n'), {'g': low, 's': n('vdd'), 'd': high}, well=n('vdd'))
+        pmos_row.add(dev('out_p'), {'g': low, 's': n('vdd'), 'd': n(out)}, well=n('vdd'))
+        if outb:
+            nmos_row.add(dev('outb_n'), {'g': high, 's': n('vss'), 'd': n(outb)})
+            pmos_row.add(dev('outb_p'), {'g': high, 's': n('vdd'), 'd': n(outb)}, well=n('vdd'))
+        lv_row.add(dev('inv_n'), {'g': n(inp), 's': n('vss'), 'd': inv}, gap=1.0)
+    lv_row.skip(2.5)
+    lv_row.add(tap('ntap1'), {'t': n('vddd')}, well=n('vddd'))
+    for ch, inp, out, outb in channels:
+        lv_row.add(dev('inv_p'), {'g': n(inp), 's': n('vddd'), 'd': n(ch + '_n')}, well=n('vddd'))
+    return [nmos_row, lv_row, pmos_row]
+
+
+# --------------------------------------------------------------------------
+# Main
+# --------------------------------------------------------------------------
+
+WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6}
+BLOCKS = {'level_shifter': level_shifter}
+
+
+def subckt_ports(path, name):
+    text = open(path).read().replace('\n+', ' ')
+    found = re.search(rf'^\.subckt\s+{name}\s+(.*)$', text, re.M | re.I)
+    return found.group(1).split()
+
+
+def write(cell, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library = gdstk.Library('lna_core', unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+
+
+def main():
+    args = sys.argv[1:]
+    if args[:1] == ['--block']:
+        name = args[1]
+        chip = Chip(name, WIDTHS)
+        chip.rows = BLOCKS[name](lambda s: s)
+        for port in subckt_ports(os.path.join(ROOT, 'circuits', name + '.sp'), name):
+            chip.ports[port] = ('top', 4)
+        left = min(row.extent()[0] for row in chip.rows)
+        right = max(row.extent()[1] for row in chip.rows)
+        chip.build({}, left, right)
+        chip.finish()
+        write(chip.cell, os.path.join(BUILD, name + '.gds'))
+        return
+    raise SystemExit('usage: lna_core.py [--block NAME]')
+
+
+if __name__ == '__main__':
+    main()
