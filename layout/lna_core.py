@@ -141,6 +141,9 @@ def pcell(kind, **params):
     cell = gdstk.Cell(name)
     # The ntap's own nBuLay notches the one that the deck grows under wide wells.
     cell.add(*[p for p in source.polygons if not (kind == 'ntap1' and p.layer == 32)])
+    # The DRC deck finds an npn13G2 and its emitter by their texts on layer 63.
+    if kind == 'npn13G2':
+        cell.add(*[t for t in source.labels if t.layer == 63])
     LIBRARY.add(cell)
     CELLS[name] = cell
     return cell
@@ -209,13 +212,16 @@ def mos(kind, w, l, ng=1):
     for s in sources:
         rect(cell, METAL[1], s[0], -1.25, s[2], s[1] + 0.1)
     rect(cell, METAL[1], sources[0][0], -1.55, sources[-1][2], -1.25)
-    sx = (sources[0][0] + sources[0][2]) / 2
-    macro.pin('s', sx, -1.4, 1, 'bottom')
+    for s in sources[::4]:
+        macro.pin('s', (s[0] + s[2]) / 2, -1.4, 1, 'bottom')
     for d in drains:
         rect(cell, METAL[1], d[0], d[3] - 0.1, d[2], finger + 0.45)
     rect(cell, METAL[1], drains[0][0], finger + 0.45, drains[-1][2], finger + 0.75)
-    dx = (drains[0][0] + drains[-1][2]) / 2
-    macro.pin('d', dx, finger + 0.6, 1, 'top')
+    if len(drains) < 4:
+        macro.pin('d', (drains[0][0] + drains[-1][2]) / 2, finger + 0.6, 1, 'top')
+    else:
+        for d in drains[1::4]:
+            macro.pin('d', (d[0] + d[2]) / 2, finger + 0.6, 1, 'top')
 
     macro.hv = kind.endswith('HV')
     macro.pmos = kind.startswith('pmos')
@@ -259,6 +265,42 @@ def npn(pins='ctbb'):
     rect(cell, METAL[1], -1.6, -2.0, -1.2, -1.02)
     macro.pin('b', -1.4, -1.8, 1, 'bottom')
     macro.pin('e', 0.0, 0.0, 2, 'top')
+    CELLS[key] = macro
+    return macro
+
+
+def npn_array(cols, rows=1, split=False, pins=None):
+    """Parallel npn13G2 Nx=1 units at 7.05 um pitch, strips joined by Metal3 straps:
+    base and emitter on the left, emitter and collector on the right (or the
+    collector in the middle of a split row)."""
+    pins = pins or {'c': ('top',), 'b': ('bottom',), 'e': ('top',)}
+    key = f'qa_{cols}_{rows}_{int(split)}_' + '_'.join(f'{k}{"".join(s[0] for s in v)}' for k, v in sorted(pins.items()))
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    xs = [i * 7.05 + (4.0 if split and i >= cols // 2 else 0.0) for i in range(cols)]
+    ys = [j * 7.5 for j in range(rows)]
+    bottom, top = ys[0] - 3.35, ys[-1] + 3.8
+    straps = {'b': [xs[0] - 5.85], 'e': [xs[0] - 4.15, xs[-1] + 4.15],
+              'c': [(xs[cols // 2 - 1] + xs[cols // 2]) / 2] if split else [xs[-1] + 5.85]}
+    for y in ys:
+        for x in xs:
+            cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+        rect(cell, METAL[1], xs[0] - 0.925, y + 1.01, max(xs[-1] + 0.925, straps['c'][-1]), y + 1.6)
+        rect(cell, METAL[1], straps['b'][0], y - 1.6, xs[-1] + 0.925, y - 1.02)
+        rect(cell, METAL[2], straps['e'][0], y - 0.785, straps['e'][1], y + 0.77)
+        for x in straps['c']:
+            via(cell, x, y + 1.35, 1, 3, 1.0, 0.5)
+        via(cell, straps['b'][0], y - 1.35, 1, 3, 1.0, 0.5)
+        for x in straps['e']:
+            via(cell, x, y - 0.0075, 2, 3, 1.0, 1.555)
+    for name, xs_strap in straps.items():
+        for x in xs_strap:
+            rect(cell, METAL[3], x - 0.5, bottom, x + 0.5, top)
+            for side in pins.get(name, ()):
+                macro.pin(name, x, top - 0.5 if side == 'top' else bottom + 0.5, 3, side, 1.0)
     CELLS[key] = macro
     return macro
 
@@ -393,7 +435,10 @@ class Chip:
                                      width=width or 0.3))
         return pins
 
-    def build(self, trunk_x, left, right, trunk_pitch=1.2):
+    def trunk_width(self, net):
+        return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+
+    def build(self, trunk_x, left, right):
         """Place the rows and draw every channel; trunk_x fixes some trunks' x."""
         pins = self.net_pins()
         channels = {}
@@ -408,26 +453,26 @@ class Chip:
 
         # trunk columns
         self.left, self.right = left, right
-        cursor = {'left': left - 1.5, 'right': right + 1.5}
+        cursor = {'left': left - 1.0, 'right': right + 1.0}
         trunk = {}
+
+        def column(net, side):
+            sign = -1 if side == 'left' else 1
+            x = cursor[side] + sign * self.trunk_width(net) / 2
+            cursor[side] = x + sign * (self.trunk_width(net) / 2 + 0.6)
+            return x
+
         for net in sorted(spread):
             if net in trunk_x:
                 trunk[net] = [trunk_x[net]]
             elif net in self.power:
-                w = self.width(net) * 3
-                trunk[net] = []
-                for side, sign in (('left', -1), ('right', 1)):
-                    cursor[side] += sign * w / 2
-                    trunk[net].append(cursor[side])
-                    cursor[side] += sign * (w / 2 + trunk_pitch)
+                trunk[net] = [column(net, 'left'), column(net, 'right')]
         for net in sorted(spread):
             if net in trunk or (len(spread[net]) < 2 and net not in self.ports):
                 continue
             xs = [p['x'] for p in pins if p['net'] == net]
             side = 'left' if sum(xs) / len(xs) < (left + right) / 2 else 'right'
-            sign = -1 if side == 'left' else 1
-            trunk[net] = [cursor[side]]
-            cursor[side] += sign * trunk_pitch
+            trunk[net] = [column(net, side)]
         self.trunk = trunk
         self.outer = (cursor['left'] - 1.0, cursor['right'] + 1.0)
 
@@ -457,14 +502,14 @@ class Chip:
             if net in self.ports:
                 edge = self.ports[net][0]
                 ys.append(self.height + 1.0 if edge == 'top' else -1.0)
-            w = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+            w = self.trunk_width(net)
             for x in xs:
                 rect(self.cell, METAL[4], x - w / 2, min(ys) - w / 2, x + w / 2, max(ys) + w / 2)
         for (c, net), (ty, x0, x1) in self.track_y.items():
             w = self.width(net)
             rect(self.cell, METAL[3], x0, ty - w / 2, x1, ty + w / 2)
             for x in trunk.get(net, []):
-                tw = max(0.4, self.width(net) * 3 if net in self.power else w)
+                tw = self.trunk_width(net)
                 cuts(self.cell, 3, x - tw / 2 + 0.06, ty - w / 2 + 0.06, x + tw / 2 - 0.06, ty + w / 2 - 0.06)
 
     def assign(self, pins, trunk):
@@ -476,7 +521,7 @@ class Chip:
         for net in nets:
             lo, hi = nets[net]
             for x in trunk.get(net, []):
-                tw = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+                tw = self.trunk_width(net)
                 lo, hi = min(lo, x - tw / 2), max(hi, x + tw / 2)
             if hi - lo < 0.8:
                 lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
@@ -551,7 +596,7 @@ class Chip:
         for net, (edge, metal) in self.ports.items():
             x = self.trunk[net][0]
             y = self.height + 1.0 if edge == 'top' else -1.0
-            w = max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+            w = self.trunk_width(net)
             if metal > 4:
                 via(self.cell, x, y, 4, metal, max(w, 2.0))
             label(self.cell, metal, x, y, net)
@@ -605,11 +650,36 @@ def level_shifter(n):
 
 
 # --------------------------------------------------------------------------
+# Output buffer
+# --------------------------------------------------------------------------
+
+def output_buffer(n):
+    # instance  (kind, w, l, ng)
+    xmref = ('nmosHV', 3.75, 0.45, 1)
+    xmsink = ('nmosHV', 150, 0.45, 20)
+    xrb = ('rppd', 6, 0.7)
+    xqef = 10
+    xcout = 12.9
+
+    sink = Row(hv=True)
+    sink.add(tap('ptap1'), {'t': n('vss')})
+    sink.add(mos(*xmref), {'g': n('ib_buf'), 's': n('vss'), 'd': n('ib_buf')})
+    sink.add(mos(*xmsink), {'g': n('ib_buf'), 's': n('vss'), 'd': n('efe')})
+    sink.add(tap('ptap1'), {'t': n('vss')})
+    follower = Row()
+    follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
+    follower.add(npn_array(xqef, pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
+                 {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
+    follower.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')}, gap=1.5)
+    return [sink, follower]
+
+
+# --------------------------------------------------------------------------
 # Main
 # --------------------------------------------------------------------------
 
-WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6}
-BLOCKS = {'level_shifter': level_shifter}
+WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6, 'efe': 1.0, 'efb': 1.0, 'outc': 1.0, 'rfout': 1.0}
+BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer}
 
 
 def subckt_ports(path, name):
