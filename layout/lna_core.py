@@ -88,8 +88,8 @@ def cuts(cell, k, x0, y0, x1, y1):
     bottom = (y0 + y1 - ny * size - (ny - 1) * space) / 2
     for i in range(nx):
         for j in range(ny):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
+            x = snap(left + i * (size + space))
+            y = snap(bottom + j * (size + space))
             rect(cell, VIA[k], x, y, x + size, y + size)
 
 
@@ -344,9 +344,14 @@ def capacitor(w, pins=1):
     macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
     cell = macro.cell
     cell.add(gdstk.Reference(device))
+    # Under 2.24 um the PCell's top plate is narrower than TopMetal1's minimum width.
+    if w - 0.6 < 1.64:
+        rect(cell, METAL[6], w / 2 - 0.82, w / 2 - 0.82, w / 2 + 0.82, w / 2 + 0.82)
     for i in range(pins):
         x = w * (i + 1) / (pins + 1)
-        rect(cell, METAL[6], x - 1.0, w - 1.5, x + 1.0, w + 3.4)
+        half = max(0.82, min(1.0, w / 2 - 0.3))
+        rect(cell, METAL[6], x - half, w - 1.5, x + half, w + 1.5)
+        rect(cell, METAL[6], x - 1.0, w + 1.5, x + 1.0, w + 3.4)
         via(cell, x, w + 2.4, 2, 6, 1.0)
         macro.pin('t', x, w + 2.4, 2, 'top', 1.0)
         rect(cell, METAL[5], x - 1.0, -3.4, x + 1.0, 0)
@@ -650,6 +655,101 @@ def level_shifter(n):
 
 
 # --------------------------------------------------------------------------
+# Input stage
+# --------------------------------------------------------------------------
+
+def input_stage(n):
+    # instance  size
+    xcin = 25.8
+    xccas = 36.5
+    xrcomp = ('rhigh', 0.5, 21.5)
+    xrfeed = ('rhigh', 1.0, 1.45)
+    xq1 = (10, 3)          # xq1a, xq1b, xq1c as rows of ten Nx=1 units
+    xq2 = (10, 2)          # xq2a, xq2b
+
+    bias = Row()
+    bias.add(tap('ptap1'), {'t': n('vss')})
+    bias.add(npn(), {'c': n('ib_in'), 'b': n('refb'), 'e': n('vss')})
+    bias.add(resistor(*xrcomp), {'a': n('ib_in'), 'b': n('refb')}, gap=1.0)
+    bias.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')}, gap=1.0)
+    bias.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=2.0)
+    bias.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')}, gap=2.0)
+    q1 = Row()
+    q1.add(npn_array(*xq1, pins={'c': ('top',), 'b': ('bottom',), 'e': ('top', 'bottom')}),
+           {'c': n('q1c'), 'b': n('gbase'), 'e': n('emit')})
+    q2 = Row()
+    q2.add(npn_array(*xq2, pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
+           {'c': n('p1'), 'b': n('vcas1'), 'e': n('q1c')})
+    return [bias, q1, q2]
+
+
+# --------------------------------------------------------------------------
+# gm stage
+# --------------------------------------------------------------------------
+
+def gm_stage(n):
+    # instance  size; the tank capacitors are square, side in um
+    sizes = {
+        'xc1':   3.0,
+        'xc2':   2.2,
+        'xc3':   13.2,
+        'xcc':   25.8,
+        'xcdl':  25.8,
+        'xcdh':  25.8,
+        'xccas': 36.5,
+        'xrl':   ('rppd', 12.0, 4.0),
+        'xrcm':  ('rhigh', 0.5, 14.3),
+        'xrfm':  ('rhigh', 1.0, 1.45),
+        'xrcl':  ('rhigh', 0.5, 14.3),
+        'xrfl':  ('rhigh', 1.0, 1.45),
+        'xrch':  ('rhigh', 0.5, 14.3),
+        'xrfh':  ('rhigh', 1.0, 1.45),
+        'switch': ('nmosHV', 4.0, 0.45, 1),     # xsm1-4, xsl1-2, xsh1-2
+        'pair':  10,                            # xq?a and xq?b, Nx=10 each
+        'xqcas': 10,
+    }
+    switch = mos(*sizes['switch'])
+    switches = Row(hv=True)
+    switches.add(tap('ptap1'), {'t': n('vss')})
+    for d, g, s in [('ib_main', 'm1_h', 'sm1'), ('sm1', 'm0b_h', 'vss'),
+                    ('ib_main', 'm1b_h', 'sm3'), ('sm3', 'm0_h', 'vss'),
+                    ('ib_low', 'm1_h', 'vss'), ('ib_low', 'm0b_h', 'vss'),
+                    ('ib_high', 'm1b_h', 'vss'), ('ib_high', 'm0_h', 'vss')]:
+        switches.add(switch, {'d': n(d), 'g': n(g), 's': n(s)})
+    switches.add(tap('ptap1'), {'t': n('vss')})
+
+    refs = Row()
+    refs.add(tap('ptap1'), {'t': n('vss')})
+    for out, ref, base, comp, feed in [('ib_main', 'refmb', 'gmb', 'xrcm', 'xrfm'),
+                                       ('ib_low', 'reflb', 'p2c', 'xrcl', 'xrfl'),
+                                       ('ib_high', 'refhb', 'p3c', 'xrch', 'xrfh')]:
+        refs.add(npn(), {'c': n(out), 'b': n(ref), 'e': n('vss')}, gap=1.0)
+        refs.add(resistor(*sizes[comp]), {'a': n(out), 'b': n(ref)}, gap=1.0)
+        refs.add(resistor(*sizes[feed]), {'a': n(out), 'b': n(base)}, gap=1.0)
+
+    pair = npn_array(sizes['pair'], 2, split=True,
+                     pins={'c': ('top', 'bottom'), 'b': ('bottom',), 'e': ('top',)})
+    pairs = []
+    for base in ('p3', 'p2', 'gmb'):
+        row = Row()
+        row.add(pair, {'c': n('cc'), 'b': n(base), 'e': n('vss')})
+        pairs.append(row)
+
+    cascode = Row()
+    cascode.add(npn_array(sizes['xqcas'], pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
+                {'c': n('outc'), 'b': n('vcas2'), 'e': n('cc')})
+    cascode.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
+
+    caps = Row()
+    for name, top, size, pins in [('xcc', 'p1', 0, 3), ('xcdl', 'p2c', 0, 3), ('xcdh', 'p3c', 0, 3),
+                                  ('xccas', 'vcas2', 0, 3), ('xc1', 'p1', 0, 1),
+                                  ('xc2', 'p2', 0, 1), ('xc3', 'p3', 0, 1)]:
+        bottom = 'gmb' if name == 'xcc' else 'vss'
+        caps.add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)}, gap=2.0)
+    return [switches, refs] + pairs + [cascode, caps]
+
+
+# --------------------------------------------------------------------------
 # Output buffer
 # --------------------------------------------------------------------------
 
@@ -679,7 +779,8 @@ def output_buffer(n):
 # --------------------------------------------------------------------------
 
 WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6, 'efe': 1.0, 'efb': 1.0, 'outc': 1.0, 'rfout': 1.0}
-BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer}
+BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer,
+          'input_stage': input_stage, 'gm_stage': gm_stage}
 
 
 def subckt_ports(path, name):
@@ -701,8 +802,10 @@ def main():
         name = args[1]
         chip = Chip(name, WIDTHS)
         chip.rows = BLOCKS[name](lambda s: s)
+        used = {net for row in chip.rows for it in row.items for net in it['nets'].values()}
         for port in subckt_ports(os.path.join(ROOT, 'circuits', name + '.sp'), name):
-            chip.ports[port] = ('top', 4)
+            if port in used:
+                chip.ports[port] = ('top', 4)
         left = min(row.extent()[0] for row in chip.rows)
         right = max(row.extent()[1] for row in chip.rows)
         chip.build({}, left, right)
