@@ -305,6 +305,83 @@ def npn_array(cols, rows=1, split=False, pins=None):
     return macro
 
 
+def ptat_array():
+    """The delta-Vbe pair: 6 x 6 units with xqa1-4 in the centre, in a ring of
+    shorted dummies. Base, collector and emitter straps run in the zones beside
+    the inner columns; the centre emitters leave upward on Metal3 to the ring."""
+    key = 'q_ptat'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    zone = 4.5
+    xs = [0.0] + [7.05 + zone + 7.05 * i for i in range(6)]
+    xs.append(xs[-1] + 7.05 + zone)
+    ys = [7.5 * j for j in range(8)]
+    bottom, top = ys[0] - 3.35, ys[-1] + 3.8
+    inner = range(1, 7)
+    centre = (3, 4)
+    strap = {'e': (xs[1] - 4.1, xs[6] + 4.1), 'c': (xs[1] - 5.4, xs[6] + 5.4), 'b': (xs[1] - 6.7, xs[6] + 6.7)}
+
+    def dummy(x, y):
+        rect(cell, METAL[1], x - 0.35, y + 0.7, x + 0.35, y + 1.1)
+        rect(cell, METAL[1], x - 0.35, y - 1.1, x + 0.35, y - 0.7)
+
+    for j, y in enumerate(ys):
+        for i, x in enumerate(xs):
+            cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+            if i in (0, 7) or j in (0, 7):
+                dummy(x, y)
+        if j in (0, 7):
+            rect(cell, METAL[1], xs[0] - 1.5, y + 1.01, xs[-1] + 1.5, y + 1.25)
+            rect(cell, METAL[1], xs[0] - 1.5, y - 1.26, xs[-1] + 1.5, y - 1.02)
+            rect(cell, METAL[2], xs[0] - 0.925, y - 0.785, xs[-1] + 0.925, y + 0.77)
+            continue
+        for x in (xs[0], xs[-1]):
+            side = -1 if x == xs[0] else 1
+            rect(cell, METAL[1], min(x, x + side * 1.5), y + 1.01, max(x, x + side * 1.5), y + 1.25)
+            rect(cell, METAL[1], min(x, x + side * 1.5), y - 1.26, max(x, x + side * 1.5), y - 1.02)
+
+        # base strip, whole row
+        rect(cell, METAL[1], strap['b'][0] - 0.4, y - 1.6, strap['b'][1] + 0.4, y - 1.02)
+        for x in strap['b']:
+            via(cell, x, y - 1.35, 1, 3, 0.8, 0.5)
+        if j in centre:
+            segments = [(strap['c'][0] - 0.4, xs[2] + 0.925, strap['e'][0] - 0.4, xs[2] + 0.925),
+                        (xs[5] - 0.925, strap['c'][1] + 0.4, xs[5] - 0.925, strap['e'][1] + 0.4)]
+            # xqa: collector to base beside the pair, emitter up to the ring
+            rect(cell, METAL[1], xs[3] - 1.35, y + 1.01, xs[4] + 1.35, y + 1.6)
+            rect(cell, METAL[1], xs[3] - 1.35, y - 1.6, xs[3] - 1.05, y + 1.6)
+            rect(cell, METAL[1], xs[4] + 1.05, y - 1.6, xs[4] + 1.35, y + 1.6)
+            rect(cell, METAL[2], xs[3] - 0.925, y - 0.785, xs[4] + 0.925, y + 0.77)
+            via(cell, (xs[3] + xs[4]) / 2, y, 2, 3, 0.8, 1.2)
+        else:
+            segments = [(strap['c'][0] - 0.4, strap['c'][1] + 0.4, strap['e'][0] - 0.4, strap['e'][1] + 0.4)]
+        for c0, c1, e0, e1 in segments:
+            rect(cell, METAL[1], c0, y + 1.01, c1, y + 1.6)
+            rect(cell, METAL[2], e0, y - 0.785, e1, y + 0.77)
+        for x in strap['c']:
+            via(cell, x, y + 1.35, 1, 3, 0.8, 0.5)
+        for x in strap['e']:
+            via(cell, x, y - 0.0075, 2, 3, 0.8, 1.555)
+
+    # dummy ring, with the centre emitters dropped onto its top row
+    for x in (xs[0] - 1.3, xs[-1] + 1.3):
+        rect(cell, METAL[1], x - 0.2, ys[0] - 1.26, x + 0.2, top)
+    xm = (xs[3] + xs[4]) / 2
+    rect(cell, METAL[3], xm - 0.4, ys[3] - 0.6, xm + 0.4, ys[7] + 0.6)
+    via(cell, xm, ys[7], 2, 3, 0.8, 1.2)
+    macro.pin('vss', xs[0] - 1.3, top - 0.3, 1, 'top')
+
+    for name, pair in strap.items():
+        for x in pair:
+            rect(cell, METAL[3], x - 0.4, ys[1] - 1.8, x + 0.4, top)
+            macro.pin(name, x, top - 0.4, 3, 'top', 0.8)
+    CELLS[key] = macro
+    return macro
+
+
 def resistor(kind, w, l, segments=1):
     """rppd or rhigh, as equal straight segments in series; a at the bottom."""
     key = f'r_{kind}_{w}_{l}_{segments}'
@@ -500,8 +577,32 @@ class Chip:
         self.height = y
 
         self.draw_rows()
+        landings, stubs = {}, {}
         for p in pins:
-            self.draw_pin(p)
+            stubs.setdefault((p['channel'], p['net']), []).append(self.draw_pin(p))
+            landings.setdefault((p['channel'], p['net']), []).append(
+                (p['x'] - p['width'] / 2, p['x'] + p['width'] / 2))
+        # close the narrow gaps between stubs of one net
+        for group in stubs.values():
+            for a in group:
+                for b in group:
+                    gap = b[0] - a[1]
+                    y0, y1 = max(a[2], b[2]), min(a[3], b[3])
+                    if 0 < gap < 0.3 and y1 > y0:
+                        rect(self.cell, METAL[2], a[1], y0, b[0], y1)
+        # one row of cuts for each run of stubs that touch, so no two cut arrays overlap
+        for (c, net), spans in landings.items():
+            ty, _, _ = self.track_y[(c, net)]
+            tw = self.width(net)
+            spans.sort()
+            runs = [list(spans[0])]
+            for a, b in spans[1:]:
+                if a <= runs[-1][1] + 0.3:
+                    runs[-1][1] = max(runs[-1][1], b)
+                else:
+                    runs.append([a, b])
+            for a, b in runs:
+                cuts(self.cell, 2, a + 0.06, ty - tw / 2 + 0.06, b - 0.06, ty + tw / 2 - 0.06)
         for net, xs in trunk.items():
             ys = [ty for (c, n), (ty, _, _) in self.track_y.items() if n == net]
             if net in self.ports:
@@ -593,8 +694,9 @@ class Chip:
         tw = self.width(p['net'])
         if p['metal'] != 2:
             via(self.cell, x, y, p['metal'], 2, max(w, 0.4))
-        rect(self.cell, METAL[2], x - w / 2, min(y, ty - tw / 2), x + w / 2, max(y, ty + tw / 2))
-        cuts(self.cell, 2, x - w / 2 + 0.06, ty - tw / 2 + 0.06, x + w / 2 - 0.06, ty + tw / 2 - 0.06)
+        stub = (x - w / 2, x + w / 2, min(y, ty - tw / 2), max(y, ty + tw / 2))
+        rect(self.cell, METAL[2], *stub[:1], stub[2], stub[1], stub[3])
+        return stub
 
     def finish(self):
         """Port pads and labels at the edges."""
@@ -775,12 +877,139 @@ def output_buffer(n):
 
 
 # --------------------------------------------------------------------------
+# Bias
+# --------------------------------------------------------------------------
+
+def bias(n):
+    # instance         (kind, w, l, ng) or (kind, w, l, segments)
+    sizes = {
+        'unit':         ('pmosHV', 12, 0.5, 1),     # xma, xmb, xmfeed1, xmlevel1, xmin1, xmbuf1,
+                                                    # xmdet1, xmpulldiode, xmpull2a, xm*1 outputs
+        'diode':        ('pmosHV', 12.5, 0.5, 1),   # xmmaindiode, xmlowdiode, xmhighdiode
+        'switch_p':     ('pmosHV', 2, 0.5, 1),      # xmoffmirror, xmoffpull, xm*off, xmclamp1-2
+        'follower':     ('pmosHV', 6, 0.5, 1),      # xmreplica1-2, xmfollow1a, xmfollow2a
+        'xmenable1':    ('pmosHV', 40, 0.5, 4),
+        'xmenable2':    ('pmosHV', 40, 0.5, 4),
+        'xmpull1':      ('pmosHV', 80, 0.5, 8),
+        'sink':         ('nmosHV', 4, 1, 1),        # xmsink1, xmdiode1, xmgatesink1-2, xm*sink1
+        'xmisolate':    ('nmosHV', 20, 0.5, 2),
+        'xmsense':      ('nmosHV', 10, 0.5, 1),
+        'xmstart':      ('nmosHV', 1, 1, 1),
+        'xmstartenable': ('nmosHV', 2, 0.5, 1),
+        'switch_n':     ('nmosHV', 2, 0.5, 1),      # xmoffsink, xmoffbase
+        'xmoffcollector': ('nmosHV', 1, 0.5, 1),
+        'xrcore':       ('rppd', 2, 10.63, 1),
+        'xrstart':      ('rhigh', 0.5, 300, 6),
+        'xrtop1':       ('rppd', 0.5, 15.6, 1),
+        'xrbot1':       ('rppd', 0.5, 67, 2),
+        'xrpull1':      ('rppd', 4, 21.2, 1),
+        'xrptat2':      ('rppd', 0.5, 30.3, 1),
+        'xrmult2':      ('rhigh', 0.5, 28.5, 1),
+        'xrmult1':      ('rhigh', 0.5, 54, 1),
+        'xrkeep1t':     ('rhigh', 0.5, 218, 4),
+        'xrkeep1b':     ('rhigh', 0.5, 448, 8),
+        'xrkeep2t':     ('rhigh', 0.5, 218, 4),
+        'xrkeep2b':     ('rhigh', 0.5, 448, 8),
+    }
+    vdd, vss = n('vdd'), n('vss')
+    ntap, ptap = tap('ntap1'), tap('ptap1')
+
+    def m(name):
+        return mos(*sizes[name])
+
+    # NMOS: start-up and power-down switches, then the sink line in common centroid
+    nmos = Row(hv=True)
+    nmos.add(ptap, {'t': vss})
+    for name, d, g, s in [('xmisolate', 'mirror_gate', 'en_h', 'core_collector'),
+                          ('xmsense', 'start_gate', 'core_base', 'vss'),
+                          ('xmstart', 'mirror_gate', 'start_gate', 'start_source'),
+                          ('xmstartenable', 'start_source', 'en_h', 'vss'),
+                          ('switch_n', 'sink_gate', 'enb_h', 'vss'),
+                          ('switch_n', 'core_base', 'enb_h', 'vss'),
+                          ('xmoffcollector', 'core_collector', 'enb_h', 'vss')]:
+        nmos.add(m(name), {'d': n(d), 'g': n(g), 's': n(s)})
+    nmos.add(ptap, {'t': vss})
+    sink_line = ['gate1', 'pull_gate', 'main_gate', 'low_gate', 'high_gate', 'diode1',
+                 'sink_gate', 'sink_gate', 'diode1', 'sink_gate', 'sink_gate', 'diode1',
+                 'high_gate', 'low_gate', 'main_gate', 'pull_gate', 'gate2']
+    for i, d in enumerate(sink_line):
+        if i in (6, 11):
+            nmos.add(ptap, {'t': vss})
+        nmos.add(m('sink'), {'d': n(d), 'g': n('sink_gate'), 's': vss})
+    nmos.add(ptap, {'t': vss})
+
+    # followers, each group in its own well
+    followers = Row(hv=True)
+    for out, gate, replica, count in [('vcas1', 'gate1', 'replica1', 13), ('vcas2', 'gate2', 'replica2', 12)]:
+        followers.add(ntap, {'t': n(replica)}, well=n(replica), gap=3.0)
+        followers.add(m('follower'), {'d': n(gate), 'g': n(gate), 's': n(replica)}, well=n(replica))
+        followers.add(ntap, {'t': n(out)}, well=n(out), gap=3.0)
+        for i in range(count):
+            if i == count // 2:
+                followers.add(ntap, {'t': n(out)}, well=n(out))
+            followers.add(m('follower'), {'d': vss, 'g': n(gate), 's': n(out)}, well=n(out))
+        followers.add(m('switch_p'), {'d': n(gate), 'g': n('en_h'), 's': n(out)}, well=n(out))
+        followers.add(ntap, {'t': n(out)}, well=n(out))
+
+    # vcas2 pull-up, drivers and enables
+    drivers = Row(hv=True)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('switch_p'), {'d': n('mirror_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    drivers.add(m('switch_p'), {'d': n('pull_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    for d in ['vcas2'] * 4 + ['pull_gate'] + ['vcas2'] * 3:
+        drivers.add(m('unit'), {'d': n(d), 'g': n('pull_gate'), 's': vdd}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmpull1'), {'d': n('pull1'), 'g': n('enb_h'), 's': vdd}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmenable1'), {'d': n('replica1'), 'g': n('enb_h'), 's': n('level1')}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmenable2'), {'d': n('replica2'), 'g': n('enb_h'), 's': n('level2')}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+
+    # mirror_gate units, point-symmetric about the centre det unit,
+    # beside each switched output with its diode in the middle
+    grid = [['ib_in', 'ib_buf', 'ib_in', 'ib_det', 'level2', 'core_base', 'ib_det', 'ib_buf', 'ib_in', 'ib_buf', 'ib_in'],
+            ['ib_buf', 'ib_in', 'ib_buf', 'sink_gate', 'mirror_gate', 'ib_det', 'mirror_gate', 'sink_gate', 'ib_buf', 'ib_in', 'ib_buf'],
+            ['ib_in', 'ib_buf', 'ib_in', 'ib_buf', 'ib_det', 'core_base', 'level2', 'ib_det', 'ib_in', 'ib_buf', 'ib_in']]
+    mirrors = []
+    for drains, (out, gate) in zip(grid, [('ib_main', 'main_gate'), ('ib_low', 'low_gate'), ('ib_high', 'high_gate')]):
+        row = Row(hv=True)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        for d in drains:
+            row.add(m('unit'), {'d': n(d), 'g': n('mirror_gate'), 's': vdd}, well=vdd)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        row.add(m('switch_p'), {'d': n(gate), 'g': n('en_h'), 's': vdd}, well=vdd)
+        for i in range(10):
+            if i == 5:
+                row.add(m('diode'), {'d': n(gate), 'g': n(gate), 's': vdd}, well=vdd)
+            row.add(m('unit'), {'d': n(out), 'g': n(gate), 's': vdd}, well=vdd)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        mirrors.append(row)
+
+    # PTAT pair, resistors and the two level npns
+    core = Row()
+    core.add(ptat_array(), {'b': n('core_base'), 'c': n('core_collector'), 'e': n('core_emitter'), 'vss': vss})
+    core.add(ptap, {'t': vss}, gap=1.5)
+    for name, a, b in [('xrcore', 'core_emitter', 'vss'), ('xrstart', 'vdd', 'start_gate'),
+                       ('xrtop1', 'vdd', 'level1'), ('xrbot1', 'level1', 'diode1'),
+                       ('xrpull1', 'pull1', 'vcas1'), ('xrptat2', 'level2', 'stack2'),
+                       ('xrmult2', 'stack2', 'base2'), ('xrmult1', 'base2', 'vss'),
+                       ('xrkeep1t', 'vdd', 'vcas1'), ('xrkeep1b', 'vcas1', 'vss'),
+                       ('xrkeep2t', 'vdd', 'vcas2'), ('xrkeep2b', 'vcas2', 'vss')]:
+        core.add(resistor(*sizes[name]), {'a': n(a), 'b': n(b)}, gap=1.5)
+    core.add(npn(), {'c': vdd, 'b': vdd, 'e': n('diode1')}, gap=1.5)
+    core.add(npn(), {'c': n('stack2'), 'b': n('base2'), 'e': vss}, gap=1.0)
+    core.add(ptap, {'t': vss}, gap=1.0)
+    return [nmos, followers, drivers] + mirrors + [core]
+
+
+# --------------------------------------------------------------------------
 # Main
 # --------------------------------------------------------------------------
 
 WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6, 'efe': 1.0, 'efb': 1.0, 'outc': 1.0, 'rfout': 1.0}
 BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer,
-          'input_stage': input_stage, 'gm_stage': gm_stage}
+          'input_stage': input_stage, 'gm_stage': gm_stage, 'bias': bias}
 
 
 def subckt_ports(path, name):
