@@ -11,7 +11,7 @@ PY          := $(VENV)/bin/python
 CONFIG      := signoff/trilna.toml
 BENCHES     := sp noise wake startup power pd p1db
 
-.PHONY: all venv build sizing detector-law sim test signoff pytest clean
+.PHONY: all venv build sizing detector-law layout layout-png sim test signoff pytest clean
 
 all: build
 
@@ -40,6 +40,10 @@ sizing: venv
 # reading law of the detector, from the typical schematic without mismatch
 detector-law: build
 	TRILNA_DET_FIT=1 signoff sim $(CONFIG) det --corner typ --samples 0
+
+# drawn core, GDS under build/layout; PCells are made under $(PYTHON_EXE)
+layout: venv
+	$(PY) layout/lna_core.py
 
 # --------------------------------------------------------------------------
 # Simulation and sign-off

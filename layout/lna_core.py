@@ -473,7 +473,8 @@ class Row:
         return self
 
     def height(self):
-        return max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
+        tallest = max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
+        return max(tallest, getattr(self, 'min_height', 0.0))
 
     def extent(self, items=None):
         items = self.items if items is None else items
@@ -518,6 +519,8 @@ class Chip:
         return pins
 
     def trunk_width(self, net):
+        if net in self.ports and self.ports[net][1] > 4:
+            return 3.0
         return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
 
     def build(self, trunk_x, left, right):
@@ -541,7 +544,8 @@ class Chip:
         def column(net, side):
             sign = -1 if side == 'left' else 1
             x = cursor[side] + sign * self.trunk_width(net) / 2
-            cursor[side] = x + sign * (self.trunk_width(net) / 2 + 0.6)
+            space = 2.2 if net in self.ports and self.ports[net][1] > 4 else 0.6
+            cursor[side] = x + sign * (self.trunk_width(net) / 2 + space)
             return x
 
         for net in sorted(spread):
@@ -605,9 +609,8 @@ class Chip:
                 cuts(self.cell, 2, a + 0.06, ty - tw / 2 + 0.06, b - 0.06, ty + tw / 2 - 0.06)
         for net, xs in trunk.items():
             ys = [ty for (c, n), (ty, _, _) in self.track_y.items() if n == net]
-            if net in self.ports:
-                edge = self.ports[net][0]
-                ys.append(self.height + 1.0 if edge == 'top' else -1.0)
+            if net in self.ports and self.ports[net][0] in ('top', 'bottom'):
+                ys.append(self.edge_y(self.ports[net][0]))
             w = self.trunk_width(net)
             for x in xs:
                 rect(self.cell, METAL[4], x - w / 2, min(ys) - w / 2, x + w / 2, max(ys) + w / 2)
@@ -698,15 +701,25 @@ class Chip:
         rect(self.cell, METAL[2], *stub[:1], stub[2], stub[1], stub[3])
         return stub
 
+    def edge_y(self, edge):
+        return self.height + 1.5 if edge == 'top' else -1.5
+
     def finish(self):
-        """Port pads and labels at the edges."""
+        """Port pads and labels at the edges; TopMetal2 ports get a 3 um pad."""
         for net, (edge, metal) in self.ports.items():
             x = self.trunk[net][0]
-            y = self.height + 1.0 if edge == 'top' else -1.0
-            w = self.trunk_width(net)
-            if metal > 4:
-                via(self.cell, x, y, 4, metal, max(w, 2.0))
-            label(self.cell, metal, x, y, net)
+            if edge in ('top', 'bottom'):
+                y = self.edge_y(edge)
+                if metal > 4:
+                    via(self.cell, x, y, 4, metal, 3.0)
+                x0 = x
+            else:
+                y = min(ty for (c, n), (ty, _, _) in self.track_y.items() if n == net)
+                via(self.cell, x, y, 4, metal, 3.0)
+                x0 = self.outer[0] if edge == 'left' else self.outer[1]
+                rect(self.cell, METAL[metal], x, y - 1.5, x0, y + 1.5)
+                x0 += 1.0 if edge == 'left' else -1.0
+            label(self.cell, metal, x0, y, net)
 
 
 # --------------------------------------------------------------------------
@@ -872,8 +885,9 @@ def output_buffer(n):
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
     follower.add(npn_array(xqef, pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
                  {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
-    follower.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')}, gap=1.5)
-    return [sink, follower]
+    coupling = Row()
+    coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
+    return [sink, follower, coupling]
 
 
 # --------------------------------------------------------------------------
@@ -1025,6 +1039,86 @@ def write(cell, path):
     library.write_gds(path)
 
 
+# --------------------------------------------------------------------------
+# Core
+# --------------------------------------------------------------------------
+
+CORE_PORTS = {
+    'gin': ('top', 7), 'gbase': ('top', 7), 'emit': ('top', 7), 'p1': ('top', 7),
+    'p2': ('top', 7), 'p2c': ('top', 7), 'p3': ('top', 7), 'p3c': ('top', 7),
+    'rfin': ('left', 7), 'rfout': ('right', 7),
+    'en': ('bottom', 4), 'mode1': ('bottom', 4), 'mode0': ('bottom', 4), 'cmp_clk': ('bottom', 4),
+    'clk_h': ('bottom', 4), 'ib_det': ('bottom', 4), 'vdd': ('bottom', 4), 'vddd': ('bottom', 4),
+    'vss': ('bottom', 4),
+}
+DECAP = 40.8        # xcd1-4
+
+
+def block_nets(block, prefix):
+    ports = subckt_ports(os.path.join(ROOT, 'circuits', block + '.sp'), block)
+    return lambda net: net if net in ports else f'{prefix}_{net}'
+
+
+def decaps(chip, x, y):
+    """xcd1-4 in a column, each plate taken right to its supply trunk."""
+    device = pcell('cmim', w=f'{DECAP}u', l=f'{DECAP}u')
+    vdd_x, vss_x = chip.trunk['vdd'][-1], chip.trunk['vss'][-1]
+    for i in range(4):
+        y0 = y + i * (DECAP + 2.0)
+        chip.cell.add(gdstk.Reference(device, (snap(x), snap(y0))))
+        rect(chip.cell, METAL[5], x + DECAP, y0 + 2.0, vss_x + 1.5, y0 + 18.0)
+        cuts(chip.cell, 4, vss_x - 1.4, y0 + 2.1, vss_x + 1.4, y0 + 17.9)
+        rect(chip.cell, METAL[6], x + DECAP - 1.0, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
+        rect(chip.cell, METAL[5], vdd_x - 1.5, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
+        cuts(chip.cell, 5, vdd_x - 1.5 + 0.1, y0 + 23.42, vdd_x + 1.5 - 0.1, y0 + 37.58)
+        cuts(chip.cell, 4, vdd_x - 1.4, y0 + 23.1, vdd_x + 1.4, y0 + 37.9)
+    return y + 4 * (DECAP + 2.0)
+
+
+def core():
+    chip = Chip('lna_core', WIDTHS)
+    chip.ports = dict(CORE_PORTS)
+    ls = level_shifter(block_nets('level_shifter', 'xls'))
+    bi = bias(block_nets('bias', 'xbias'))
+    ins = input_stage(block_nets('input_stage', 'xin'))
+    gm = gm_stage(block_nets('gm_stage', 'xgm'))
+    buf = output_buffer(block_nets('output_buffer', 'xbuf'))
+
+    plan = [
+        [(bi[0], 0), (gm[0], 84), (buf[0], 111)],
+        [(bi[1], 0), (gm[1], 114)],
+        [(bi[2], 0), (ls[2], 64)],
+        [(bi[3], 0), (ls[1], 79)],
+        [(bi[4], 0), (ls[0], 79)],
+        [(bi[5], 0)],
+        [(bi[6], 0), (buf[2], 172)],
+        [(ins[0], 0), (gm[6], 85)],
+        [(ins[1], 0), (gm[2], 100)],
+        [(ins[2], 0), (gm[3], 100)],
+        [(buf[1], 0), (gm[4], 100)],
+        [(gm[5], 95)],
+    ]
+    for parts in plan:
+        row = Row()
+        for part, dx in parts:
+            row.merge(part, dx)
+        chip.rows.append(row)
+    lower = chip.rows[:7]
+    column_x = max(row.extent()[1] for row in lower) + 4.0
+    chip.rows[6].min_height = 60.0
+
+    pair = chip.rows[8].items[-1]
+    centre = [p for p in pair['macro'].pins if p[0] == 'c'][0][1] + pair['x']
+    left = min(row.extent()[0] for row in chip.rows)
+    right = max(row.extent()[1] for row in chip.rows)
+    chip.build({'xgm_cc': centre}, left, right)
+    top = decaps(chip, column_x, 0.0)
+    if top > chip.rows[7].y:
+        raise SystemExit(f'decoupling column reaches {top:.1f}, above row 8 at {chip.rows[7].y:.1f}')
+    chip.finish()
+    return chip
+
+
 def main():
     args = sys.argv[1:]
     if args[:1] == ['--block']:
@@ -1041,7 +1135,8 @@ def main():
         chip.finish()
         write(chip.cell, os.path.join(BUILD, name + '.gds'))
         return
-    raise SystemExit('usage: lna_core.py [--block NAME]')
+    chip = core()
+    write(chip.cell, os.path.join(BUILD, 'lna_core.gds'))
 
 
 if __name__ == '__main__':
