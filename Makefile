@@ -45,6 +45,10 @@ detector-law: build
 layout: venv
 	$(PY) layout/lna_core.py
 
+# picture of the drawn core for the datasheet
+layout-png: layout
+	$(PY) layout/lna_core.py --png doc/lna_core_layout.png
+
 # --------------------------------------------------------------------------
 # Simulation and sign-off
 # --------------------------------------------------------------------------

@@ -24,30 +24,4 @@ xcd2   vdd   vss  cap_cmim  w=40.8u  l=40.8u
 xcd3   vdd   vss  cap_cmim  w=40.8u  l=40.8u
 xcd4   vdd   vss  cap_cmim  w=40.8u  l=40.8u
 
-* estimated wire loads
-* until the core is drawn: 5 fF on each coil port, 15 fF on bias lines,
-* 10 fF on control lines
-xwgin  gin     vss  cparasitic  c=5f
-xwgb   gbase   vss  cparasitic  c=5f
-xwem   emit    vss  cparasitic  c=5f
-xwp1   p1      vss  cparasitic  c=5f
-xwp2   p2      vss  cparasitic  c=5f
-xwp3   p3      vss  cparasitic  c=5f
-xwout  outc    vss  cparasitic  c=5f
-xwc1   vcas1   vss  cparasitic  c=15f
-xwc2   vcas2   vss  cparasitic  c=15f
-xwbi   ib_in   vss  cparasitic  c=15f
-xwbm   ib_main vss  cparasitic  c=15f
-xwbl   ib_low  vss  cparasitic  c=15f
-xwbh   ib_high vss  cparasitic  c=15f
-xwbb   ib_buf  vss  cparasitic  c=15f
-xwbd   ib_det  vss  cparasitic  c=15f
-xwen   en_h    vss  cparasitic  c=10f
-xwenb  enb_h   vss  cparasitic  c=10f
-xwm1   m1_h    vss  cparasitic  c=10f
-xwm1b  m1b_h   vss  cparasitic  c=10f
-xwm0   m0_h    vss  cparasitic  c=10f
-xwm0b  m0b_h   vss  cparasitic  c=10f
-xwclk  clk_h   vss  cparasitic  c=10f
-
 .ends lna_core

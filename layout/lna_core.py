@@ -1119,8 +1119,40 @@ def core():
     return chip
 
 
+# --------------------------------------------------------------------------
+# Picture
+# --------------------------------------------------------------------------
+
+PICTURE = [(NWELL, '#c8e6c9'), (ACTIV, '#66bb6a'), (GATPOLY, '#e53935'), (METAL[1], '#1e88e5'),
+           (METAL[2], '#8e24aa'), (METAL[3], '#00acc1'), (METAL[4], '#fb8c00'), (METAL[5], '#6d4c41'),
+           (MIM, '#fdd835'), (METAL[6], '#546e7a'), (METAL[7], '#263238')]
+
+
+def picture(gds, png):
+    import matplotlib
+    matplotlib.use('Agg')
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    top = gdstk.read_gds(gds).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure = plt.figure(figsize=(6.0, 6.0 * (y1 - y0) / (x1 - x0)), dpi=110)
+    axes = figure.add_axes([0, 0, 1, 1])
+    for layer, colour in PICTURE:
+        polygons = [p.points for p in top.get_polygons(layer=layer[0], datatype=layer[1])]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors='none', alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect('equal')
+    axes.axis('off')
+    figure.savefig(png, pil_kwargs={'optimize': True})
+
+
 def main():
     args = sys.argv[1:]
+    if args[:1] == ['--png']:
+        picture(os.path.join(BUILD, 'lna_core.gds'), args[1])
+        return
     if args[:1] == ['--block']:
         name = args[1]
         chip = Chip(name, WIDTHS)
