@@ -536,10 +536,35 @@ class Chip:
             if len([p for p in pins if p['net'] == net]) < 2 and net not in self.ports:
                 raise SystemExit(f'net {net} has a single pin')
 
-        # trunk columns
+        # trunk columns: the supplies at both sides, every other trunk as near the
+        # middle of its pins as the trunks placed before it and the capacitors allow
         self.left, self.right = left, right
         cursor = {'left': left - 1.0, 'right': right + 1.0}
-        trunk = {}
+        trunk, placed = {}, []
+        span = {net: [min(c), max(c)] for net, c in spread.items()}
+        for net, (edge, _) in self.ports.items():
+            if net in span and edge == 'top':
+                span[net][1] = len(self.rows) + 1
+            if net in span and edge == 'bottom':
+                span[net][0] = -1
+        blocked = []
+        for r, row in enumerate(self.rows):
+            for it in row.items:
+                if it['macro'].cell.name.startswith('c_'):
+                    x0, _, x1, _ = it['macro'].box()
+                    blocked.append((x0 + it['x'] - 0.6, x1 + it['x'] + 0.6, r + 1, r))
+
+        def free(net, x):
+            w, (c0, c1) = self.trunk_width(net), span[net]
+            for bx0, bx1, b0, b1 in blocked:
+                if c0 <= b1 and c1 >= b0 and x + w / 2 > bx0 and x - w / 2 < bx1:
+                    return False
+            for other, ox in placed:
+                o0, o1 = span[other]
+                gap = 2.2 if w == 3.0 and self.trunk_width(other) == 3.0 else 0.6
+                if c0 <= o1 and o0 <= c1 and abs(x - ox) < (w + self.trunk_width(other)) / 2 + gap:
+                    return False
+            return True
 
         def column(net, side):
             sign = -1 if side == 'left' else 1
@@ -549,16 +574,24 @@ class Chip:
             return x
 
         for net in sorted(spread):
-            if net in trunk_x:
-                trunk[net] = [trunk_x[net]]
-            elif net in self.power:
+            if net in self.power:
                 trunk[net] = [column(net, 'left'), column(net, 'right')]
-        for net in sorted(spread):
-            if net in trunk or (len(spread[net]) < 2 and net not in self.ports):
-                continue
-            xs = [p['x'] for p in pins if p['net'] == net]
-            side = 'left' if sum(xs) / len(xs) < (left + right) / 2 else 'right'
-            trunk[net] = [column(net, side)]
+            elif net in trunk_x:
+                trunk[net] = [trunk_x[net]]
+                placed.append((net, trunk_x[net]))
+        wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
+        wanted.sort(key=lambda n: (span[n][0] - span[n][1], n))
+        for net in wanted:
+            xs = sorted(p['x'] for p in pins if p['net'] == net)
+            middle = xs[len(xs) // 2]
+            for step in range(2000):
+                x = snap(middle + (step + 1) // 2 * 0.2 * (1 if step % 2 else -1))
+                if left < x < right and free(net, x):
+                    trunk[net] = [x]
+                    placed.append((net, x))
+                    break
+            else:
+                trunk[net] = [column(net, 'left' if middle < (left + right) / 2 else 'right')]
         self.trunk = trunk
         self.outer = (cursor['left'] - 1.0, cursor['right'] + 1.0)
 
