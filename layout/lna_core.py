@@ -487,7 +487,7 @@ class Chip:
     """Rows stacked bottom to top, with a channel of Metal3 tracks under and over each
     row, Metal2 stubs from pins to tracks, and Metal4 trunks between channels."""
 
-    SPACE = 0.45
+    SPACE = 0.3
 
     def __init__(self, name, widths, power=('vdd', 'vss')):
         self.cell = gdstk.Cell(name)
@@ -604,13 +604,13 @@ class Chip:
                 row.y = y
                 y += row.height()
             levels = self.assign(channels.get(c, []), trunk)
-            y += 0.9
+            y += 0.5
             for level in levels:
                 h = max(self.width(net) for net, _, _ in level)
                 for net, x0, x1 in level:
                     self.track_y[(c, net)] = (y + h / 2, x0, x1)
                 y += h + self.SPACE
-            y += 0.9 - self.SPACE if levels else 1.1
+            y += 0.5 - self.SPACE if levels else 1.1
         self.height = y
 
         self.draw_rows()
@@ -1054,7 +1054,11 @@ def bias(n):
 # Main
 # --------------------------------------------------------------------------
 
-WIDTHS = {'vdd': 1.0, 'vss': 1.0, 'vddd': 0.6, 'efe': 1.0, 'efb': 1.0, 'outc': 1.0, 'rfout': 1.0}
+# track widths, um; RF nets wide, supplies wider still on their trunks
+RF_NETS = ['rfin', 'gin', 'gbase', 'emit', 'p1', 'p2', 'p3', 'xin_q1c', 'xgm_gmb', 'xgm_cc',
+           'outc', 'xbuf_efb', 'xbuf_efe', 'rfout']
+WIDTHS = dict({net: 1.0 for net in RF_NETS},
+              vdd=1.0, vss=1.0, vddd=0.6)
 BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer,
           'input_stage': input_stage, 'gm_stage': gm_stage, 'bias': bias}
 
