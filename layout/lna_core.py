@@ -269,37 +269,65 @@ def npn(pins='ctbb'):
     return macro
 
 
-def npn_array(cols, rows=1, split=False, pins=None):
-    """Parallel npn13G2 Nx=1 units at 7.05 um pitch, strips joined by Metal3 straps:
-    base and emitter on the left, emitter and collector on the right (or the
-    collector in the middle of a split row)."""
-    pins = pins or {'c': ('top',), 'b': ('bottom',), 'e': ('top',)}
-    key = f'qa_{cols}_{rows}_{int(split)}_' + '_'.join(f'{k}{"".join(s[0] for s in v)}' for k, v in sorted(pins.items()))
+def npn_stack(cols, groups, pins, centre=None):
+    """Rows of parallel npn13G2 Nx=1 units at 7.05 um pitch. Each group of rows has
+    its own collector, base and emitter labels, groups given bottom first. Every
+    label has Metal3 straps: emitters at both sides, bases at the left, collectors
+    at the right, or the centre label in a gap in the middle of every row."""
+    key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((cols, groups, sorted(pins.items()), centre)))
     if key in CELLS:
         return CELLS[key]
     device = pcell('npn13G2', Nx=1)
     macro = Macro(unique(key))
     cell = macro.cell
-    xs = [i * 7.05 + (4.0 if split and i >= cols // 2 else 0.0) for i in range(cols)]
-    ys = [j * 7.5 for j in range(rows)]
-    bottom, top = ys[0] - 3.35, ys[-1] + 3.8
-    straps = {'b': [xs[0] - 5.85], 'e': [xs[0] - 4.15, xs[-1] + 4.15],
-              'c': [(xs[cols // 2 - 1] + xs[cols // 2]) / 2] if split else [xs[-1] + 5.85]}
-    for y in ys:
+    xs = [i * 7.05 + (4.0 if centre and i >= cols // 2 else 0.0) for i in range(cols)]
+    rows = [(c, b, e) for count, c, b, e in groups for _ in range(count)]
+    left, right = [], []
+    for c, b, e in rows:
+        for side in (left, right):
+            if e != centre and e not in side:
+                side.append(e)
+    for c, b, e in rows:
+        if b not in left:
+            left.append(b)
+        if c != centre and c not in right:
+            right.append(c)
+    strap = {}
+    for i, name in enumerate(left):
+        strap.setdefault(name, []).append(xs[0] - 4.15 - 1.7 * i)
+    for i, name in enumerate(right):
+        strap.setdefault(name, []).append(xs[-1] + 4.15 + 1.7 * i)
+    if centre:
+        strap[centre] = [(xs[cols // 2 - 1] + xs[cols // 2]) / 2]
+
+    # strips: collector and base on Metal1, emitter on Metal2
+    reach = {}
+    for j, (c, b, e) in enumerate(rows):
+        y = j * 7.5
         for x in xs:
             cell.add(gdstk.Reference(device, (snap(x), snap(y))))
-        rect(cell, METAL[1], xs[0] - 0.925, y + 1.01, max(xs[-1] + 0.925, straps['c'][-1]), y + 1.6)
-        rect(cell, METAL[1], straps['b'][0], y - 1.6, xs[-1] + 0.925, y - 1.02)
-        rect(cell, METAL[2], straps['e'][0], y - 0.785, straps['e'][1], y + 0.77)
-        for x in straps['c']:
-            via(cell, x, y + 1.35, 1, 3, 1.0, 0.5)
-        via(cell, straps['b'][0], y - 1.35, 1, 3, 1.0, 0.5)
-        for x in straps['e']:
-            via(cell, x, y - 0.0075, 2, 3, 1.0, 1.555)
-    for name, xs_strap in straps.items():
+        for name, y0, y1, metal in ((c, 1.01, 1.6, 1), (b, -1.6, -1.02, 1), (e, -0.785, 0.77, 2)):
+            x0 = min([xs[0] - 0.925] + [x - 0.5 for x in strap[name]])
+            x1 = max([xs[-1] + 0.925] + [x + 0.5 for x in strap[name]])
+            rect(cell, METAL[metal], x0, y + y0, x1, y + y1)
+            for x in strap[name]:
+                if metal == 1:
+                    via(cell, x, y + (y0 + y1) / 2 + (0.045 if y0 > 0 else -0.045), 1, 3, 1.0, 0.5)
+                else:
+                    via(cell, x, y + (y0 + y1) / 2, 2, 3, 1.0, y1 - y0)
+            lo, hi = reach.get(name, (y, y))
+            reach[name] = (min(lo, y), max(hi, y))
+
+    # straps, out to the edges that carry their pins
+    bottom, top = -3.35, (len(rows) - 1) * 7.5 + 3.8
+    for name, xs_strap in strap.items():
+        lo, hi = reach[name]
+        sides = pins.get(name, ())
+        y0 = bottom if 'bottom' in sides else lo - 1.7
+        y1 = top if 'top' in sides else hi + 1.7
         for x in xs_strap:
-            rect(cell, METAL[3], x - 0.5, bottom, x + 0.5, top)
-            for side in pins.get(name, ()):
+            rect(cell, METAL[3], x - 0.5, y0, x + 0.5, y1)
+            for side in sides:
                 macro.pin(name, x, top - 0.5 if side == 'top' else bottom + 0.5, 3, side, 1.0)
     CELLS[key] = macro
     return macro
@@ -812,8 +840,8 @@ def input_stage(n):
     xccas = 36.5
     xrcomp = ('rhigh', 0.5, 21.5)
     xrfeed = ('rhigh', 1.0, 1.45)
-    xq1 = (10, 3)          # xq1a, xq1b, xq1c as rows of ten Nx=1 units
-    xq2 = (10, 2)          # xq2a, xq2b
+    xq1 = 3                # xq1a, xq1b, xq1c, rows of ten Nx=1 units
+    xq2 = 2                # xq2a, xq2b
 
     bias = Row()
     bias.add(tap('ptap1'), {'t': n('vss')})
@@ -822,13 +850,12 @@ def input_stage(n):
     bias.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')}, gap=1.0)
     bias.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=2.0)
     bias.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')}, gap=2.0)
-    q1 = Row()
-    q1.add(npn_array(*xq1, pins={'c': ('top',), 'b': ('bottom',), 'e': ('top', 'bottom')}),
-           {'c': n('q1c'), 'b': n('gbase'), 'e': n('emit')})
-    q2 = Row()
-    q2.add(npn_array(*xq2, pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
-           {'c': n('p1'), 'b': n('vcas1'), 'e': n('q1c')})
-    return [bias, q1, q2]
+    # Q1 below Q2, q1c joined inside the stack
+    cascode = Row()
+    cascode.add(npn_stack(10, [(xq1, 'q1c', 'gbase', 'emit'), (xq2, 'p1', 'vcas1', 'q1c')],
+                          {'emit': ('top',), 'gbase': ('bottom',), 'vcas1': ('top',), 'p1': ('top',)}),
+                {name: n(name) for name in ('emit', 'gbase', 'vcas1', 'p1')})
+    return [bias, cascode]
 
 
 # --------------------------------------------------------------------------
@@ -853,8 +880,8 @@ def gm_stage(n):
         'xrch':  ('rhigh', 0.5, 14.3),
         'xrfh':  ('rhigh', 1.0, 1.45),
         'switch': ('nmosHV', 4.0, 0.45, 1),     # xsm1-4, xsl1-2, xsh1-2
-        'pair':  10,                            # xq?a and xq?b, Nx=10 each
-        'xqcas': 10,
+        'pair':  2,                             # xq?a and xq?b, rows of ten Nx=1 units
+        'xqcas': 1,
     }
     switch = mos(*sizes['switch'])
     switches = Row(hv=True)
@@ -875,26 +902,23 @@ def gm_stage(n):
         refs.add(resistor(*sizes[comp]), {'a': n(out), 'b': n(ref)}, gap=1.0)
         refs.add(resistor(*sizes[feed]), {'a': n(out), 'b': n(base)}, gap=1.0)
 
-    pair = npn_array(sizes['pair'], 2, split=True,
-                     pins={'c': ('top', 'bottom'), 'b': ('bottom',), 'e': ('top',)})
-    pairs = []
-    for base in ('p3', 'p2', 'gmb'):
-        row = Row()
-        row.add(pair, {'c': n('cc'), 'b': n(base), 'e': n('vss')})
-        pairs.append(row)
-
-    cascode = Row()
-    cascode.add(npn_array(sizes['xqcas'], pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
-                {'c': n('outc'), 'b': n('vcas2'), 'e': n('cc')})
-    cascode.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
+    # the three pairs under Qcas, cc joined inside the stack by the centre strap
+    pair, cascode = sizes['pair'], sizes['xqcas']
+    stack = Row()
+    stack.add(npn_stack(10, [(pair, 'cc', 'p3', 'vss'), (pair, 'cc', 'p2', 'vss'),
+                             (pair, 'cc', 'gmb', 'vss'), (cascode, 'outc', 'vcas2', 'cc')],
+                        {'p3': ('bottom',), 'p2': ('bottom',), 'gmb': ('bottom',), 'vss': ('bottom',),
+                         'vcas2': ('top',), 'outc': ('top',)}, centre='cc'),
+              {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
+    stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
 
     caps = Row()
-    for name, top, size, pins in [('xcc', 'p1', 0, 3), ('xcdl', 'p2c', 0, 3), ('xcdh', 'p3c', 0, 3),
-                                  ('xccas', 'vcas2', 0, 3), ('xc1', 'p1', 0, 1),
-                                  ('xc2', 'p2', 0, 1), ('xc3', 'p3', 0, 1)]:
-        bottom = 'gmb' if name == 'xcc' else 'vss'
+    for name, top, bottom, pins in [('xcc', 'p1', 'gmb', 3), ('xcdl', 'p2c', 'vss', 3),
+                                    ('xcdh', 'p3c', 'vss', 3), ('xccas', 'vcas2', 'vss', 3),
+                                    ('xc1', 'p1', 'vss', 1), ('xc2', 'p2', 'vss', 1),
+                                    ('xc3', 'p3', 'vss', 1)]:
         caps.add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)}, gap=2.0)
-    return [switches, refs] + pairs + [cascode, caps]
+    return [switches, refs, stack, caps]
 
 
 # --------------------------------------------------------------------------
@@ -916,7 +940,7 @@ def output_buffer(n):
     sink.add(tap('ptap1'), {'t': n('vss')})
     follower = Row()
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
-    follower.add(npn_array(xqef, pins={'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
+    follower.add(npn_stack(xqef, [(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
                  {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
@@ -1128,12 +1152,10 @@ def core():
         [(bi[3], 0), (ls[1], 79)],
         [(bi[4], 0), (ls[0], 79)],
         [(bi[5], 0)],
-        [(bi[6], 0), (buf[2], 172)],
-        [(ins[0], 0), (gm[6], 85)],
-        [(ins[1], 0), (gm[2], 100)],
-        [(ins[2], 0), (gm[3], 100)],
-        [(buf[1], 0), (gm[4], 100)],
-        [(gm[5], 95)],
+        [(bi[6], 0)],
+        [(ins[0], 0), (gm[3], 85)],
+        [(ins[1], 0), (gm[2], 96)],
+        [(buf[1], 100), (buf[2], 190)],
     ]
     for parts in plan:
         row = Row()
@@ -1144,11 +1166,9 @@ def core():
     column_x = max(row.extent()[1] for row in lower) + 4.0
     chip.rows[6].min_height = 60.0
 
-    pair = chip.rows[8].items[-1]
-    centre = [p for p in pair['macro'].pins if p[0] == 'c'][0][1] + pair['x']
     left = min(row.extent()[0] for row in chip.rows)
     right = max(row.extent()[1] for row in chip.rows)
-    chip.build({'xgm_cc': centre}, left, right)
+    chip.build({}, left, right)
     top = decaps(chip, column_x, 0.0)
     if top > chip.rows[7].y:
         raise SystemExit(f'decoupling column reaches {top:.1f}, above row 8 at {chip.rows[7].y:.1f}')
