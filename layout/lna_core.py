@@ -4,7 +4,6 @@
 # ==========================================================================
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -165,8 +164,8 @@ class Macro:
         self.cell = gdstk.Cell(name)
         LIBRARY.add(self.cell)
         self.pins = []
-        self.hv = False
         self.well = None
+        self.stacked = False
 
     def pin(self, name, x, y, metal, side, width=None):
         self.pins.append((name, x, y, metal, side, width))
@@ -223,8 +222,6 @@ def mos(kind, w, l, ng=1):
         for d in drains[1::4]:
             macro.pin('d', (d[0] + d[2]) / 2, finger + 0.6, 1, 'top')
 
-    macro.hv = kind.endswith('HV')
-    macro.pmos = kind.startswith('pmos')
     wells = boxes(device, NWELL)
     macro.well = wells[0] if wells else None
     CELLS[key] = macro
@@ -249,7 +246,7 @@ def tap(kind):
     return macro
 
 
-def npn(pins='ctbb'):
+def npn():
     """One npn13G2 with Nx=1: collector and emitter at the top, base at the bottom."""
     key = 'q_single'
     if key in CELLS:
@@ -348,7 +345,6 @@ def ptat_array():
     xs.append(xs[-1] + 7.05 + zone)
     ys = [7.5 * j for j in range(8)]
     bottom, top = ys[0] - 3.35, ys[-1] + 3.8
-    inner = range(1, 7)
     centre = (3, 4)
     strap = {'e': (xs[1] - 4.1, xs[6] + 4.1), 'c': (xs[1] - 5.4, xs[6] + 5.4), 'b': (xs[1] - 6.7, xs[6] + 6.7)}
 
@@ -447,6 +443,7 @@ def capacitor(w, pins=1):
         return CELLS[key]
     device = pcell('cmim', w=f'{w}u', l=f'{w}u')
     macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    macro.stacked = True
     cell = macro.cell
     cell.add(gdstk.Reference(device))
     # Under 2.24 um the PCell's top plate is narrower than TopMetal1's minimum width.
@@ -473,17 +470,15 @@ def capacitor(w, pins=1):
 class Row:
     """Macros left to right on a common bottom edge, with the nets of their pins."""
 
-    def __init__(self, hv=False, x=0.0):
+    def __init__(self, hv=False):
         self.items = []
-        self.cursor = x
+        self.cursor = 0.0
         self.hv = hv
         self.y = 0.0
 
-    def add(self, macro, nets, gap=0.4, well=None, x=None):
+    def add(self, macro, nets, gap=0.4, well=None):
         x0, y0, x1, y1 = macro.box()
-        if x is not None:
-            self.cursor = x
-        elif self.items:
+        if self.items:
             self.cursor += gap
         self.items.append(dict(macro=macro, x=self.cursor - x0, y=-y0, nets=nets, well=well,
                                hv=self.hv))
@@ -501,8 +496,7 @@ class Row:
         return self
 
     def height(self):
-        tallest = max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
-        return max(tallest, getattr(self, 'min_height', 0.0))
+        return max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
 
     def extent(self, items=None):
         items = self.items if items is None else items
@@ -523,7 +517,6 @@ class Chip:
         self.rows = []
         self.widths = widths
         self.power = power
-        self.trunks = {}
         self.ports = {}
         self.left = self.right = 0.0
 
@@ -551,8 +544,8 @@ class Chip:
             return 3.0
         return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
 
-    def build(self, trunk_x, left, right):
-        """Place the rows and draw every channel; trunk_x fixes some trunks' x."""
+    def build(self, left, right):
+        """Place the rows, then draw every channel and trunk."""
         pins = self.net_pins()
         channels = {}
         for p in pins:
@@ -560,7 +553,7 @@ class Chip:
         spread = {}
         for p in pins:
             spread.setdefault(p['net'], set()).add(p['channel'])
-        for net, where in spread.items():
+        for net in spread:
             if len([p for p in pins if p['net'] == net]) < 2 and net not in self.ports:
                 raise SystemExit(f'net {net} has a single pin')
 
@@ -578,7 +571,7 @@ class Chip:
         blocked = []
         for r, row in enumerate(self.rows):
             for it in row.items:
-                if it['macro'].cell.name.startswith('c_'):
+                if it['macro'].stacked:
                     x0, _, x1, _ = it['macro'].box()
                     blocked.append((x0 + it['x'] - 0.6, x1 + it['x'] + 0.6, r + 1, r))
 
@@ -604,9 +597,6 @@ class Chip:
         for net in sorted(spread):
             if net in self.power:
                 trunk[net] = [column(net, 'left'), column(net, 'right')]
-            elif net in trunk_x:
-                trunk[net] = [trunk_x[net]]
-                placed.append((net, trunk_x[net]))
         wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
         wanted.sort(key=lambda n: (span[n][0] - span[n][1], n))
         for net in wanted:
@@ -1145,6 +1135,8 @@ def core():
     gm = gm_stage(block_nets('gm_stage', 'xgm'))
     buf = output_buffer(block_nets('output_buffer', 'xbuf'))
 
+    # rows bottom to top, each a list of (block row, x); the RF rows are at the
+    # top, next to the coil ports
     plan = [
         [(bi[0], 0), (gm[0], 84), (buf[0], 111)],
         [(bi[1], 0), (gm[1], 114)],
@@ -1162,13 +1154,11 @@ def core():
         for part, dx in parts:
             row.merge(part, dx)
         chip.rows.append(row)
-    lower = chip.rows[:7]
-    column_x = max(row.extent()[1] for row in lower) + 4.0
-    chip.rows[6].min_height = 60.0
+    column_x = max(row.extent()[1] for row in chip.rows[:7]) + 4.0
 
     left = min(row.extent()[0] for row in chip.rows)
     right = max(row.extent()[1] for row in chip.rows)
-    chip.build({}, left, right)
+    chip.build(left, right)
     top = decaps(chip, column_x, 0.0)
     if top > chip.rows[7].y:
         raise SystemExit(f'decoupling column reaches {top:.1f}, above row 8 at {chip.rows[7].y:.1f}')
@@ -1220,7 +1210,7 @@ def main():
                 chip.ports[port] = ('top', 4)
         left = min(row.extent()[0] for row in chip.rows)
         right = max(row.extent()[1] for row in chip.rows)
-        chip.build({}, left, right)
+        chip.build(left, right)
         chip.finish()
         write(chip.cell, os.path.join(BUILD, name + '.gds'))
         return
