@@ -270,7 +270,8 @@ def npn_stack(cols, groups, pins, centre=None):
     """Rows of parallel npn13G2 Nx=1 units at 7.05 um pitch. Each group of rows has
     its own collector, base and emitter labels, groups given bottom first. Every
     label has Metal3 straps: emitters at both sides, bases at the left, collectors
-    at the right, or the centre label in a gap in the middle of every row."""
+    at the right, or the centre label in a gap in the middle of every row. Pins
+    leave at the top or bottom edge, from the right-hand strap alone if asked."""
     key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((cols, groups, sorted(pins.items()), centre)))
     if key in CELLS:
         return CELLS[key]
@@ -324,7 +325,9 @@ def npn_stack(cols, groups, pins, centre=None):
         y1 = top if 'top' in sides else hi + 1.7
         for x in xs_strap:
             rect(cell, METAL[3], x - 0.5, y0, x + 0.5, y1)
-            for side in sides:
+            if 'right' in sides and x < xs[-1]:
+                continue
+            for side in set(sides) & {'top', 'bottom'}:
                 macro.pin(name, x, top - 0.5 if side == 'top' else bottom + 0.5, 3, side, 1.0)
     CELLS[key] = macro
     return macro
@@ -558,7 +561,8 @@ class Chip:
                 raise SystemExit(f'net {net} has a single pin')
 
         # trunk columns: the supplies at both sides, every other trunk as near the
-        # middle of its pins as the trunks placed before it and the capacitors allow
+        # middle of its pins as the trunks placed before it and the capacitors allow,
+        # RF ports first, then the longest
         self.left, self.right = left, right
         cursor = {'left': left - 1.0, 'right': right + 1.0}
         trunk, placed = {}, []
@@ -598,7 +602,7 @@ class Chip:
             if net in self.power:
                 trunk[net] = [column(net, 'left'), column(net, 'right')]
         wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
-        wanted.sort(key=lambda n: (span[n][0] - span[n][1], n))
+        wanted.sort(key=lambda n: (self.trunk_width(n) != 3.0, span[n][0] - span[n][1], n))
         for net in wanted:
             xs = sorted(p['x'] for p in pins if p['net'] == net)
             middle = xs[len(xs) // 2]
@@ -753,7 +757,8 @@ class Chip:
         return stub
 
     def edge_y(self, edge):
-        return self.height + 1.5 if edge == 'top' else -1.5
+        # Top pads sit 3 um clear of the channel, so a side port's strip can pass under them.
+        return self.height + 4.5 if edge == 'top' else -1.5
 
     def finish(self):
         """Port pads and labels at the edges; TopMetal2 ports get a 3 um pad."""
@@ -833,19 +838,25 @@ def input_stage(n):
     xq1 = 3                # xq1a, xq1b, xq1c, rows of ten Nx=1 units
     xq2 = 2                # xq2a, xq2b
 
+    # reference and cascode base decoupling, under the stack
     bias = Row()
     bias.add(tap('ptap1'), {'t': n('vss')})
     bias.add(npn(), {'c': n('ib_in'), 'b': n('refb'), 'e': n('vss')})
     bias.add(resistor(*xrcomp), {'a': n('ib_in'), 'b': n('refb')}, gap=1.0)
-    bias.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')}, gap=1.0)
-    bias.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=2.0)
     bias.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')}, gap=2.0)
+
     # Q1 below Q2, q1c joined inside the stack
     cascode = Row()
     cascode.add(npn_stack(10, [(xq1, 'q1c', 'gbase', 'emit'), (xq2, 'p1', 'vcas1', 'q1c')],
-                          {'emit': ('top',), 'gbase': ('bottom',), 'vcas1': ('top',), 'p1': ('top',)}),
+                          {'emit': ('top',), 'gbase': ('top',), 'vcas1': ('top',), 'p1': ('top',)}),
                 {name: n(name) for name in ('emit', 'gbase', 'vcas1', 'p1')})
-    return [bias, cascode]
+
+    # input coupling and base feed, over the stack beside the coil ports
+    # The gap leaves room for the gin trunk up to its port.
+    coupling = Row()
+    coupling.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')})
+    coupling.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=9.0)
+    return [bias, cascode, coupling]
 
 
 # --------------------------------------------------------------------------
@@ -883,14 +894,19 @@ def gm_stage(n):
         switches.add(switch, {'d': n(d), 'g': n(g), 's': n(s)})
     switches.add(tap('ptap1'), {'t': n('vss')})
 
-    refs = Row()
-    refs.add(tap('ptap1'), {'t': n('vss')})
+    # bias references, each placed beside the base that it feeds
+    refs = []
     for out, ref, base, comp, feed in [('ib_main', 'refmb', 'gmb', 'xrcm', 'xrfm'),
                                        ('ib_low', 'reflb', 'p2c', 'xrcl', 'xrfl'),
                                        ('ib_high', 'refhb', 'p3c', 'xrch', 'xrfh')]:
-        refs.add(npn(), {'c': n(out), 'b': n(ref), 'e': n('vss')}, gap=1.0)
-        refs.add(resistor(*sizes[comp]), {'a': n(out), 'b': n(ref)}, gap=1.0)
-        refs.add(resistor(*sizes[feed]), {'a': n(out), 'b': n(base)}, gap=1.0)
+        row = Row()
+        row.add(tap('ptap1'), {'t': n('vss')})
+        row.add(npn(), {'c': n(out), 'b': n(ref), 'e': n('vss')}, gap=1.0)
+        row.add(resistor(*sizes[comp]), {'a': n(out), 'b': n(ref)}, gap=1.0)
+        # gmb's end at the bottom, toward the stack below; p2c and p3c at the top
+        ends = (base, out) if base == 'gmb' else (out, base)
+        row.add(resistor(*sizes[feed]), {'a': n(ends[0]), 'b': n(ends[1])}, gap=1.0)
+        refs.append(row)
 
     # the three pairs under Qcas, cc joined inside the stack by the centre strap
     pair, cascode = sizes['pair'], sizes['xqcas']
@@ -902,13 +918,14 @@ def gm_stage(n):
               {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
     stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
 
-    caps = Row()
-    for name, top, bottom, pins in [('xcc', 'p1', 'gmb', 3), ('xcdl', 'p2c', 'vss', 3),
-                                    ('xcdh', 'p3c', 'vss', 3), ('xccas', 'vcas2', 'vss', 3),
-                                    ('xc1', 'p1', 'vss', 1), ('xc2', 'p2', 'vss', 1),
-                                    ('xc3', 'p3', 'vss', 1)]:
-        caps.add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)}, gap=2.0)
-    return [switches, refs, stack, caps]
+    # port 2 and 3 capacitors under the stack, the coupling capacitor over it
+    lower, upper = Row(), Row()
+    for row, name, top, bottom, pins in [(lower, 'xc2', 'p2', 'vss', 1), (lower, 'xc3', 'p3', 'vss', 1),
+                                         (lower, 'xcdl', 'p2c', 'vss', 3), (lower, 'xcdh', 'p3c', 'vss', 3),
+                                         (lower, 'xccas', 'vcas2', 'vss', 3),
+                                         (upper, 'xcc', 'p1', 'gmb', 3), (upper, 'xc1', 'p1', 'vss', 1)]:
+        row.add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)}, gap=2.0)
+    return [switches, stack, lower, upper] + refs
 
 
 # --------------------------------------------------------------------------
@@ -930,7 +947,7 @@ def output_buffer(n):
     sink.add(tap('ptap1'), {'t': n('vss')})
     follower = Row()
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
-    follower.add(npn_stack(xqef, [(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('bottom',), 'e': ('bottom',)}),
+    follower.add(npn_stack(xqef, [(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
                  {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
@@ -1135,24 +1152,24 @@ def core():
     gm = gm_stage(block_nets('gm_stage', 'xgm'))
     buf = output_buffer(block_nets('output_buffer', 'xbuf'))
 
-    # rows bottom to top, each a list of (block row, x); the RF rows are at the
-    # top, next to the coil ports
+    # rows bottom to top, each a list of (block row, x or None to follow on);
+    # the RF rows are at the top, next to the coil ports
     plan = [
-        [(bi[0], 0), (gm[0], 84), (buf[0], 111)],
-        [(bi[1], 0), (gm[1], 114)],
+        [(bi[0], 0), (gm[0], 84)],
+        [(bi[1], 0)],
         [(bi[2], 0), (ls[2], 64)],
         [(bi[3], 0), (ls[1], 79)],
         [(bi[4], 0), (ls[0], 79)],
         [(bi[5], 0)],
         [(bi[6], 0)],
-        [(ins[0], 0), (gm[3], 85)],
-        [(ins[1], 0), (gm[2], 96)],
-        [(buf[1], 100), (buf[2], 190)],
+        [(ins[0], 0), (gm[2], 85), (gm[5], None), (gm[6], None)],
+        [(ins[1], 0), (gm[1], 94)],
+        [(ins[2], 0), (gm[4], None), (gm[3], None), (buf[1], None), (buf[0], None), (buf[2], None)],
     ]
     for parts in plan:
         row = Row()
         for part, dx in parts:
-            row.merge(part, dx)
+            row.merge(part, row.extent()[1] + 4.0 if dx is None else dx)
         chip.rows.append(row)
     column_x = max(row.extent()[1] for row in chip.rows[:7]) + 4.0
 
