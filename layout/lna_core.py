@@ -880,18 +880,19 @@ def gm_stage(n):
         'xrfl':  ('rhigh', 1.0, 1.45),
         'xrch':  ('rhigh', 0.5, 14.3),
         'xrfh':  ('rhigh', 1.0, 1.45),
-        'switch': ('nmosHV', 4.0, 0.45, 1),     # xsm1-4, xsl1-2, xsh1-2
+        'xsm':   ('nmosHV', 4.0, 0.45, 1),      # xsm1-4
+        'xsl':   ('nmosHV', 4.0, 0.45, 1),      # xsl1-2
+        'xsh':   ('nmosHV', 4.0, 0.45, 1),      # xsh1-2
         'pair':  2,                             # xq?a and xq?b, rows of ten Nx=1 units
         'xqcas': 1,
     }
-    switch = mos(*sizes['switch'])
     switches = Row(hv=True)
     switches.add(tap('ptap1'), {'t': n('vss')})
-    for d, g, s in [('ib_main', 'm1_h', 'sm1'), ('sm1', 'm0b_h', 'vss'),
-                    ('ib_main', 'm1b_h', 'sm3'), ('sm3', 'm0_h', 'vss'),
-                    ('ib_low', 'm1_h', 'vss'), ('ib_low', 'm0b_h', 'vss'),
-                    ('ib_high', 'm1b_h', 'vss'), ('ib_high', 'm0_h', 'vss')]:
-        switches.add(switch, {'d': n(d), 'g': n(g), 's': n(s)})
+    for name, d, g, s in [('xsm', 'ib_main', 'm1_h', 'sm1'), ('xsm', 'sm1', 'm0b_h', 'vss'),
+                          ('xsm', 'ib_main', 'm1b_h', 'sm3'), ('xsm', 'sm3', 'm0_h', 'vss'),
+                          ('xsl', 'ib_low', 'm1_h', 'vss'), ('xsl', 'ib_low', 'm0b_h', 'vss'),
+                          ('xsh', 'ib_high', 'm1b_h', 'vss'), ('xsh', 'ib_high', 'm0_h', 'vss')]:
+        switches.add(mos(*sizes[name]), {'d': n(d), 'g': n(g), 's': n(s)})
     switches.add(tap('ptap1'), {'t': n('vss')})
 
     # bias references, each placed beside the base that it feeds
@@ -959,35 +960,52 @@ def output_buffer(n):
 # --------------------------------------------------------------------------
 
 def bias(n):
-    # instance         (kind, w, l, ng) or (kind, w, l, segments)
+    # instance         (kind, w, l, ng) or (kind, w, l, segments); m units are drawn apart
     sizes = {
-        'unit':         ('pmosHV', 12, 0.5, 1),     # xma, xmb, xmfeed1, xmlevel1, xmin1, xmbuf1,
-                                                    # xmdet1, xmpulldiode, xmpull2a, xm*1 outputs
-        'diode':        ('pmosHV', 12.5, 0.5, 1),   # xmmaindiode, xmlowdiode, xmhighdiode
-        'switch_p':     ('pmosHV', 2, 0.5, 1),      # xmoffmirror, xmoffpull, xm*off, xmclamp1-2
-        'follower':     ('pmosHV', 6, 0.5, 1),      # xmreplica1-2, xmfollow1a, xmfollow2a
-        'xmenable1':    ('pmosHV', 40, 0.5, 4),
-        'xmenable2':    ('pmosHV', 40, 0.5, 4),
-        'xmpull1':      ('pmosHV', 80, 0.5, 8),
-        'sink':         ('nmosHV', 4, 1, 1),        # xmsink1, xmdiode1, xmgatesink1-2, xm*sink1
-        'xmisolate':    ('nmosHV', 20, 0.5, 2),
-        'xmsense':      ('nmosHV', 10, 0.5, 1),
-        'xmstart':      ('nmosHV', 1, 1, 1),
-        'xmstartenable': ('nmosHV', 2, 0.5, 1),
-        'switch_n':     ('nmosHV', 2, 0.5, 1),      # xmoffsink, xmoffbase
+        'xma':            ('pmosHV', 12, 0.5, 1),
+        'xmb':            ('pmosHV', 12, 0.5, 1),
+        'xmfeed1':        ('pmosHV', 12, 0.5, 1),
+        'xmlevel1':       ('pmosHV', 12, 0.5, 1),
+        'xmin1':          ('pmosHV', 12, 0.5, 1),
+        'xmbuf1':         ('pmosHV', 12, 0.5, 1),
+        'xmdet1':         ('pmosHV', 12, 0.5, 1),
+        'xmpulldiode':    ('pmosHV', 12, 0.5, 1),
+        'xmpull2a':       ('pmosHV', 12, 0.5, 1),
+        'xmmain1':        ('pmosHV', 12, 0.5, 1),      # and xmlow1, xmhigh1
+        'xmmaindiode':    ('pmosHV', 12.5, 0.5, 1),    # and xmlowdiode, xmhighdiode
+        'xmmainoff':      ('pmosHV', 2, 0.5, 1),       # and xmlowoff, xmhighoff
+        'xmoffmirror':    ('pmosHV', 2, 0.5, 1),
+        'xmoffpull':      ('pmosHV', 2, 0.5, 1),
+        'xmclamp1':       ('pmosHV', 2, 0.5, 1),       # and xmclamp2
+        'xmreplica1':     ('pmosHV', 6, 0.5, 1),       # and xmreplica2
+        'xmfollow1a':     ('pmosHV', 6, 0.5, 1),       # and xmfollow2a
+        'xmenable1':      ('pmosHV', 40, 0.5, 4),
+        'xmenable2':      ('pmosHV', 40, 0.5, 4),
+        'xmpull1':        ('pmosHV', 80, 0.5, 8),
+        'xmsink1':        ('nmosHV', 4, 1, 1),
+        'xmdiode1':       ('nmosHV', 4, 1, 1),
+        'xmgatesink1':    ('nmosHV', 4, 1, 1),         # and xmgatesink2
+        'xmpullsink1':    ('nmosHV', 4, 1, 1),
+        'xmmainsink1':    ('nmosHV', 4, 1, 1),         # and xmlowsink1, xmhighsink1
+        'xmisolate':      ('nmosHV', 20, 0.5, 2),
+        'xmsense':        ('nmosHV', 10, 0.5, 1),
+        'xmstart':        ('nmosHV', 1, 1, 1),
+        'xmstartenable':  ('nmosHV', 2, 0.5, 1),
+        'xmoffsink':      ('nmosHV', 2, 0.5, 1),
+        'xmoffbase':      ('nmosHV', 2, 0.5, 1),
         'xmoffcollector': ('nmosHV', 1, 0.5, 1),
-        'xrcore':       ('rppd', 2, 10.63, 1),
-        'xrstart':      ('rhigh', 0.5, 300, 6),
-        'xrtop1':       ('rppd', 0.5, 15.6, 1),
-        'xrbot1':       ('rppd', 0.5, 67, 2),
-        'xrpull1':      ('rppd', 4, 21.2, 1),
-        'xrptat2':      ('rppd', 0.5, 30.3, 1),
-        'xrmult2':      ('rhigh', 0.5, 28.5, 1),
-        'xrmult1':      ('rhigh', 0.5, 54, 1),
-        'xrkeep1t':     ('rhigh', 0.5, 218, 4),
-        'xrkeep1b':     ('rhigh', 0.5, 448, 8),
-        'xrkeep2t':     ('rhigh', 0.5, 218, 4),
-        'xrkeep2b':     ('rhigh', 0.5, 448, 8),
+        'xrcore':         ('rppd', 2, 10.63, 1),
+        'xrstart':        ('rhigh', 0.5, 300, 6),
+        'xrtop1':         ('rppd', 0.5, 15.6, 1),
+        'xrbot1':         ('rppd', 0.5, 67, 2),
+        'xrpull1':        ('rppd', 4, 21.2, 1),
+        'xrptat2':        ('rppd', 0.5, 30.3, 1),
+        'xrmult2':        ('rhigh', 0.5, 28.5, 1),
+        'xrmult1':        ('rhigh', 0.5, 54, 1),
+        'xrkeep1t':       ('rhigh', 0.5, 218, 4),
+        'xrkeep1b':       ('rhigh', 0.5, 448, 8),
+        'xrkeep2t':       ('rhigh', 0.5, 218, 4),
+        'xrkeep2b':       ('rhigh', 0.5, 448, 8),
     }
     vdd, vss = n('vdd'), n('vss')
     ntap, ptap = tap('ntap1'), tap('ptap1')
@@ -1002,40 +1020,44 @@ def bias(n):
                           ('xmsense', 'start_gate', 'core_base', 'vss'),
                           ('xmstart', 'mirror_gate', 'start_gate', 'start_source'),
                           ('xmstartenable', 'start_source', 'en_h', 'vss'),
-                          ('switch_n', 'sink_gate', 'enb_h', 'vss'),
-                          ('switch_n', 'core_base', 'enb_h', 'vss'),
+                          ('xmoffsink', 'sink_gate', 'enb_h', 'vss'),
+                          ('xmoffbase', 'core_base', 'enb_h', 'vss'),
                           ('xmoffcollector', 'core_collector', 'enb_h', 'vss')]:
         nmos.add(m(name), {'d': n(d), 'g': n(g), 's': n(s)})
     nmos.add(ptap, {'t': vss})
+    sink = {'gate1': 'xmgatesink1', 'gate2': 'xmgatesink1', 'pull_gate': 'xmpullsink1',
+            'main_gate': 'xmmainsink1', 'low_gate': 'xmmainsink1', 'high_gate': 'xmmainsink1',
+            'diode1': 'xmdiode1', 'sink_gate': 'xmsink1'}
     sink_line = ['gate1', 'pull_gate', 'main_gate', 'low_gate', 'high_gate', 'diode1',
                  'sink_gate', 'sink_gate', 'diode1', 'sink_gate', 'sink_gate', 'diode1',
                  'high_gate', 'low_gate', 'main_gate', 'pull_gate', 'gate2']
     for i, d in enumerate(sink_line):
         if i in (6, 11):
             nmos.add(ptap, {'t': vss})
-        nmos.add(m('sink'), {'d': n(d), 'g': n('sink_gate'), 's': vss})
+        nmos.add(m(sink[d]), {'d': n(d), 'g': n('sink_gate'), 's': vss})
     nmos.add(ptap, {'t': vss})
 
     # followers, each group in its own well
     followers = Row(hv=True)
     for out, gate, replica, count in [('vcas1', 'gate1', 'replica1', 13), ('vcas2', 'gate2', 'replica2', 12)]:
         followers.add(ntap, {'t': n(replica)}, well=n(replica), gap=3.0)
-        followers.add(m('follower'), {'d': n(gate), 'g': n(gate), 's': n(replica)}, well=n(replica))
+        followers.add(m('xmreplica1'), {'d': n(gate), 'g': n(gate), 's': n(replica)}, well=n(replica))
         followers.add(ntap, {'t': n(out)}, well=n(out), gap=3.0)
         for i in range(count):
             if i == count // 2:
                 followers.add(ntap, {'t': n(out)}, well=n(out))
-            followers.add(m('follower'), {'d': vss, 'g': n(gate), 's': n(out)}, well=n(out))
-        followers.add(m('switch_p'), {'d': n(gate), 'g': n('en_h'), 's': n(out)}, well=n(out))
+            followers.add(m('xmfollow1a'), {'d': vss, 'g': n(gate), 's': n(out)}, well=n(out))
+        followers.add(m('xmclamp1'), {'d': n(gate), 'g': n('en_h'), 's': n(out)}, well=n(out))
         followers.add(ntap, {'t': n(out)}, well=n(out))
 
     # vcas2 pull-up, drivers and enables
     drivers = Row(hv=True)
     drivers.add(ntap, {'t': vdd}, well=vdd)
-    drivers.add(m('switch_p'), {'d': n('mirror_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
-    drivers.add(m('switch_p'), {'d': n('pull_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
-    for d in ['vcas2'] * 4 + ['pull_gate'] + ['vcas2'] * 3:
-        drivers.add(m('unit'), {'d': n(d), 'g': n('pull_gate'), 's': vdd}, well=vdd)
+    drivers.add(m('xmoffmirror'), {'d': n('mirror_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    drivers.add(m('xmoffpull'), {'d': n('pull_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    for name in ['xmpull2a'] * 4 + ['xmpulldiode'] + ['xmpull2a'] * 3:
+        d = 'pull_gate' if name == 'xmpulldiode' else 'vcas2'
+        drivers.add(m(name), {'d': n(d), 'g': n('pull_gate'), 's': vdd}, well=vdd)
     drivers.add(ntap, {'t': vdd}, well=vdd)
     drivers.add(m('xmpull1'), {'d': n('pull1'), 'g': n('enb_h'), 's': vdd}, well=vdd)
     drivers.add(ntap, {'t': vdd}, well=vdd)
@@ -1049,18 +1071,20 @@ def bias(n):
     grid = [['ib_in', 'ib_buf', 'ib_in', 'ib_det', 'level2', 'core_base', 'ib_det', 'ib_buf', 'ib_in', 'ib_buf', 'ib_in'],
             ['ib_buf', 'ib_in', 'ib_buf', 'sink_gate', 'mirror_gate', 'ib_det', 'mirror_gate', 'sink_gate', 'ib_buf', 'ib_in', 'ib_buf'],
             ['ib_in', 'ib_buf', 'ib_in', 'ib_buf', 'ib_det', 'core_base', 'level2', 'ib_det', 'ib_in', 'ib_buf', 'ib_in']]
+    unit = {'ib_in': 'xmin1', 'ib_buf': 'xmbuf1', 'ib_det': 'xmdet1', 'level2': 'xmlevel1',
+            'core_base': 'xmb', 'mirror_gate': 'xma', 'sink_gate': 'xmfeed1'}
     mirrors = []
     for drains, (out, gate) in zip(grid, [('ib_main', 'main_gate'), ('ib_low', 'low_gate'), ('ib_high', 'high_gate')]):
         row = Row(hv=True)
         row.add(ntap, {'t': vdd}, well=vdd)
         for d in drains:
-            row.add(m('unit'), {'d': n(d), 'g': n('mirror_gate'), 's': vdd}, well=vdd)
+            row.add(m(unit[d]), {'d': n(d), 'g': n('mirror_gate'), 's': vdd}, well=vdd)
         row.add(ntap, {'t': vdd}, well=vdd)
-        row.add(m('switch_p'), {'d': n(gate), 'g': n('en_h'), 's': vdd}, well=vdd)
+        row.add(m('xmmainoff'), {'d': n(gate), 'g': n('en_h'), 's': vdd}, well=vdd)
         for i in range(10):
             if i == 5:
-                row.add(m('diode'), {'d': n(gate), 'g': n(gate), 's': vdd}, well=vdd)
-            row.add(m('unit'), {'d': n(out), 'g': n(gate), 's': vdd}, well=vdd)
+                row.add(m('xmmaindiode'), {'d': n(gate), 'g': n(gate), 's': vdd}, well=vdd)
+            row.add(m('xmmain1'), {'d': n(out), 'g': n(gate), 's': vdd}, well=vdd)
         row.add(ntap, {'t': vdd}, well=vdd)
         mirrors.append(row)
 
