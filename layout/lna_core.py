@@ -513,6 +513,7 @@ class Chip:
     row, Metal2 stubs from pins to tracks, and Metal4 trunks between channels."""
 
     SPACE = 0.3
+    BOTTOM = -3.0
 
     def __init__(self, name, widths, power=('vdd', 'vss')):
         self.cell = gdstk.Cell(name)
@@ -667,8 +668,9 @@ class Chip:
             if net in self.ports and self.ports[net][0] in ('top', 'bottom'):
                 ys.append(self.edge_y(self.ports[net][0]))
             w = self.trunk_width(net)
+            low = self.BOTTOM if self.ports.get(net, ('',))[0] == 'bottom' else min(ys) - w / 2
             for x in xs:
-                rect(self.cell, METAL[4], x - w / 2, min(ys) - w / 2, x + w / 2, max(ys) + w / 2)
+                rect(self.cell, METAL[4], x - w / 2, low, x + w / 2, max(ys) + w / 2)
         for (c, net), (ty, x0, x1) in self.track_y.items():
             w = self.width(net)
             rect(self.cell, METAL[3], x0, ty - w / 2, x1, ty + w / 2)
@@ -753,12 +755,12 @@ class Chip:
         if p['metal'] != 2:
             via(self.cell, x, y, p['metal'], 2, max(w, 0.4))
         stub = (x - w / 2, x + w / 2, min(y, ty - tw / 2), max(y, ty + tw / 2))
-        rect(self.cell, METAL[2], *stub[:1], stub[2], stub[1], stub[3])
+        rect(self.cell, METAL[2], stub[0], stub[2], stub[1], stub[3])
         return stub
 
     def edge_y(self, edge):
         # Top pads sit 3 um clear of the channel, so a side port's strip can pass under them.
-        return self.height + 4.5 if edge == 'top' else -1.5
+        return self.height + 4.5 if edge == 'top' else self.BOTTOM + 0.5
 
     def finish(self):
         """Port pads and labels at the edges; TopMetal2 ports get a 3 um pad."""
@@ -1143,9 +1145,6 @@ CORE_PORTS = {
     'clk_h': ('bottom', 4), 'ib_det': ('bottom', 4), 'vdd': ('bottom', 4), 'vddd': ('bottom', 4),
     'vss': ('bottom', 4),
 }
-DECAP = 40.8        # xcd1-4
-
-
 def block_nets(block, prefix):
     ports = subckt_ports(os.path.join(ROOT, 'circuits', block + '.sp'), block)
     return lambda net: net if net in ports else f'{prefix}_{net}'
@@ -1153,18 +1152,19 @@ def block_nets(block, prefix):
 
 def decaps(chip, x, y):
     """xcd1-4 in a column, each plate taken right to its supply trunk."""
-    device = pcell('cmim', w=f'{DECAP}u', l=f'{DECAP}u')
+    side = 40.8         # xcd1-4, square
+    device = pcell('cmim', w=f'{side}u', l=f'{side}u')
     vdd_x, vss_x = chip.trunk['vdd'][-1], chip.trunk['vss'][-1]
     for i in range(4):
-        y0 = y + i * (DECAP + 2.0)
+        y0 = y + i * (side + 2.0)
         chip.cell.add(gdstk.Reference(device, (snap(x), snap(y0))))
-        rect(chip.cell, METAL[5], x + DECAP, y0 + 2.0, vss_x + 1.5, y0 + 18.0)
+        rect(chip.cell, METAL[5], x + side, y0 + 2.0, vss_x + 1.5, y0 + 18.0)
         cuts(chip.cell, 4, vss_x - 1.4, y0 + 2.1, vss_x + 1.4, y0 + 17.9)
-        rect(chip.cell, METAL[6], x + DECAP - 1.0, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
+        rect(chip.cell, METAL[6], x + side - 1.0, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
         rect(chip.cell, METAL[5], vdd_x - 1.5, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
         cuts(chip.cell, 5, vdd_x - 1.5 + 0.1, y0 + 23.42, vdd_x + 1.5 - 0.1, y0 + 37.58)
         cuts(chip.cell, 4, vdd_x - 1.4, y0 + 23.1, vdd_x + 1.4, y0 + 37.9)
-    return y + 4 * (DECAP + 2.0)
+    return y + 4 * (side + 2.0)
 
 
 def core():
