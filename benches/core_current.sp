@@ -34,7 +34,7 @@ xdut   rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h i
 .control
 set num_threads=1
 option reltol=1e-3
-save i(vdd) i(vdet)
+save i(vdd)
 tran 20p 40n
 meas tran idd avg i(vdd) from=20n to=40n
 let core_current_ma = -idd * 1e3
