@@ -1151,20 +1151,32 @@ def block_nets(block, prefix):
 
 
 def decaps(chip, x, y):
-    """xcd1-4 in a column, each plate taken right to its supply trunk."""
+    """xcd1-4 as a 2 x 2 block over the bias rows, which use no metal above Metal4.
+    The bottom plates are one Metal5 sheet on vss, the top plates are bridged on
+    TopMetal1, and both are taken left onto the supply trunks."""
     side = 40.8         # xcd1-4, square
+    pitch = side + 2.0
     device = pcell('cmim', w=f'{side}u', l=f'{side}u')
-    vdd_x, vss_x = chip.trunk['vdd'][-1], chip.trunk['vss'][-1]
-    for i in range(4):
-        y0 = y + i * (side + 2.0)
-        chip.cell.add(gdstk.Reference(device, (snap(x), snap(y0))))
-        rect(chip.cell, METAL[5], x + side, y0 + 2.0, vss_x + 1.5, y0 + 18.0)
+    vdd_x, vss_x = chip.trunk['vdd'][0], chip.trunk['vss'][0]
+    for i in range(2):
+        for j in range(2):
+            chip.cell.add(gdstk.Reference(device, (snap(x + i * pitch), snap(y + j * pitch))))
+    rect(chip.cell, METAL[5], x - 0.6, y - 0.6, x + pitch + side + 0.6, y + pitch + side + 0.6)
+    for j in range(2):
+        rect(chip.cell, METAL[6], x + side - 1.3, y + j * pitch + 5, x + pitch + 1.3, y + j * pitch + side - 5)
+    for i in range(2):
+        rect(chip.cell, METAL[6], x + i * pitch + 5, y + side - 1.3, x + i * pitch + side - 5, y + pitch + 1.3)
+
+    # supply straps to the left trunks
+    for j in range(2):
+        y0 = y + j * pitch
+        rect(chip.cell, METAL[5], vss_x - 1.5, y0 + 2.0, x, y0 + 18.0)
         cuts(chip.cell, 4, vss_x - 1.4, y0 + 2.1, vss_x + 1.4, y0 + 17.9)
-        rect(chip.cell, METAL[6], x + side - 1.0, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
+        rect(chip.cell, METAL[6], vdd_x - 1.5, y0 + 23.0, x + 1.0, y0 + 38.0)
         rect(chip.cell, METAL[5], vdd_x - 1.5, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
-        cuts(chip.cell, 5, vdd_x - 1.5 + 0.1, y0 + 23.42, vdd_x + 1.5 - 0.1, y0 + 37.58)
+        cuts(chip.cell, 5, vdd_x - 1.4, y0 + 23.42, vdd_x + 1.4, y0 + 37.58)
         cuts(chip.cell, 4, vdd_x - 1.4, y0 + 23.1, vdd_x + 1.4, y0 + 37.9)
-    return y + 4 * (side + 2.0)
+    return y + pitch + side
 
 
 def core():
@@ -1195,14 +1207,13 @@ def core():
         for part, dx in parts:
             row.merge(part, row.extent()[1] + 4.0 if dx is None else dx)
         chip.rows.append(row)
-    column_x = max(row.extent()[1] for row in chip.rows[:7]) + 4.0
-
     left = min(row.extent()[0] for row in chip.rows)
     right = max(row.extent()[1] for row in chip.rows)
     chip.build(left, right)
-    top = decaps(chip, column_x, 0.0)
-    if top > chip.rows[7].y:
-        raise SystemExit(f'decoupling column reaches {top:.1f}, above row 8 at {chip.rows[7].y:.1f}')
+    top = decaps(chip, left + 1.0, 0.0)
+    ceiling = min(row.y for row in chip.rows if any(it['macro'].stacked for it in row.items))
+    if top > ceiling:
+        raise SystemExit(f'decoupling block reaches {top:.1f}, above the first capacitor row at {ceiling:.1f}')
     chip.finish()
     return chip
 
