@@ -1191,12 +1191,10 @@ def core():
     # rows bottom to top, each a list of (block row, x or None to follow on);
     # the RF rows are at the top, next to the coil ports
     plan = [
-        [(bi[0], 0), (gm[0], 84)],
-        [(bi[1], 0)],
-        [(bi[2], 0), (ls[2], 64)],
-        [(bi[3], 0), (ls[1], 79)],
-        [(bi[4], 0), (ls[0], 79)],
-        [(bi[5], 0)],
+        [(bi[0], 0), (gm[0], None), (bi[1], None)],
+        [(bi[3], 0), (bi[2], None), (ls[1], None)],
+        [(bi[4], 0), (ls[2], None)],
+        [(bi[5], 0), (ls[0], None)],
         [(bi[6], 0)],
         [(ins[0], 0), (gm[2], 85), (gm[5], None), (gm[6], None)],
         [(ins[1], 0), (gm[1], 94)],
