@@ -824,7 +824,7 @@ def level_shifter(n):
     lv_row.add(tap('ntap1'), {'t': n('vddd')}, well=n('vddd'))
     for ch, inp, out, outb in channels:
         lv_row.add(dev('inv_p'), {'g': n(inp), 's': n('vddd'), 'd': n(ch + '_n')}, well=n('vddd'))
-    return [nmos_row, lv_row, pmos_row]
+    return {'nmos': nmos_row, 'lv': lv_row, 'pmos': pmos_row}
 
 
 # --------------------------------------------------------------------------
@@ -840,12 +840,13 @@ def input_stage(n):
     xq1 = 3                # xq1a, xq1b, xq1c, rows of ten Nx=1 units
     xq2 = 2                # xq2a, xq2b
 
-    # reference and cascode base decoupling, under the stack
+    # reference and cascode base decoupling
     bias = Row()
     bias.add(tap('ptap1'), {'t': n('vss')})
     bias.add(npn(), {'c': n('ib_in'), 'b': n('refb'), 'e': n('vss')})
     bias.add(resistor(*xrcomp), {'a': n('ib_in'), 'b': n('refb')}, gap=1.0)
-    bias.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')}, gap=2.0)
+    decoupling = Row()
+    decoupling.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')})
 
     # Q1 below Q2, q1c joined inside the stack
     cascode = Row()
@@ -858,7 +859,7 @@ def input_stage(n):
     coupling = Row()
     coupling.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')})
     coupling.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=9.0)
-    return [bias, cascode, coupling]
+    return {'bias': bias, 'xccas': decoupling, 'stack': cascode, 'coupling': coupling}
 
 
 # --------------------------------------------------------------------------
@@ -921,14 +922,14 @@ def gm_stage(n):
               {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
     stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
 
-    # port 2 and 3 capacitors under the stack, the coupling capacitor over it
-    lower, upper = Row(), Row()
-    for row, name, top, bottom, pins in [(lower, 'xc2', 'p2', 'vss', 1), (lower, 'xc3', 'p3', 'vss', 1),
-                                         (lower, 'xcdl', 'p2c', 'vss', 3), (lower, 'xcdh', 'p3c', 'vss', 3),
-                                         (lower, 'xccas', 'vcas2', 'vss', 3),
-                                         (upper, 'xcc', 'p1', 'gmb', 3), (upper, 'xc1', 'p1', 'vss', 1)]:
-        row.add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)}, gap=2.0)
-    return [switches, stack, lower, upper] + refs
+    parts = {'switches': switches, 'stack': stack, 'refs_main': refs[0], 'refs_low': refs[1],
+             'refs_high': refs[2]}
+    for name, top, bottom, pins in [('xc2', 'p2', 'vss', 1), ('xc3', 'p3', 'vss', 1),
+                                    ('xcdl', 'p2c', 'vss', 3), ('xcdh', 'p3c', 'vss', 3),
+                                    ('xccas', 'vcas2', 'vss', 3), ('xcc', 'p1', 'gmb', 3),
+                                    ('xc1', 'p1', 'vss', 1)]:
+        parts[name] = Row().add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)})
+    return parts
 
 
 # --------------------------------------------------------------------------
@@ -954,7 +955,7 @@ def output_buffer(n):
                  {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
-    return [sink, follower, coupling]
+    return {'sink': sink, 'follower': follower, 'xcout': coupling}
 
 
 # --------------------------------------------------------------------------
@@ -1104,7 +1105,8 @@ def bias(n):
     core.add(npn(), {'c': vdd, 'b': vdd, 'e': n('diode1')}, gap=1.5)
     core.add(npn(), {'c': n('stack2'), 'b': n('base2'), 'e': vss}, gap=1.0)
     core.add(ptap, {'t': vss}, gap=1.0)
-    return [nmos, followers, drivers] + mirrors + [core]
+    return {'nmos': nmos, 'followers': followers, 'drivers': drivers, 'mirror_a': mirrors[0],
+            'mirror_b': mirrors[1], 'mirror_c': mirrors[2], 'core': core}
 
 
 # --------------------------------------------------------------------------
@@ -1188,22 +1190,22 @@ def core():
     gm = gm_stage(block_nets('gm_stage', 'xgm'))
     buf = output_buffer(block_nets('output_buffer', 'xbuf'))
 
-    # rows bottom to top, each a list of (block row, x or None to follow on);
-    # the RF rows are at the top, next to the coil ports
+    # rows bottom to top, parts left to right; the RF rows are at the top, next
+    # to the coil ports, under them the bias rows with the decoupling block over them
     plan = [
-        [(bi[0], 0), (gm[0], None), (bi[1], None)],
-        [(bi[3], 0), (bi[2], None), (ls[1], None)],
-        [(bi[4], 0), (ls[2], None)],
-        [(bi[5], 0), (ls[0], None)],
-        [(bi[6], 0)],
-        [(ins[0], 0), (gm[2], 85), (gm[5], None), (gm[6], None)],
-        [(ins[1], 0), (gm[1], 94)],
-        [(ins[2], 0), (gm[4], None), (gm[3], None), (buf[1], None), (buf[0], None), (buf[2], None)],
+        [bi['nmos'], gm['switches'], bi['followers']],
+        [bi['mirror_a'], bi['drivers'], ls['lv']],
+        [bi['mirror_b'], ls['pmos']],
+        [bi['mirror_c'], ls['nmos']],
+        [bi['core'], ins['xccas']],
+        [ins['bias'], gm['refs_low'], gm['xcdl'], gm['xc2'], gm['xc3'], gm['xcdh'], gm['refs_high']],
+        [ins['stack'], gm['stack'], gm['xccas']],
+        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['sink'], buf['xcout']],
     ]
     for parts in plan:
         row = Row()
-        for part, dx in parts:
-            row.merge(part, row.extent()[1] + 4.0 if dx is None else dx)
+        for part in parts:
+            row.merge(part, row.extent()[1] + 4.0 if row.items else 0.0)
         chip.rows.append(row)
     left = min(row.extent()[0] for row in chip.rows)
     right = max(row.extent()[1] for row in chip.rows)
@@ -1253,7 +1255,7 @@ def main():
     if args[:1] == ['--block']:
         name = args[1]
         chip = Chip(name, WIDTHS)
-        chip.rows = BLOCKS[name](lambda s: s)
+        chip.rows = list(BLOCKS[name](lambda s: s).values())
         used = {net for row in chip.rows for it in row.items for net in it['nets'].values()}
         for port in subckt_ports(os.path.join(ROOT, 'circuits', name + '.sp'), name):
             if port in used:
