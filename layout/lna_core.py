@@ -535,8 +535,6 @@ class Chip:
                     net = it['nets'].get(name)
                     if net is None:
                         raise SystemExit(f'pin {name} of {it["macro"].cell.name} has no net')
-                    if net == '-':
-                        continue
                     channel = r + 1 if side == 'top' else r
                     pins.append(dict(net=net, x=x + it['x'], y=y + it['y'], metal=metal,
                                      channel=channel, side=side, row=row,
