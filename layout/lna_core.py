@@ -542,9 +542,11 @@ class Chip:
         return pins
 
     def trunk_width(self, net):
-        if net in self.ports and self.ports[net][1] > 4:
-            return 3.0
         return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+
+    def room(self, net):
+        """Width that a trunk keeps clear: a port on the top metals has a 3 um pad."""
+        return 3.0 if net in self.ports and self.ports[net][1] > 4 else self.trunk_width(net)
 
     def build(self, left, right):
         """Place the rows, then draw every channel and trunk."""
@@ -579,29 +581,29 @@ class Chip:
                     blocked.append((x0 + it['x'] - 0.6, x1 + it['x'] + 0.6, r + 1, r))
 
         def free(net, x):
-            w, (c0, c1) = self.trunk_width(net), span[net]
+            w, (c0, c1) = self.room(net), span[net]
             for bx0, bx1, b0, b1 in blocked:
                 if c0 <= b1 and c1 >= b0 and x + w / 2 > bx0 and x - w / 2 < bx1:
                     return False
             for other, ox in placed:
                 o0, o1 = span[other]
-                gap = 2.2 if w == 3.0 and self.trunk_width(other) == 3.0 else 0.6
-                if c0 <= o1 and o0 <= c1 and abs(x - ox) < (w + self.trunk_width(other)) / 2 + gap:
+                gap = 2.2 if w == 3.0 and self.room(other) == 3.0 else 0.6
+                if c0 <= o1 and o0 <= c1 and abs(x - ox) < (w + self.room(other)) / 2 + gap:
                     return False
             return True
 
         def column(net, side):
             sign = -1 if side == 'left' else 1
-            x = cursor[side] + sign * self.trunk_width(net) / 2
+            x = cursor[side] + sign * self.room(net) / 2
             space = 2.2 if net in self.ports and self.ports[net][1] > 4 else 0.6
-            cursor[side] = x + sign * (self.trunk_width(net) / 2 + space)
+            cursor[side] = x + sign * (self.room(net) / 2 + space)
             return x
 
         for net in sorted(spread):
             if net in self.power:
                 trunk[net] = [column(net, 'left'), column(net, 'right')]
         wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
-        wanted.sort(key=lambda n: (self.trunk_width(n) != 3.0, span[n][0] - span[n][1], n))
+        wanted.sort(key=lambda n: (self.room(n) != 3.0, span[n][0] - span[n][1], n))
         for net in wanted:
             xs = sorted(p['x'] for p in pins if p['net'] == net)
             middle = xs[len(xs) // 2]
