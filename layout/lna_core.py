@@ -50,7 +50,6 @@ import gdstk  # noqa: E402
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-PSD = (14, 0)
 NWELL = (31, 0)
 TGO = (44, 0)
 MIM = (36, 0)
@@ -237,7 +236,7 @@ def tap(kind):
     macro = Macro(unique(key))
     macro.cell.add(gdstk.Reference(device))
     x0, y0, x1, y1 = boxes(device, ACTIV)[0]
-    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    cx = (x0 + x1) / 2
     rect(macro.cell, METAL[1], cx - 0.2, y0 - 0.6, cx + 0.2, y1 + 0.6)
     macro.pin('t', cx, y0 - 0.4, 1, 'bottom')
     macro.pin('t', cx, y1 + 0.4, 1, 'top')
@@ -347,7 +346,7 @@ def ptat_array():
     xs = [0.0] + [7.05 + zone + 7.05 * i for i in range(6)]
     xs.append(xs[-1] + 7.05 + zone)
     ys = [7.5 * j for j in range(8)]
-    bottom, top = ys[0] - 3.35, ys[-1] + 3.8
+    top = ys[-1] + 3.8
     centre = (3, 4)
     strap = {'e': (xs[1] - 4.1, xs[6] + 4.1), 'c': (xs[1] - 5.4, xs[6] + 5.4), 'b': (xs[1] - 6.7, xs[6] + 6.7)}
 
@@ -522,7 +521,6 @@ class Chip:
         self.widths = widths
         self.power = power
         self.ports = {}
-        self.left = self.right = 0.0
 
     def width(self, net):
         return self.widths.get(net, 0.3)
@@ -564,7 +562,6 @@ class Chip:
         # trunk columns: the supplies at both sides, every other trunk as near the
         # middle of its pins as the trunks placed before it and the capacitors allow,
         # RF ports first, then the longest
-        self.left, self.right = left, right
         cursor = {'left': left - 1.0, 'right': right + 1.0}
         trunk, placed = {}, []
         span = {net: [min(c), max(c)] for net, c in spread.items()}
