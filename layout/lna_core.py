@@ -1,0 +1,1271 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# lna_core.py  gdstk layout of the trilna amplifier core
+# ==========================================================================
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, 'build', 'layout')
+PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+
+
+# --------------------------------------------------------------------------
+# One PCell into one GDS, run under $PYTHON_EXE
+# --------------------------------------------------------------------------
+
+def write_pcell(kind, name, params, path):
+    lib_path = os.path.join(PDK, 'ihp-sg13g2', 'libs.tech', 'klayout', 'python')
+    sys.path[:0] = [lib_path, os.path.join(lib_path, 'pycell4klayout-api', 'source', 'python')]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcell = layout.create_cell(kind, 'SG13_dev', params)
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    top.flatten(-1, True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(top.cell_index())
+    layout.write(path, options)
+
+
+if __name__ == '__main__' and sys.argv[1:2] == ['--pcell']:
+    write_pcell(sys.argv[2], sys.argv[3], json.loads(sys.argv[4]), sys.argv[5])
+    sys.exit(0)
+
+import gdstk  # noqa: E402
+
+
+# --------------------------------------------------------------------------
+# Layers and rules
+# --------------------------------------------------------------------------
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+TGO = (44, 0)
+MIM = (36, 0)
+
+# metal index 1 to 5, then TopMetal1 (6) and TopMetal2 (7)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+
+# via k joins metal k and k+1: cut, space, lower and upper enclosure
+CUT = {1: (0.19, 0.29, 0.06, 0.06), 2: (0.19, 0.29, 0.06, 0.06), 3: (0.19, 0.29, 0.06, 0.06),
+       4: (0.19, 0.29, 0.06, 0.06), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
+MIN_WIDTH = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 0.4, 6: 1.64, 7: 2.0}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    if x1 > x0 and y1 > y0:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, k, x0, y0, x1, y1):
+    """Fill a box that already holds the enclosures with an array of via k."""
+    size, space, _, _ = CUT[k]
+    nx = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+    ny = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
+    left = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+    bottom = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = snap(left + i * (size + space))
+            y = snap(bottom + j * (size + space))
+            rect(cell, VIA[k], x, y, x + size, y + size)
+
+
+def via(cell, x, y, lo, hi, w=0.4, h=None):
+    """Pads on metals lo to hi centred on (x, y), with the cuts between them."""
+    h = w if h is None else h
+    if lo > hi:
+        lo, hi = hi, lo
+    for m in range(lo, hi + 1):
+        a = max(w, MIN_WIDTH[m]) / 2
+        b = max(h, MIN_WIDTH[m]) / 2
+        rect(cell, METAL[m], x - a, y - b, x + a, y + b)
+    for k in range(lo, hi):
+        size, _, enc_lo, enc_hi = CUT[k]
+        a = min(max(w, MIN_WIDTH[k]) / 2 - enc_lo, max(w, MIN_WIDTH[k + 1]) / 2 - enc_hi)
+        b = min(max(h, MIN_WIDTH[k]) / 2 - enc_lo, max(h, MIN_WIDTH[k + 1]) / 2 - enc_hi)
+        a, b = max(a, size / 2), max(b, size / 2)
+        cuts(cell, k, x - a, y - b, x + a, y + b)
+
+
+def label(cell, m, x, y, text):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[m][0], texttype=25))
+
+
+# --------------------------------------------------------------------------
+# Kit devices
+# --------------------------------------------------------------------------
+
+LIBRARY = gdstk.Library('lna_core', unit=1e-6, precision=1e-9)
+CELLS = {}
+
+
+def pcell(kind, **params):
+    """A kit PCell, made once under $PYTHON_EXE and read back as a flat cell."""
+    text = '_'.join(f'{key}{value}' for key, value in sorted(params.items()))
+    name = re.sub(r'[^A-Za-z0-9_]', 'p', f'{kind}_{text}') if text else kind
+    if name in CELLS:
+        return CELLS[name]
+    folder = os.path.join(BUILD, 'pcells')
+    path = os.path.join(folder, name + '.gds')
+    if not os.path.exists(path):
+        os.makedirs(os.path.join(folder, 'tmp'), exist_ok=True)
+        # The PCell library writes into $TMPDIR, so each run gets the folder alone.
+        env = dict(os.environ, TMPDIR=os.path.join(folder, 'tmp'))
+        python = os.environ.get('PYTHON_EXE', 'python3')
+        subprocess.run([python, os.path.abspath(__file__), '--pcell', kind, name,
+                        json.dumps(params), path], env=env, check=True)
+    source = gdstk.read_gds(path).cells[0]
+    cell = gdstk.Cell(name)
+    # The ntap's own nBuLay notches the one that the deck grows under wide wells.
+    cell.add(*[p for p in source.polygons if not (kind == 'ntap1' and p.layer == 32)])
+    # The DRC deck finds an npn13G2 and its emitter by their texts on layer 63.
+    if kind == 'npn13G2':
+        cell.add(*[t for t in source.labels if t.layer == 63])
+    LIBRARY.add(cell)
+    CELLS[name] = cell
+    return cell
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(set(found))
+
+
+class Macro:
+    """A device or an array with its own cell and its pins (name, x, y, metal, side, width)."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        LIBRARY.add(self.cell)
+        self.pins = []
+        self.well = None
+        self.stacked = False
+
+    def pin(self, name, x, y, metal, side, width=None):
+        self.pins.append((name, x, y, metal, side, width))
+
+    def box(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+def unique(name):
+    base, n = name, 1
+    while name in CELLS:
+        n += 1
+        name = f'{base}_{n}'
+    CELLS[name] = None
+    return name
+
+
+def mos(kind, w, l, ng=1):
+    """MOS with its gate contact and source at the bottom, drain at the top."""
+    key = f'm_{kind}_{w}_{l}_{ng}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w=f'{w}u', l=f'{l}u', ng=ng)
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    strips = [b for b in boxes(device, METAL[1])]
+    gates = boxes(device, GATPOLY)
+    finger = strips[0][3]
+    sources, drains = strips[0::2], strips[1::2]
+
+    # gate bar and contact
+    gx = gates[0][0] - 0.95
+    rect(cell, GATPOLY, gx - 0.15, -0.75, gates[-1][2], -0.45)
+    for g in gates:
+        rect(cell, GATPOLY, g[0], -0.45, g[2], g[1])
+    rect(cell, CONT, gx - 0.08, -0.68, gx + 0.08, -0.52)
+    rect(cell, METAL[1], gx - 0.2, -0.8, gx + 0.2, -0.4)
+    macro.pin('g', gx, -0.6, 1, 'bottom')
+
+    # source bus below, drain bus above
+    for s in sources:
+        rect(cell, METAL[1], s[0], -1.25, s[2], s[1] + 0.1)
+    rect(cell, METAL[1], sources[0][0], -1.55, sources[-1][2], -1.25)
+    for s in sources[::4]:
+        macro.pin('s', (s[0] + s[2]) / 2, -1.4, 1, 'bottom')
+    for d in drains:
+        rect(cell, METAL[1], d[0], d[3] - 0.1, d[2], finger + 0.45)
+    rect(cell, METAL[1], drains[0][0], finger + 0.45, drains[-1][2], finger + 0.75)
+    if len(drains) < 4:
+        macro.pin('d', (drains[0][0] + drains[-1][2]) / 2, finger + 0.6, 1, 'top')
+    else:
+        for d in drains[1::4]:
+            macro.pin('d', (d[0] + d[2]) / 2, finger + 0.6, 1, 'top')
+
+    wells = boxes(device, NWELL)
+    macro.well = wells[0] if wells else None
+    CELLS[key] = macro
+    return macro
+
+
+def tap(kind):
+    """ptap1 to vss or ntap1 to its well, one pin at each side."""
+    key = f't_{kind}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w='1u', l='1u') if kind == 'ntap1' else pcell(kind)
+    macro = Macro(unique(key))
+    macro.cell.add(gdstk.Reference(device))
+    x0, y0, x1, y1 = boxes(device, ACTIV)[0]
+    cx = (x0 + x1) / 2
+    rect(macro.cell, METAL[1], cx - 0.2, y0 - 0.6, cx + 0.2, y1 + 0.6)
+    macro.pin('t', cx, y0 - 0.4, 1, 'bottom')
+    macro.pin('t', cx, y1 + 0.4, 1, 'top')
+    macro.well = (x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7) if kind == 'ntap1' else None
+    CELLS[key] = macro
+    return macro
+
+
+def npn():
+    """One npn13G2 with Nx=1: collector and emitter at the top, base at the bottom."""
+    key = 'q_single'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    rect(cell, METAL[1], -0.925, 1.01, 1.6, 1.25)
+    rect(cell, METAL[1], 1.2, 1.01, 1.6, 2.0)
+    macro.pin('c', 1.4, 1.8, 1, 'top')
+    rect(cell, METAL[1], -1.6, -1.26, 0.975, -1.02)
+    rect(cell, METAL[1], -1.6, -2.0, -1.2, -1.02)
+    macro.pin('b', -1.4, -1.8, 1, 'bottom')
+    macro.pin('e', 0.0, 0.0, 2, 'top')
+    CELLS[key] = macro
+    return macro
+
+
+def npn_stack(cols, groups, pins, centre=None):
+    """Rows of parallel npn13G2 Nx=1 units at 7.05 um pitch. Each group of rows has
+    its own collector, base and emitter labels, groups given bottom first. Every
+    label has Metal3 straps: emitters at both sides, bases at the left, collectors
+    at the right, or the centre label in a gap in the middle of every row. Pins
+    leave at the top or bottom edge, from the right-hand strap alone if asked."""
+    key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((cols, groups, sorted(pins.items()), centre)))
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    xs = [i * 7.05 + (4.0 if centre and i >= cols // 2 else 0.0) for i in range(cols)]
+    rows = [(c, b, e) for count, c, b, e in groups for _ in range(count)]
+    left, right = [], []
+    for c, b, e in rows:
+        for side in (left, right):
+            if e != centre and e not in side:
+                side.append(e)
+    for c, b, e in rows:
+        if b not in left:
+            left.append(b)
+        if c != centre and c not in right:
+            right.append(c)
+    strap = {}
+    for i, name in enumerate(left):
+        strap.setdefault(name, []).append(xs[0] - 4.15 - 1.7 * i)
+    for i, name in enumerate(right):
+        strap.setdefault(name, []).append(xs[-1] + 4.15 + 1.7 * i)
+    if centre:
+        strap[centre] = [(xs[cols // 2 - 1] + xs[cols // 2]) / 2]
+
+    # strips: collector and base on Metal1, emitter on Metal2
+    reach = {}
+    for j, (c, b, e) in enumerate(rows):
+        y = j * 7.5
+        for x in xs:
+            cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+        for name, y0, y1, metal in ((c, 1.01, 1.6, 1), (b, -1.6, -1.02, 1), (e, -0.785, 0.77, 2)):
+            x0 = min([xs[0] - 0.925] + [x - 0.5 for x in strap[name]])
+            x1 = max([xs[-1] + 0.925] + [x + 0.5 for x in strap[name]])
+            rect(cell, METAL[metal], x0, y + y0, x1, y + y1)
+            for x in strap[name]:
+                if metal == 1:
+                    via(cell, x, y + (y0 + y1) / 2 + (0.045 if y0 > 0 else -0.045), 1, 3, 1.0, 0.5)
+                else:
+                    via(cell, x, y + (y0 + y1) / 2, 2, 3, 1.0, y1 - y0)
+            lo, hi = reach.get(name, (y, y))
+            reach[name] = (min(lo, y), max(hi, y))
+
+    # straps, out to the edges that carry their pins
+    bottom, top = -3.35, (len(rows) - 1) * 7.5 + 3.8
+    for name, xs_strap in strap.items():
+        lo, hi = reach[name]
+        sides = pins.get(name, ())
+        y0 = bottom if 'bottom' in sides else lo - 1.7
+        y1 = top if 'top' in sides else hi + 1.7
+        for x in xs_strap:
+            rect(cell, METAL[3], x - 0.5, y0, x + 0.5, y1)
+            if 'right' in sides and x < xs[-1]:
+                continue
+            for side in set(sides) & {'top', 'bottom'}:
+                macro.pin(name, x, top - 0.5 if side == 'top' else bottom + 0.5, 3, side, 1.0)
+    CELLS[key] = macro
+    return macro
+
+
+def ptat_array():
+    """The delta-Vbe pair: 6 x 6 units with xqa1-4 in the centre, in a ring of
+    shorted dummies. Base, collector and emitter straps run in the zones beside
+    the inner columns; the centre emitters leave upward on Metal3 to the ring."""
+    key = 'q_ptat'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('npn13G2', Nx=1)
+    macro = Macro(unique(key))
+    cell = macro.cell
+    zone = 4.5
+    xs = [0.0] + [7.05 + zone + 7.05 * i for i in range(6)]
+    xs.append(xs[-1] + 7.05 + zone)
+    ys = [7.5 * j for j in range(8)]
+    top = ys[-1] + 3.8
+    centre = (3, 4)
+    strap = {'e': (xs[1] - 4.1, xs[6] + 4.1), 'c': (xs[1] - 5.4, xs[6] + 5.4), 'b': (xs[1] - 6.7, xs[6] + 6.7)}
+
+    def dummy(x, y):
+        rect(cell, METAL[1], x - 0.35, y + 0.7, x + 0.35, y + 1.1)
+        rect(cell, METAL[1], x - 0.35, y - 1.1, x + 0.35, y - 0.7)
+
+    for j, y in enumerate(ys):
+        for i, x in enumerate(xs):
+            cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+            if i in (0, 7) or j in (0, 7):
+                dummy(x, y)
+        if j in (0, 7):
+            rect(cell, METAL[1], xs[0] - 1.5, y + 1.01, xs[-1] + 1.5, y + 1.25)
+            rect(cell, METAL[1], xs[0] - 1.5, y - 1.26, xs[-1] + 1.5, y - 1.02)
+            rect(cell, METAL[2], xs[0] - 0.925, y - 0.785, xs[-1] + 0.925, y + 0.77)
+            continue
+        for x in (xs[0], xs[-1]):
+            side = -1 if x == xs[0] else 1
+            rect(cell, METAL[1], min(x, x + side * 1.5), y + 1.01, max(x, x + side * 1.5), y + 1.25)
+            rect(cell, METAL[1], min(x, x + side * 1.5), y - 1.26, max(x, x + side * 1.5), y - 1.02)
+
+        # base strip, whole row
+        rect(cell, METAL[1], strap['b'][0] - 0.4, y - 1.6, strap['b'][1] + 0.4, y - 1.02)
+        for x in strap['b']:
+            via(cell, x, y - 1.35, 1, 3, 0.8, 0.5)
+        if j in centre:
+            segments = [(strap['c'][0] - 0.4, xs[2] + 0.925, strap['e'][0] - 0.4, xs[2] + 0.925),
+                        (xs[5] - 0.925, strap['c'][1] + 0.4, xs[5] - 0.925, strap['e'][1] + 0.4)]
+            # xqa: collector to base beside the pair, emitter up to the ring
+            rect(cell, METAL[1], xs[3] - 1.35, y + 1.01, xs[4] + 1.35, y + 1.6)
+            rect(cell, METAL[1], xs[3] - 1.35, y - 1.6, xs[3] - 1.05, y + 1.6)
+            rect(cell, METAL[1], xs[4] + 1.05, y - 1.6, xs[4] + 1.35, y + 1.6)
+            rect(cell, METAL[2], xs[3] - 0.925, y - 0.785, xs[4] + 0.925, y + 0.77)
+            via(cell, (xs[3] + xs[4]) / 2, y, 2, 3, 0.8, 1.2)
+        else:
+            segments = [(strap['c'][0] - 0.4, strap['c'][1] + 0.4, strap['e'][0] - 0.4, strap['e'][1] + 0.4)]
+        for c0, c1, e0, e1 in segments:
+            rect(cell, METAL[1], c0, y + 1.01, c1, y + 1.6)
+            rect(cell, METAL[2], e0, y - 0.785, e1, y + 0.77)
+        for x in strap['c']:
+            via(cell, x, y + 1.35, 1, 3, 0.8, 0.5)
+        for x in strap['e']:
+            via(cell, x, y - 0.0075, 2, 3, 0.8, 1.555)
+
+    # dummy ring, with the centre emitters dropped onto its top row
+    for x in (xs[0] - 1.3, xs[-1] + 1.3):
+        rect(cell, METAL[1], x - 0.2, ys[0] - 1.26, x + 0.2, top)
+    xm = (xs[3] + xs[4]) / 2
+    rect(cell, METAL[3], xm - 0.4, ys[3] - 0.6, xm + 0.4, ys[7] + 0.6)
+    via(cell, xm, ys[7], 2, 3, 0.8, 1.2)
+    macro.pin('vss', xs[0] - 1.3, top - 0.3, 1, 'top')
+
+    for name, pair in strap.items():
+        for x in pair:
+            rect(cell, METAL[3], x - 0.4, ys[1] - 1.8, x + 0.4, top)
+            macro.pin(name, x, top - 0.4, 3, 'top', 0.8)
+    CELLS[key] = macro
+    return macro
+
+
+def resistor(kind, w, l, segments=1):
+    """rppd or rhigh, as equal straight segments in series; a at the bottom."""
+    key = f'r_{kind}_{w}_{l}_{segments}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell(kind, w=f'{w}u', l=f'{snap(l / segments)}u')
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    cell = macro.cell
+    low, high = boxes(device, METAL[1])[:2]
+    pitch = snap(w + 1.4)
+    for i in range(segments):
+        cell.add(gdstk.Reference(device, (i * pitch, 0)))
+    for i in range(segments - 1):
+        c = high if i % 2 == 0 else low
+        rect(cell, METAL[1], i * pitch + c[0], c[1], (i + 1) * pitch + c[2], c[3])
+    cx = (low[0] + low[2]) / 2
+    cy_low, cy_high = (low[1] + low[3]) / 2, (high[1] + high[3]) / 2
+    via(cell, cx, cy_low, 1, 1)
+    macro.pin('a', cx, cy_low, 1, 'bottom')
+    end = (segments - 1) * pitch + cx
+    if segments % 2:
+        via(cell, end, cy_high, 1, 1)
+        macro.pin('b', end, cy_high, 1, 'top')
+    else:
+        via(cell, end, cy_low, 1, 1)
+        macro.pin('b', end, cy_low, 1, 'bottom')
+    CELLS[key] = macro
+    return macro
+
+
+def capacitor(w, pins=1):
+    """cap_cmim with the top plate taken up and out on TopMetal1, the bottom plate down on Metal5."""
+    key = f'c_{w}_{pins}'
+    if key in CELLS:
+        return CELLS[key]
+    device = pcell('cmim', w=f'{w}u', l=f'{w}u')
+    macro = Macro(unique(re.sub(r'[^A-Za-z0-9_]', 'p', key)))
+    macro.stacked = True
+    cell = macro.cell
+    cell.add(gdstk.Reference(device))
+    # Under 2.24 um the PCell's top plate is narrower than TopMetal1's minimum width.
+    if w - 0.6 < 1.64:
+        rect(cell, METAL[6], w / 2 - 0.82, w / 2 - 0.82, w / 2 + 0.82, w / 2 + 0.82)
+    for i in range(pins):
+        x = w * (i + 1) / (pins + 1)
+        half = max(0.82, min(1.0, w / 2 - 0.3))
+        rect(cell, METAL[6], x - half, w - 1.5, x + half, w + 1.5)
+        rect(cell, METAL[6], x - 1.0, w + 1.5, x + 1.0, w + 3.4)
+        via(cell, x, w + 2.4, 2, 6, 1.0)
+        macro.pin('t', x, w + 2.4, 2, 'top', 1.0)
+        rect(cell, METAL[5], x - 1.0, -3.4, x + 1.0, 0)
+        via(cell, x, -2.4, 2, 5, 1.0)
+        macro.pin('b', x, -2.4, 2, 'bottom', 1.0)
+    CELLS[key] = macro
+    return macro
+
+
+# --------------------------------------------------------------------------
+# Rows, channels and trunks
+# --------------------------------------------------------------------------
+
+class Row:
+    """Macros left to right on a common bottom edge, with the nets of their pins."""
+
+    def __init__(self, hv=False):
+        self.items = []
+        self.cursor = 0.0
+        self.hv = hv
+        self.y = 0.0
+
+    def add(self, macro, nets, gap=0.4, well=None):
+        x0, y0, x1, y1 = macro.box()
+        if self.items:
+            self.cursor += gap
+        self.items.append(dict(macro=macro, x=self.cursor - x0, y=-y0, nets=nets, well=well,
+                               hv=self.hv))
+        self.cursor += x1 - x0
+        return self
+
+    def skip(self, dx):
+        self.cursor += dx
+        return self
+
+    def merge(self, other, dx):
+        for it in other.items:
+            self.items.append(dict(it, x=it['x'] + dx))
+        self.items.sort(key=lambda it: it['x'] + it['macro'].box()[0])
+        return self
+
+    def height(self):
+        return max(it['macro'].box()[3] + it['y'] for it in self.items) if self.items else 0.0
+
+    def extent(self, items=None):
+        items = self.items if items is None else items
+        lefts = [it['macro'].box()[0] + it['x'] for it in items]
+        rights = [it['macro'].box()[2] + it['x'] for it in items]
+        return min(lefts), max(rights)
+
+
+class Chip:
+    """Rows stacked bottom to top, with a channel of Metal3 tracks under and over each
+    row, Metal2 stubs from pins to tracks, and Metal4 trunks between channels."""
+
+    SPACE = 0.3
+    BOTTOM = -3.0
+
+    def __init__(self, name, widths, power=('vdd', 'vss')):
+        self.cell = gdstk.Cell(name)
+        LIBRARY.add(self.cell)
+        self.rows = []
+        self.widths = widths
+        self.power = power
+        self.ports = {}
+
+    def width(self, net):
+        return self.widths.get(net, 0.3)
+
+    def net_pins(self):
+        pins = []
+        for r, row in enumerate(self.rows):
+            for it in row.items:
+                for name, x, y, metal, side, width in it['macro'].pins:
+                    net = it['nets'].get(name)
+                    if net is None:
+                        raise SystemExit(f'pin {name} of {it["macro"].cell.name} has no net')
+                    channel = r + 1 if side == 'top' else r
+                    pins.append(dict(net=net, x=x + it['x'], y=y + it['y'], metal=metal,
+                                     channel=channel, side=side, row=row,
+                                     width=width or 0.3))
+        return pins
+
+    def trunk_width(self, net):
+        return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+
+    def room(self, net):
+        """Width that a trunk keeps clear: a port on the top metals has a 3 um pad."""
+        return 3.0 if net in self.ports and self.ports[net][1] > 4 else self.trunk_width(net)
+
+    def build(self, left, right):
+        """Place the rows, then draw every channel and trunk."""
+        pins = self.net_pins()
+        channels = {}
+        for p in pins:
+            channels.setdefault(p['channel'], []).append(p)
+        spread = {}
+        for p in pins:
+            spread.setdefault(p['net'], set()).add(p['channel'])
+        for net in spread:
+            if len([p for p in pins if p['net'] == net]) < 2 and net not in self.ports:
+                raise SystemExit(f'net {net} has a single pin')
+
+        # trunk columns: the supplies at both sides, every other trunk as near the
+        # middle of its pins as the trunks placed before it and the capacitors allow,
+        # RF ports first, then the longest
+        cursor = {'left': left - 1.0, 'right': right + 1.0}
+        trunk, placed = {}, []
+        span = {net: [min(c), max(c)] for net, c in spread.items()}
+        for net, (edge, _) in self.ports.items():
+            if net in span and edge == 'top':
+                span[net][1] = len(self.rows) + 1
+            if net in span and edge == 'bottom':
+                span[net][0] = -1
+        blocked = []
+        for r, row in enumerate(self.rows):
+            for it in row.items:
+                if it['macro'].stacked:
+                    x0, _, x1, _ = it['macro'].box()
+                    blocked.append((x0 + it['x'] - 0.6, x1 + it['x'] + 0.6, r + 1, r))
+
+        def free(net, x):
+            w, (c0, c1) = self.room(net), span[net]
+            for bx0, bx1, b0, b1 in blocked:
+                if c0 <= b1 and c1 >= b0 and x + w / 2 > bx0 and x - w / 2 < bx1:
+                    return False
+            for other, ox in placed:
+                o0, o1 = span[other]
+                gap = 2.2 if w == 3.0 and self.room(other) == 3.0 else 0.6
+                if c0 <= o1 and o0 <= c1 and abs(x - ox) < (w + self.room(other)) / 2 + gap:
+                    return False
+            return True
+
+        def column(net, side):
+            sign = -1 if side == 'left' else 1
+            x = cursor[side] + sign * self.room(net) / 2
+            space = 2.2 if net in self.ports and self.ports[net][1] > 4 else 0.6
+            cursor[side] = x + sign * (self.room(net) / 2 + space)
+            return x
+
+        for net in sorted(spread):
+            if net in self.power:
+                trunk[net] = [column(net, 'left'), column(net, 'right')]
+        wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
+        wanted.sort(key=lambda n: (self.room(n) != 3.0, span[n][0] - span[n][1], n))
+        for net in wanted:
+            xs = sorted(p['x'] for p in pins if p['net'] == net)
+            middle = xs[len(xs) // 2]
+            for step in range(2000):
+                x = snap(middle + (step + 1) // 2 * 0.2 * (1 if step % 2 else -1))
+                if left < x < right and free(net, x):
+                    trunk[net] = [x]
+                    placed.append((net, x))
+                    break
+            else:
+                trunk[net] = [column(net, 'left' if middle < (left + right) / 2 else 'right')]
+        self.trunk = trunk
+        self.outer = (cursor['left'] - 1.0, cursor['right'] + 1.0)
+
+        # tracks level by level, upward, with the vertical constraints of stubs
+        y = 0.0
+        self.track_y = {}
+        for c in range(len(self.rows) + 1):
+            if c > 0:
+                row = self.rows[c - 1]
+                row.y = y
+                y += row.height()
+            levels = self.assign(channels.get(c, []), trunk)
+            y += 0.5
+            for level in levels:
+                h = max(self.width(net) for net, _, _ in level)
+                for net, x0, x1 in level:
+                    self.track_y[(c, net)] = (y + h / 2, x0, x1)
+                y += h + self.SPACE
+            y += 0.5 - self.SPACE if levels else 1.1
+        self.height = y
+
+        self.draw_rows()
+        landings, stubs = {}, {}
+        for p in pins:
+            stubs.setdefault((p['channel'], p['net']), []).append(self.draw_pin(p))
+            landings.setdefault((p['channel'], p['net']), []).append(
+                (p['x'] - p['width'] / 2, p['x'] + p['width'] / 2))
+        # close the narrow gaps between stubs of one net
+        for group in stubs.values():
+            for a in group:
+                for b in group:
+                    gap = b[0] - a[1]
+                    y0, y1 = max(a[2], b[2]), min(a[3], b[3])
+                    if 0 < gap < 0.3 and y1 > y0:
+                        rect(self.cell, METAL[2], a[1], y0, b[0], y1)
+        # one row of cuts for each run of stubs that touch, so no two cut arrays overlap
+        for (c, net), spans in landings.items():
+            ty, _, _ = self.track_y[(c, net)]
+            tw = self.width(net)
+            spans.sort()
+            runs = [list(spans[0])]
+            for a, b in spans[1:]:
+                if a <= runs[-1][1] + 0.3:
+                    runs[-1][1] = max(runs[-1][1], b)
+                else:
+                    runs.append([a, b])
+            for a, b in runs:
+                cuts(self.cell, 2, a + 0.06, ty - tw / 2 + 0.06, b - 0.06, ty + tw / 2 - 0.06)
+        for net, xs in trunk.items():
+            ys = [ty for (c, n), (ty, _, _) in self.track_y.items() if n == net]
+            if net in self.ports and self.ports[net][0] in ('top', 'bottom'):
+                ys.append(self.edge_y(self.ports[net][0]))
+            w = self.trunk_width(net)
+            low = self.BOTTOM if self.ports.get(net, ('',))[0] == 'bottom' else min(ys) - w / 2
+            for x in xs:
+                rect(self.cell, METAL[4], x - w / 2, low, x + w / 2, max(ys) + w / 2)
+        for (c, net), (ty, x0, x1) in self.track_y.items():
+            w = self.width(net)
+            rect(self.cell, METAL[3], x0, ty - w / 2, x1, ty + w / 2)
+            for x in trunk.get(net, []):
+                tw = self.trunk_width(net)
+                cuts(self.cell, 3, x - tw / 2 + 0.06, ty - w / 2 + 0.06, x + tw / 2 - 0.06, ty + w / 2 - 0.06)
+
+    def assign(self, pins, trunk):
+        nets = {}
+        for p in pins:
+            a, b = p['x'] - p['width'] / 2, p['x'] + p['width'] / 2
+            lo, hi = nets.get(p['net'], (a, b))
+            nets[p['net']] = (min(lo, a), max(hi, b))
+        for net in nets:
+            lo, hi = nets[net]
+            for x in trunk.get(net, []):
+                tw = self.trunk_width(net)
+                lo, hi = min(lo, x - tw / 2), max(hi, x + tw / 2)
+            if hi - lo < 0.8:
+                lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+            nets[net] = (lo, hi)
+        below = {net: set() for net in nets}
+        ups = [p for p in pins if p['side'] == 'top']
+        downs = [p for p in pins if p['side'] == 'bottom']
+        for p in ups:
+            for q in downs:
+                if p['net'] != q['net'] and abs(p['x'] - q['x']) < (p['width'] + q['width']) / 2 + 0.35:
+                    below[q['net']].add(p['net'])
+        levels, done = [], set()
+        while len(done) < len(nets):
+            ready = sorted((n for n in nets if n not in done and below[n] <= done),
+                           key=lambda n: nets[n][0])
+            if not ready:
+                raise SystemExit(f'stub cycle among {sorted(set(nets) - done)}')
+            level, end = [], None
+            for n in ready:
+                lo, hi = nets[n]
+                if end is None or lo > end + 0.6:
+                    level.append((n, lo, hi))
+                    end = hi
+            levels.append(level)
+            done |= {n for n, _, _ in level}
+        return levels
+
+    def draw_rows(self):
+        for row in self.rows:
+            for it in row.items:
+                self.cell.add(gdstk.Reference(it['macro'].cell, (snap(it['x']), snap(it['y'] + row.y))))
+            runs, wells = [], []
+            for it in row.items:
+                if it['hv'] and runs and runs[-1][-1]['hv']:
+                    runs[-1].append(it)
+                elif it['hv']:
+                    runs.append([it])
+                else:
+                    runs.append([it])
+                well = it['macro'].well
+                if it['well'] is None or well is None:
+                    wells.append(None)
+                    continue
+                box = [well[0] + it['x'], well[1] + it['y'], well[2] + it['x'], well[3] + it['y']]
+                if wells and wells[-1] is not None and wells[-1][0] == it['well']:
+                    g = wells[-1][1]
+                    wells[-1][1] = [min(g[0], box[0]), min(g[1], box[1]), max(g[2], box[2]), max(g[3], box[3])]
+                else:
+                    wells.append([it['well'], box])
+            for run in runs:
+                if run[0]['hv']:
+                    x0, x1 = row.extent(run)
+                    rect(self.cell, TGO, x0 - 0.4, row.y - 0.4, x1 + 0.4, row.y + row.height() + 0.4)
+            for group in wells:
+                if group is not None:
+                    x0, y0, x1, y1 = group[1]
+                    rect(self.cell, NWELL, x0, y0 + row.y, x1, y1 + row.y)
+
+    def draw_pin(self, p):
+        row = p['row']
+        x, y = p['x'], p['y'] + row.y
+        ty, _, _ = self.track_y[(p['channel'], p['net'])]
+        w = p['width']
+        tw = self.width(p['net'])
+        if p['metal'] != 2:
+            via(self.cell, x, y, p['metal'], 2, max(w, 0.4))
+        stub = (x - w / 2, x + w / 2, min(y, ty - tw / 2), max(y, ty + tw / 2))
+        rect(self.cell, METAL[2], stub[0], stub[2], stub[1], stub[3])
+        return stub
+
+    def edge_y(self, edge):
+        # Top pads sit 3 um clear of the channel, so a side port's strip can pass under them.
+        return self.height + 4.5 if edge == 'top' else self.BOTTOM + 0.5
+
+    def finish(self):
+        """Port pads and labels at the edges; TopMetal2 ports get a 3 um pad."""
+        for net, (edge, metal) in self.ports.items():
+            x = self.trunk[net][0]
+            if edge in ('top', 'bottom'):
+                y = self.edge_y(edge)
+                if metal > 4:
+                    via(self.cell, x, y, 4, metal, 3.0)
+                x0 = x
+            else:
+                y = min(ty for (c, n), (ty, _, _) in self.track_y.items() if n == net)
+                via(self.cell, x, y, 4, metal, 3.0)
+                x0 = self.outer[0] if edge == 'left' else self.outer[1]
+                rect(self.cell, METAL[metal], x, y - 1.5, x0, y + 1.5)
+                x0 += 1.0 if edge == 'left' else -1.0
+            label(self.cell, metal, x0, y, net)
+
+
+# --------------------------------------------------------------------------
+# Level shifters, vddd to vdd
+# --------------------------------------------------------------------------
+
+def level_shifter(n):
+    # device   (kind, w, l, ng) of xm<channel>_<device>
+    sizes = {
+        'inv_p':  ('pmos',   1.0, 0.13, 1),
+        'inv_n':  ('nmos',   0.5, 0.13, 1),
+        'pull':   ('nmosHV', 8.0, 0.45, 2),
+        'pull_n': ('nmosHV', 8.0, 0.45, 2),
+        'hold':   ('pmosHV', 1.5, 0.45, 1),
+        'hold_n': ('pmosHV', 1.5, 0.45, 1),
+        'out_p':  ('pmosHV', 4.0, 0.45, 1),
+        'out_n':  ('nmosHV', 2.0, 0.45, 1),
+        'outb_p': ('pmosHV', 4.0, 0.45, 1),
+        'outb_n': ('nmosHV', 2.0, 0.45, 1),
+    }
+    channels = [('en', 'en', 'en_h', 'enb_h'), ('m1', 'mode1', 'm1_h', 'm1b_h'),
+                ('m0', 'mode0', 'm0_h', 'm0b_h'), ('clk', 'cmp_clk', 'clk_h', None)]
+
+    def dev(name):
+        return mos(*sizes[name])
+
+    nmos_row, lv_row, pmos_row = Row(hv=True), Row(), Row(hv=True)
+    lv_row.add(tap('ptap1'), {'t': n('vss')})
+    for ch, inp, out, outb in channels:
+        low, high, inv = n(ch + '_low'), n(ch + '_high'), n(ch + '_n')
+        nmos_row.add(tap('ptap1'), {'t': n('vss')}, gap=1.0)
+        nmos_row.add(dev('pull'), {'g': n(inp), 's': n('vss'), 'd': low})
+        nmos_row.add(dev('pull_n'), {'g': inv, 's': n('vss'), 'd': high})
+        nmos_row.add(dev('out_n'), {'g': low, 's': n('vss'), 'd': n(out)})
+        pmos_row.add(tap('ntap1'), {'t': n('vdd')}, well=n('vdd'))
+        pmos_row.add(dev('hold'), {'g': high, 's': n('vdd'), 'd': low}, well=n('vdd'))
+        pmos_row.add(dev('hold_n'), {'g': low, 's': n('vdd'), 'd': high}, well=n('vdd'))
+        pmos_row.add(dev('out_p'), {'g': low, 's': n('vdd'), 'd': n(out)}, well=n('vdd'))
+        if outb:
+            nmos_row.add(dev('outb_n'), {'g': high, 's': n('vss'), 'd': n(outb)})
+            pmos_row.add(dev('outb_p'), {'g': high, 's': n('vdd'), 'd': n(outb)}, well=n('vdd'))
+        lv_row.add(dev('inv_n'), {'g': n(inp), 's': n('vss'), 'd': inv}, gap=1.0)
+    lv_row.skip(2.5)
+    lv_row.add(tap('ntap1'), {'t': n('vddd')}, well=n('vddd'))
+    for ch, inp, out, outb in channels:
+        lv_row.add(dev('inv_p'), {'g': n(inp), 's': n('vddd'), 'd': n(ch + '_n')}, well=n('vddd'))
+    return {'nmos': nmos_row, 'lv': lv_row, 'pmos': pmos_row}
+
+
+# --------------------------------------------------------------------------
+# Input stage
+# --------------------------------------------------------------------------
+
+def input_stage(n):
+    # instance  size
+    xcin = 25.8
+    xccas = 36.5
+    xrcomp = ('rhigh', 0.5, 21.5)
+    xrfeed = ('rhigh', 1.0, 1.45)
+    xq1 = 3                # xq1a, xq1b, xq1c, rows of ten Nx=1 units
+    xq2 = 2                # xq2a, xq2b
+
+    # reference and cascode base decoupling
+    bias = Row()
+    bias.add(tap('ptap1'), {'t': n('vss')})
+    bias.add(npn(), {'c': n('ib_in'), 'b': n('refb'), 'e': n('vss')})
+    bias.add(resistor(*xrcomp), {'a': n('ib_in'), 'b': n('refb')}, gap=1.0)
+    decoupling = Row()
+    decoupling.add(capacitor(xccas, 3), {'t': n('vcas1'), 'b': n('vss')})
+
+    # Q1 below Q2, q1c joined inside the stack
+    cascode = Row()
+    cascode.add(npn_stack(10, [(xq1, 'q1c', 'gbase', 'emit'), (xq2, 'p1', 'vcas1', 'q1c')],
+                          {'emit': ('top',), 'gbase': ('top',), 'vcas1': ('top',), 'p1': ('top',)}),
+                {name: n(name) for name in ('emit', 'gbase', 'vcas1', 'p1')})
+
+    # input coupling and base feed, over the stack beside the coil ports
+    # The gap leaves room for the gin trunk up to its port.
+    coupling = Row()
+    coupling.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')})
+    coupling.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=9.0)
+    return {'bias': bias, 'xccas': decoupling, 'stack': cascode, 'coupling': coupling}
+
+
+# --------------------------------------------------------------------------
+# gm stage
+# --------------------------------------------------------------------------
+
+def gm_stage(n):
+    # instance  size; the tank capacitors are square, side in um
+    sizes = {
+        'xc1':   3.0,
+        'xc2':   2.2,
+        'xc3':   13.2,
+        'xcc':   25.8,
+        'xcdl':  25.8,
+        'xcdh':  25.8,
+        'xccas': 36.5,
+        'xrl':   ('rppd', 12.0, 4.0),
+        'xrcm':  ('rhigh', 0.5, 14.3),
+        'xrfm':  ('rhigh', 1.0, 1.45),
+        'xrcl':  ('rhigh', 0.5, 14.3),
+        'xrfl':  ('rhigh', 1.0, 1.45),
+        'xrch':  ('rhigh', 0.5, 14.3),
+        'xrfh':  ('rhigh', 1.0, 1.45),
+        'xsm':   ('nmosHV', 4.0, 0.45, 1),      # xsm1-4
+        'xsl':   ('nmosHV', 4.0, 0.45, 1),      # xsl1-2
+        'xsh':   ('nmosHV', 4.0, 0.45, 1),      # xsh1-2
+        'pair':  2,                             # xq?a and xq?b, rows of ten Nx=1 units
+        'xqcas': 1,
+    }
+    switches = Row(hv=True)
+    switches.add(tap('ptap1'), {'t': n('vss')})
+    for name, d, g, s in [('xsm', 'ib_main', 'm1_h', 'sm1'), ('xsm', 'sm1', 'm0b_h', 'vss'),
+                          ('xsm', 'ib_main', 'm1b_h', 'sm3'), ('xsm', 'sm3', 'm0_h', 'vss'),
+                          ('xsl', 'ib_low', 'm1_h', 'vss'), ('xsl', 'ib_low', 'm0b_h', 'vss'),
+                          ('xsh', 'ib_high', 'm1b_h', 'vss'), ('xsh', 'ib_high', 'm0_h', 'vss')]:
+        switches.add(mos(*sizes[name]), {'d': n(d), 'g': n(g), 's': n(s)})
+    switches.add(tap('ptap1'), {'t': n('vss')})
+
+    # bias references, each placed beside the base that it feeds
+    refs = []
+    for out, ref, base, comp, feed in [('ib_main', 'refmb', 'gmb', 'xrcm', 'xrfm'),
+                                       ('ib_low', 'reflb', 'p2c', 'xrcl', 'xrfl'),
+                                       ('ib_high', 'refhb', 'p3c', 'xrch', 'xrfh')]:
+        row = Row()
+        row.add(tap('ptap1'), {'t': n('vss')})
+        row.add(npn(), {'c': n(out), 'b': n(ref), 'e': n('vss')}, gap=1.0)
+        row.add(resistor(*sizes[comp]), {'a': n(out), 'b': n(ref)}, gap=1.0)
+        # gmb's end at the bottom, toward the stack below; p2c and p3c at the top
+        ends = (base, out) if base == 'gmb' else (out, base)
+        row.add(resistor(*sizes[feed]), {'a': n(ends[0]), 'b': n(ends[1])}, gap=1.0)
+        refs.append(row)
+
+    # the three pairs under Qcas, cc joined inside the stack by the centre strap
+    pair, cascode = sizes['pair'], sizes['xqcas']
+    stack = Row()
+    stack.add(npn_stack(10, [(pair, 'cc', 'p3', 'vss'), (pair, 'cc', 'p2', 'vss'),
+                             (pair, 'cc', 'gmb', 'vss'), (cascode, 'outc', 'vcas2', 'cc')],
+                        {'p3': ('bottom',), 'p2': ('bottom',), 'gmb': ('bottom',), 'vss': ('bottom',),
+                         'vcas2': ('top',), 'outc': ('top',)}, centre='cc'),
+              {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
+    stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
+
+    parts = {'switches': switches, 'stack': stack, 'refs_main': refs[0], 'refs_low': refs[1],
+             'refs_high': refs[2]}
+    for name, top, bottom, pins in [('xc2', 'p2', 'vss', 1), ('xc3', 'p3', 'vss', 1),
+                                    ('xcdl', 'p2c', 'vss', 3), ('xcdh', 'p3c', 'vss', 3),
+                                    ('xccas', 'vcas2', 'vss', 3), ('xcc', 'p1', 'gmb', 3),
+                                    ('xc1', 'p1', 'vss', 1)]:
+        parts[name] = Row().add(capacitor(sizes[name], pins), {'t': n(top), 'b': n(bottom)})
+    return parts
+
+
+# --------------------------------------------------------------------------
+# Output buffer
+# --------------------------------------------------------------------------
+
+def output_buffer(n):
+    # instance  (kind, w, l, ng)
+    xmref = ('nmosHV', 3.75, 0.45, 1)
+    xmsink = ('nmosHV', 150, 0.45, 20)
+    xrb = ('rppd', 6, 0.7)
+    xqef = 10
+    xcout = 12.9
+
+    sink = Row(hv=True)
+    sink.add(tap('ptap1'), {'t': n('vss')})
+    sink.add(mos(*xmref), {'g': n('ib_buf'), 's': n('vss'), 'd': n('ib_buf')})
+    sink.add(mos(*xmsink), {'g': n('ib_buf'), 's': n('vss'), 'd': n('efe')})
+    sink.add(tap('ptap1'), {'t': n('vss')})
+    follower = Row()
+    follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
+    follower.add(npn_stack(xqef, [(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
+                 {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
+    coupling = Row()
+    coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
+    return {'sink': sink, 'follower': follower, 'xcout': coupling}
+
+
+# --------------------------------------------------------------------------
+# Bias
+# --------------------------------------------------------------------------
+
+def bias(n):
+    # instance         (kind, w, l, ng) or (kind, w, l, segments); m units are drawn apart
+    sizes = {
+        'xma':            ('pmosHV', 12, 0.5, 1),
+        'xmb':            ('pmosHV', 12, 0.5, 1),
+        'xmfeed1':        ('pmosHV', 12, 0.5, 1),
+        'xmlevel1':       ('pmosHV', 12, 0.5, 1),
+        'xmin1':          ('pmosHV', 12, 0.5, 1),
+        'xmbuf1':         ('pmosHV', 12, 0.5, 1),
+        'xmdet1':         ('pmosHV', 12, 0.5, 1),
+        'xmpulldiode':    ('pmosHV', 12, 0.5, 1),
+        'xmpull2a':       ('pmosHV', 12, 0.5, 1),
+        'xmmain1':        ('pmosHV', 12, 0.5, 1),      # and xmlow1, xmhigh1
+        'xmmaindiode':    ('pmosHV', 12.5, 0.5, 1),    # and xmlowdiode, xmhighdiode
+        'xmmainoff':      ('pmosHV', 2, 0.5, 1),       # and xmlowoff, xmhighoff
+        'xmoffmirror':    ('pmosHV', 2, 0.5, 1),
+        'xmoffpull':      ('pmosHV', 2, 0.5, 1),
+        'xmclamp1':       ('pmosHV', 2, 0.5, 1),       # and xmclamp2
+        'xmreplica1':     ('pmosHV', 6, 0.5, 1),       # and xmreplica2
+        'xmfollow1a':     ('pmosHV', 6, 0.5, 1),       # and xmfollow2a
+        'xmenable1':      ('pmosHV', 40, 0.5, 4),
+        'xmenable2':      ('pmosHV', 40, 0.5, 4),
+        'xmpull1':        ('pmosHV', 80, 0.5, 8),
+        'xmsink1':        ('nmosHV', 4, 1, 1),
+        'xmdiode1':       ('nmosHV', 4, 1, 1),
+        'xmgatesink1':    ('nmosHV', 4, 1, 1),         # and xmgatesink2
+        'xmpullsink1':    ('nmosHV', 4, 1, 1),
+        'xmmainsink1':    ('nmosHV', 4, 1, 1),         # and xmlowsink1, xmhighsink1
+        'xmisolate':      ('nmosHV', 20, 0.5, 2),
+        'xmsense':        ('nmosHV', 10, 0.5, 1),
+        'xmstart':        ('nmosHV', 1, 1, 1),
+        'xmstartenable':  ('nmosHV', 2, 0.5, 1),
+        'xmoffsink':      ('nmosHV', 2, 0.5, 1),
+        'xmoffbase':      ('nmosHV', 2, 0.5, 1),
+        'xmoffcollector': ('nmosHV', 1, 0.5, 1),
+        'xrcore':         ('rppd', 2, 10.63, 1),
+        'xrstart':        ('rhigh', 0.5, 300, 6),
+        'xrtop1':         ('rppd', 0.5, 15.6, 1),
+        'xrbot1':         ('rppd', 0.5, 67, 2),
+        'xrpull1':        ('rppd', 4, 21.2, 1),
+        'xrptat2':        ('rppd', 0.5, 30.3, 1),
+        'xrmult2':        ('rhigh', 0.5, 28.5, 1),
+        'xrmult1':        ('rhigh', 0.5, 54, 1),
+        'xrkeep1t':       ('rhigh', 0.5, 218, 4),
+        'xrkeep1b':       ('rhigh', 0.5, 448, 8),
+        'xrkeep2t':       ('rhigh', 0.5, 218, 4),
+        'xrkeep2b':       ('rhigh', 0.5, 448, 8),
+    }
+    vdd, vss = n('vdd'), n('vss')
+    ntap, ptap = tap('ntap1'), tap('ptap1')
+
+    def m(name):
+        return mos(*sizes[name])
+
+    # NMOS: start-up and power-down switches, then the sink line in common centroid
+    nmos = Row(hv=True)
+    nmos.add(ptap, {'t': vss})
+    for name, d, g, s in [('xmisolate', 'mirror_gate', 'en_h', 'core_collector'),
+                          ('xmsense', 'start_gate', 'core_base', 'vss'),
+                          ('xmstart', 'mirror_gate', 'start_gate', 'start_source'),
+                          ('xmstartenable', 'start_source', 'en_h', 'vss'),
+                          ('xmoffsink', 'sink_gate', 'enb_h', 'vss'),
+                          ('xmoffbase', 'core_base', 'enb_h', 'vss'),
+                          ('xmoffcollector', 'core_collector', 'enb_h', 'vss')]:
+        nmos.add(m(name), {'d': n(d), 'g': n(g), 's': n(s)})
+    nmos.add(ptap, {'t': vss})
+    sink = {'gate1': 'xmgatesink1', 'gate2': 'xmgatesink1', 'pull_gate': 'xmpullsink1',
+            'main_gate': 'xmmainsink1', 'low_gate': 'xmmainsink1', 'high_gate': 'xmmainsink1',
+            'diode1': 'xmdiode1', 'sink_gate': 'xmsink1'}
+    sink_line = ['gate1', 'pull_gate', 'main_gate', 'low_gate', 'high_gate', 'diode1',
+                 'sink_gate', 'sink_gate', 'diode1', 'sink_gate', 'sink_gate', 'diode1',
+                 'high_gate', 'low_gate', 'main_gate', 'pull_gate', 'gate2']
+    for i, d in enumerate(sink_line):
+        if i in (6, 11):
+            nmos.add(ptap, {'t': vss})
+        nmos.add(m(sink[d]), {'d': n(d), 'g': n('sink_gate'), 's': vss})
+    nmos.add(ptap, {'t': vss})
+
+    # followers, each group in its own well
+    followers = Row(hv=True)
+    for out, gate, replica, count in [('vcas1', 'gate1', 'replica1', 13), ('vcas2', 'gate2', 'replica2', 12)]:
+        followers.add(ntap, {'t': n(replica)}, well=n(replica), gap=3.0)
+        followers.add(m('xmreplica1'), {'d': n(gate), 'g': n(gate), 's': n(replica)}, well=n(replica))
+        followers.add(ntap, {'t': n(out)}, well=n(out), gap=3.0)
+        for i in range(count):
+            if i == count // 2:
+                followers.add(ntap, {'t': n(out)}, well=n(out))
+            followers.add(m('xmfollow1a'), {'d': vss, 'g': n(gate), 's': n(out)}, well=n(out))
+        followers.add(m('xmclamp1'), {'d': n(gate), 'g': n('en_h'), 's': n(out)}, well=n(out))
+        followers.add(ntap, {'t': n(out)}, well=n(out))
+
+    # vcas2 pull-up, drivers and enables
+    drivers = Row(hv=True)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmoffmirror'), {'d': n('mirror_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    drivers.add(m('xmoffpull'), {'d': n('pull_gate'), 'g': n('en_h'), 's': vdd}, well=vdd)
+    for name in ['xmpull2a'] * 4 + ['xmpulldiode'] + ['xmpull2a'] * 3:
+        d = 'pull_gate' if name == 'xmpulldiode' else 'vcas2'
+        drivers.add(m(name), {'d': n(d), 'g': n('pull_gate'), 's': vdd}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmpull1'), {'d': n('pull1'), 'g': n('enb_h'), 's': vdd}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmenable1'), {'d': n('replica1'), 'g': n('enb_h'), 's': n('level1')}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+    drivers.add(m('xmenable2'), {'d': n('replica2'), 'g': n('enb_h'), 's': n('level2')}, well=vdd)
+    drivers.add(ntap, {'t': vdd}, well=vdd)
+
+    # mirror_gate units, point-symmetric about the centre det unit,
+    # beside each switched output with its diode in the middle
+    grid = [['ib_in', 'ib_buf', 'ib_in', 'ib_det', 'level2', 'core_base', 'ib_det', 'ib_buf', 'ib_in', 'ib_buf', 'ib_in'],
+            ['ib_buf', 'ib_in', 'ib_buf', 'sink_gate', 'mirror_gate', 'ib_det', 'mirror_gate', 'sink_gate', 'ib_buf', 'ib_in', 'ib_buf'],
+            ['ib_in', 'ib_buf', 'ib_in', 'ib_buf', 'ib_det', 'core_base', 'level2', 'ib_det', 'ib_in', 'ib_buf', 'ib_in']]
+    unit = {'ib_in': 'xmin1', 'ib_buf': 'xmbuf1', 'ib_det': 'xmdet1', 'level2': 'xmlevel1',
+            'core_base': 'xmb', 'mirror_gate': 'xma', 'sink_gate': 'xmfeed1'}
+    mirrors = []
+    for drains, (out, gate) in zip(grid, [('ib_main', 'main_gate'), ('ib_low', 'low_gate'), ('ib_high', 'high_gate')]):
+        row = Row(hv=True)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        for d in drains:
+            row.add(m(unit[d]), {'d': n(d), 'g': n('mirror_gate'), 's': vdd}, well=vdd)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        row.add(m('xmmainoff'), {'d': n(gate), 'g': n('en_h'), 's': vdd}, well=vdd)
+        for i in range(10):
+            if i == 5:
+                row.add(m('xmmaindiode'), {'d': n(gate), 'g': n(gate), 's': vdd}, well=vdd)
+            row.add(m('xmmain1'), {'d': n(out), 'g': n(gate), 's': vdd}, well=vdd)
+        row.add(ntap, {'t': vdd}, well=vdd)
+        mirrors.append(row)
+
+    # PTAT pair, resistors and the two level npns
+    core = Row()
+    core.add(ptat_array(), {'b': n('core_base'), 'c': n('core_collector'), 'e': n('core_emitter'), 'vss': vss})
+    core.add(ptap, {'t': vss}, gap=1.5)
+    for name, a, b in [('xrcore', 'core_emitter', 'vss'), ('xrstart', 'vdd', 'start_gate'),
+                       ('xrtop1', 'vdd', 'level1'), ('xrbot1', 'level1', 'diode1'),
+                       ('xrpull1', 'pull1', 'vcas1'), ('xrptat2', 'level2', 'stack2'),
+                       ('xrmult2', 'stack2', 'base2'), ('xrmult1', 'base2', 'vss'),
+                       ('xrkeep1t', 'vdd', 'vcas1'), ('xrkeep1b', 'vcas1', 'vss'),
+                       ('xrkeep2t', 'vdd', 'vcas2'), ('xrkeep2b', 'vcas2', 'vss')]:
+        core.add(resistor(*sizes[name]), {'a': n(a), 'b': n(b)}, gap=1.5)
+    core.add(npn(), {'c': vdd, 'b': vdd, 'e': n('diode1')}, gap=1.5)
+    core.add(npn(), {'c': n('stack2'), 'b': n('base2'), 'e': vss}, gap=1.0)
+    core.add(ptap, {'t': vss}, gap=1.0)
+    return {'nmos': nmos, 'followers': followers, 'drivers': drivers, 'mirror_a': mirrors[0],
+            'mirror_b': mirrors[1], 'mirror_c': mirrors[2], 'core': core}
+
+
+# --------------------------------------------------------------------------
+# Main
+# --------------------------------------------------------------------------
+
+# track widths, um; RF nets wide, supplies wider still on their trunks
+RF_NETS = ['rfin', 'gin', 'gbase', 'emit', 'p1', 'p2', 'p3', 'xin_q1c', 'xgm_gmb', 'xgm_cc',
+           'outc', 'xbuf_efb', 'xbuf_efe', 'rfout']
+WIDTHS = dict({net: 1.0 for net in RF_NETS},
+              vdd=1.0, vss=1.0, vddd=0.6)
+BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer,
+          'input_stage': input_stage, 'gm_stage': gm_stage, 'bias': bias}
+
+
+def subckt_ports(path, name):
+    text = open(path).read().replace('\n+', ' ')
+    found = re.search(rf'^\.subckt\s+{name}\s+(.*)$', text, re.M | re.I)
+    return found.group(1).split()
+
+
+def write(cell, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library = gdstk.Library('lna_core', unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+
+
+# --------------------------------------------------------------------------
+# Core
+# --------------------------------------------------------------------------
+
+CORE_PORTS = {
+    'gin': ('top', 7), 'gbase': ('top', 7), 'emit': ('top', 7), 'p1': ('top', 7),
+    'p2': ('top', 7), 'p2c': ('top', 7), 'p3': ('top', 7), 'p3c': ('top', 7),
+    'rfin': ('left', 7), 'rfout': ('right', 7),
+    'en': ('bottom', 4), 'mode1': ('bottom', 4), 'mode0': ('bottom', 4), 'cmp_clk': ('bottom', 4),
+    'clk_h': ('bottom', 4), 'ib_det': ('bottom', 4), 'vdd': ('bottom', 4), 'vddd': ('bottom', 4),
+    'vss': ('bottom', 4),
+}
+def block_nets(block, prefix):
+    ports = subckt_ports(os.path.join(ROOT, 'circuits', block + '.sp'), block)
+    return lambda net: net if net in ports else f'{prefix}_{net}'
+
+
+def decaps(chip, x, y):
+    """xcd1-4 as a 2 x 2 block over the bias rows, which use no metal above Metal4.
+    The bottom plates are one Metal5 sheet on vss, the top plates are bridged on
+    TopMetal1, and both are taken left onto the supply trunks."""
+    side = 40.8         # xcd1-4, square
+    pitch = side + 2.0
+    device = pcell('cmim', w=f'{side}u', l=f'{side}u')
+    vdd_x, vss_x = chip.trunk['vdd'][0], chip.trunk['vss'][0]
+    for i in range(2):
+        for j in range(2):
+            chip.cell.add(gdstk.Reference(device, (snap(x + i * pitch), snap(y + j * pitch))))
+    rect(chip.cell, METAL[5], x - 0.6, y - 0.6, x + pitch + side + 0.6, y + pitch + side + 0.6)
+    for j in range(2):
+        rect(chip.cell, METAL[6], x + side - 1.3, y + j * pitch + 5, x + pitch + 1.3, y + j * pitch + side - 5)
+    for i in range(2):
+        rect(chip.cell, METAL[6], x + i * pitch + 5, y + side - 1.3, x + i * pitch + side - 5, y + pitch + 1.3)
+
+    # supply straps to the left trunks
+    for j in range(2):
+        y0 = y + j * pitch
+        rect(chip.cell, METAL[5], vss_x - 1.5, y0 + 2.0, x, y0 + 18.0)
+        cuts(chip.cell, 4, vss_x - 1.4, y0 + 2.1, vss_x + 1.4, y0 + 17.9)
+        rect(chip.cell, METAL[6], vdd_x - 1.5, y0 + 23.0, x + 1.0, y0 + 38.0)
+        rect(chip.cell, METAL[5], vdd_x - 1.5, y0 + 23.0, vdd_x + 1.5, y0 + 38.0)
+        cuts(chip.cell, 5, vdd_x - 1.4, y0 + 23.42, vdd_x + 1.4, y0 + 37.58)
+        cuts(chip.cell, 4, vdd_x - 1.4, y0 + 23.1, vdd_x + 1.4, y0 + 37.9)
+    return y + pitch + side
+
+
+def core():
+    chip = Chip('lna_core', WIDTHS)
+    chip.ports = dict(CORE_PORTS)
+    ls = level_shifter(block_nets('level_shifter', 'xls'))
+    bi = bias(block_nets('bias', 'xbias'))
+    ins = input_stage(block_nets('input_stage', 'xin'))
+    gm = gm_stage(block_nets('gm_stage', 'xgm'))
+    buf = output_buffer(block_nets('output_buffer', 'xbuf'))
+
+    # rows bottom to top, parts left to right; the RF rows are at the top, next
+    # to the coil ports, under them the bias rows with the decoupling block over them
+    plan = [
+        [bi['nmos'], gm['switches'], bi['followers']],
+        [bi['mirror_a'], bi['drivers'], ls['lv']],
+        [bi['mirror_b'], ls['pmos']],
+        [bi['mirror_c'], ls['nmos']],
+        [bi['core'], ins['xccas']],
+        [ins['bias'], gm['refs_low'], gm['xcdl'], gm['xc2'], gm['xc3'], gm['xcdh'], gm['refs_high']],
+        [ins['stack'], gm['stack'], gm['xccas']],
+        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['sink'], buf['xcout']],
+    ]
+    for parts in plan:
+        row = Row()
+        for part in parts:
+            row.merge(part, row.extent()[1] + 4.0 if row.items else 0.0)
+        chip.rows.append(row)
+    left = min(row.extent()[0] for row in chip.rows)
+    right = max(row.extent()[1] for row in chip.rows)
+    chip.build(left, right)
+    top = decaps(chip, left + 1.0, 0.0)
+    ceiling = min(row.y for row in chip.rows if any(it['macro'].stacked for it in row.items))
+    if top > ceiling:
+        raise SystemExit(f'decoupling block reaches {top:.1f}, above the first capacitor row at {ceiling:.1f}')
+    chip.finish()
+    return chip
+
+
+# --------------------------------------------------------------------------
+# Picture
+# --------------------------------------------------------------------------
+
+PICTURE = [(NWELL, '#c8e6c9'), (ACTIV, '#66bb6a'), (GATPOLY, '#e53935'), (METAL[1], '#1e88e5'),
+           (METAL[2], '#8e24aa'), (METAL[3], '#00acc1'), (METAL[4], '#fb8c00'), (METAL[5], '#6d4c41'),
+           (MIM, '#fdd835'), (METAL[6], '#546e7a'), (METAL[7], '#263238')]
+
+
+def picture(gds, png):
+    import matplotlib
+    matplotlib.use('Agg')
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    top = gdstk.read_gds(gds).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure = plt.figure(figsize=(6.0, 6.0 * (y1 - y0) / (x1 - x0)), dpi=110)
+    axes = figure.add_axes([0, 0, 1, 1])
+    for layer, colour in PICTURE:
+        polygons = [p.points for p in top.get_polygons(layer=layer[0], datatype=layer[1])]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors='none', alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect('equal')
+    axes.axis('off')
+    figure.savefig(png, pil_kwargs={'optimize': True})
+
+
+def main():
+    args = sys.argv[1:]
+    if args[:1] == ['--png']:
+        picture(os.path.join(BUILD, 'lna_core.gds'), args[1])
+        return
+    if args[:1] == ['--block']:
+        name = args[1]
+        chip = Chip(name, WIDTHS)
+        chip.rows = list(BLOCKS[name](lambda s: s).values())
+        used = {net for row in chip.rows for it in row.items for net in it['nets'].values()}
+        for port in subckt_ports(os.path.join(ROOT, 'circuits', name + '.sp'), name):
+            if port in used:
+                chip.ports[port] = ('top', 4)
+        left = min(row.extent()[0] for row in chip.rows)
+        right = max(row.extent()[1] for row in chip.rows)
+        chip.build(left, right)
+        chip.finish()
+        write(chip.cell, os.path.join(BUILD, name + '.gds'))
+        return
+    chip = core()
+    write(chip.cell, os.path.join(BUILD, 'lna_core.gds'))
+
+
+if __name__ == '__main__':
+    main()
