@@ -2,8 +2,6 @@
 * core_current.sp  supply current of the awake core alone
 * ==========================================================================
 
-.include circuits/lna_core.sp
-
 * supplies
 vdd    vdd    0  {vdd}
 vddd   vddd   0  {vddd}

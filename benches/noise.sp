@@ -2,7 +2,6 @@
 * noise.sp  noise figure, wideband mode, 24 to 30 GHz
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 
 * supplies

@@ -2,7 +2,6 @@
 * p1db.sp  output 1 dB compression at 28 GHz, stepped input power
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 .include benches/vce_save.inc

@@ -2,7 +2,6 @@
 * pd.sp  supply current in power-down, from a transient
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 

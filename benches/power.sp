@@ -2,7 +2,6 @@
 * power.sp  supply power in operation, from a transient
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 

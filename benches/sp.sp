@@ -2,7 +2,6 @@
 * sp.sp  S-parameters in the three band modes, 1 to 60 GHz
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 
 .param m1=0 m0=0

@@ -2,7 +2,6 @@
 * top.sp  whole circuit with the sequencer: wake, gain, self-test
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 

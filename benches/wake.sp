@@ -2,7 +2,6 @@
 * wake.sp  wake from power-down with a 28 GHz tone, and Vce of every HBT
 * ==========================================================================
 
-.include circuits/lna_core.sp
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 .include benches/vce_save.inc

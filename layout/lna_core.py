@@ -866,14 +866,14 @@ def input_stage(n):
 def gm_stage(n):
     # instance  size; the tank capacitors are square, side in um
     sizes = {
-        'xc1':   3.0,
-        'xc2':   2.2,
-        'xc3':   13.2,
+        'xc1':   5.2,
+        'xc2':   4.1,
+        'xc3':   2.0,
         'xcc':   25.8,
         'xcdl':  25.8,
         'xcdh':  25.8,
         'xccas': 36.5,
-        'xrl':   ('rppd', 12.0, 4.0),
+        'xrl':   ('rppd', 14.4, 4.0),
         'xrcm':  ('rhigh', 0.5, 14.3),
         'xrfm':  ('rhigh', 1.0, 1.45),
         'xrcl':  ('rhigh', 0.5, 14.3),
@@ -939,7 +939,7 @@ def output_buffer(n):
     xmsink = ('nmosHV', 150, 0.45, 20)
     xrb = ('rppd', 6, 0.7)
     xqef = 10
-    xcout = 12.9
+    xcout = 18.3
 
     sink = Row(hv=True)
     sink.add(tap('ptap1'), {'t': n('vss')})
@@ -1068,9 +1068,9 @@ def bias(n):
 
     # mirror_gate units, point-symmetric about the centre det unit,
     # beside each switched output with its diode in the middle
-    grid = [['ib_in', 'ib_buf', 'ib_in', 'ib_det', 'level2', 'core_base', 'ib_det', 'ib_buf', 'ib_in', 'ib_buf', 'ib_in'],
+    grid = [['ib_in', 'ib_buf', 'ib_in', 'ib_det', 'level2', 'core_base', 'ib_det', 'ib_buf', 'ib_in', 'ib_buf', 'ib_in', 'ib_in'],
             ['ib_buf', 'ib_in', 'ib_buf', 'sink_gate', 'mirror_gate', 'ib_det', 'mirror_gate', 'sink_gate', 'ib_buf', 'ib_in', 'ib_buf'],
-            ['ib_in', 'ib_buf', 'ib_in', 'ib_buf', 'ib_det', 'core_base', 'level2', 'ib_det', 'ib_in', 'ib_buf', 'ib_in']]
+            ['ib_in', 'ib_in', 'ib_buf', 'ib_in', 'ib_buf', 'ib_det', 'core_base', 'level2', 'ib_det', 'ib_in', 'ib_buf', 'ib_in']]
     unit = {'ib_in': 'xmin1', 'ib_buf': 'xmbuf1', 'ib_det': 'xmdet1', 'level2': 'xmlevel1',
             'core_base': 'xmb', 'mirror_gate': 'xma', 'sink_gate': 'xmfeed1'}
     mirrors = []
@@ -1081,8 +1081,10 @@ def bias(n):
             row.add(m(unit[d]), {'d': n(d), 'g': n('mirror_gate'), 's': vdd}, well=vdd)
         row.add(ntap, {'t': vdd}, well=vdd)
         row.add(m('xmmainoff'), {'d': n(gate), 'g': n('en_h'), 's': vdd}, well=vdd)
-        for i in range(10):
-            if i == 5:
+        for i in range(12):
+            if i == 6:
+                # a tie beside the diode keeps every P+ within 20 um of one (LU.a)
+                row.add(ntap, {'t': vdd}, well=vdd)
                 row.add(m('xmmaindiode'), {'d': n(gate), 'g': n(gate), 's': vdd}, well=vdd)
             row.add(m('xmmain1'), {'d': n(out), 'g': n(gate), 's': vdd}, well=vdd)
         row.add(ntap, {'t': vdd}, well=vdd)
