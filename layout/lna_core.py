@@ -265,44 +265,41 @@ def npn():
     return macro
 
 
-def npn_stack(cols, groups, pins, centre=None):
-    """Rows of parallel npn13G2 Nx=1 units at 7.05 um pitch. Each group of rows has
-    its own collector, base and emitter labels, groups given bottom first. Every
-    label has Metal3 straps: emitters at both sides, bases at the left, collectors
-    at the right, or the centre label in a gap in the middle of every row. Pins
-    leave at the top or bottom edge, from the right-hand strap alone if asked."""
-    key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((cols, groups, sorted(pins.items()), centre)))
+def npn_stack(groups, pins, one_side=()):
+    """Rows of npn13G2 Nx=10, one device a row. Each group of rows has its own
+    collector, base and emitter labels, groups given bottom first. Every label has
+    Metal3 straps: emitters at both sides (at the right alone for those in
+    one_side), bases at the left, collectors at the right. Pins leave at the top
+    or bottom edge, from the right-hand strap alone if asked."""
+    key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((groups, sorted(pins.items()), sorted(one_side))))
     if key in CELLS:
         return CELLS[key]
-    device = pcell('npn13G2', Nx=1)
+    device = pcell('npn13G2', Nx=10)
     macro = Macro(unique(key))
     cell = macro.cell
-    xs = [i * 7.05 + (4.0 if centre and i >= cols // 2 else 0.0) for i in range(cols)]
+    xs = [0.0, 16.65]      # outer emitter fingers
     rows = [(c, b, e) for count, c, b, e in groups for _ in range(count)]
     left, right = [], []
     for c, b, e in rows:
         for side in (left, right):
-            if e != centre and e not in side:
+            if e not in side and not (side is left and e in one_side):
                 side.append(e)
     for c, b, e in rows:
         if b not in left:
             left.append(b)
-        if c != centre and c not in right:
+        if c not in right:
             right.append(c)
     strap = {}
     for i, name in enumerate(left):
         strap.setdefault(name, []).append(xs[0] - 4.15 - 1.7 * i)
     for i, name in enumerate(right):
         strap.setdefault(name, []).append(xs[-1] + 4.15 + 1.7 * i)
-    if centre:
-        strap[centre] = [(xs[cols // 2 - 1] + xs[cols // 2]) / 2]
 
     # strips: collector and base on Metal1, emitter on Metal2
     reach = {}
     for j, (c, b, e) in enumerate(rows):
         y = j * 7.5
-        for x in xs:
-            cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+        cell.add(gdstk.Reference(device, (0, snap(y))))
         for name, y0, y1, metal in ((c, 1.01, 1.6, 1), (b, -1.6, -1.02, 1), (e, -0.785, 0.77, 2)):
             x0 = min([xs[0] - 0.925] + [x - 0.5 for x in strap[name]])
             x1 = max([xs[-1] + 0.925] + [x + 0.5 for x in strap[name]])
@@ -834,7 +831,7 @@ def input_stage(n):
     xccas = 36.5
     xrcomp = ('rhigh', 0.5, 21.5)
     xrfeed = ('rhigh', 1.0, 1.45)
-    xq1 = 3                # xq1a, xq1b, xq1c, rows of ten Nx=1 units
+    xq1 = 3                # xq1a, xq1b, xq1c, one Nx=10 device a row
     xq2 = 2                # xq2a, xq2b
 
     # reference and cascode base decoupling
@@ -847,7 +844,7 @@ def input_stage(n):
 
     # Q1 below Q2, q1c joined inside the stack
     cascode = Row()
-    cascode.add(npn_stack(10, [(xq1, 'q1c', 'gbase', 'emit'), (xq2, 'p1', 'vcas1', 'q1c')],
+    cascode.add(npn_stack([(xq1, 'q1c', 'gbase', 'emit'), (xq2, 'p1', 'vcas1', 'q1c')],
                           {'emit': ('top',), 'gbase': ('top',), 'vcas1': ('top',), 'p1': ('top',)}),
                 {name: n(name) for name in ('emit', 'gbase', 'vcas1', 'p1')})
 
@@ -883,7 +880,7 @@ def gm_stage(n):
         'xsm':   ('nmosHV', 4.0, 0.45, 1),      # xsm1-4
         'xsl':   ('nmosHV', 4.0, 0.45, 1),      # xsl1-2
         'xsh':   ('nmosHV', 4.0, 0.45, 1),      # xsh1-2
-        'pair':  2,                             # xq?a and xq?b, rows of ten Nx=1 units
+        'pair':  2,                             # xq?a and xq?b, one Nx=10 device a row
         'xqcas': 1,
     }
     switches = Row(hv=True)
@@ -909,13 +906,13 @@ def gm_stage(n):
         row.add(resistor(*sizes[feed]), {'a': n(ends[0]), 'b': n(ends[1])}, gap=1.0)
         refs.append(row)
 
-    # the three pairs under Qcas, cc joined inside the stack by the centre strap
+    # the three pairs under Qcas, cc joined inside the stack by its right-hand strap
     pair, cascode = sizes['pair'], sizes['xqcas']
     stack = Row()
-    stack.add(npn_stack(10, [(pair, 'cc', 'p3', 'vss'), (pair, 'cc', 'p2', 'vss'),
+    stack.add(npn_stack([(pair, 'cc', 'p3', 'vss'), (pair, 'cc', 'p2', 'vss'),
                              (pair, 'cc', 'gmb', 'vss'), (cascode, 'outc', 'vcas2', 'cc')],
                         {'p3': ('bottom',), 'p2': ('bottom',), 'gmb': ('bottom',), 'vss': ('bottom',),
-                         'vcas2': ('top',), 'outc': ('top',)}, centre='cc'),
+                         'vcas2': ('top',), 'outc': ('top',)}, one_side=('cc',)),
               {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
     stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
 
@@ -938,7 +935,6 @@ def output_buffer(n):
     xmref = ('nmosHV', 3.75, 0.45, 1)
     xmsink = ('nmosHV', 150, 0.45, 20)
     xrb = ('rppd', 6, 0.7)
-    xqef = 10
     xcout = 18.3
 
     sink = Row(hv=True)
@@ -948,7 +944,7 @@ def output_buffer(n):
     sink.add(tap('ptap1'), {'t': n('vss')})
     follower = Row()
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
-    follower.add(npn_stack(xqef, [(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
+    follower.add(npn_stack([(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
                  {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
