@@ -518,6 +518,8 @@ class Chip:
         self.widths = widths
         self.power = power
         self.ports = {}
+        self.lead = []          # trunks placed before all others
+        self.rf_channel = None  # bias trunks sit under their pins from this channel up
 
     def width(self, net):
         return self.widths.get(net, 0.3)
@@ -538,6 +540,9 @@ class Chip:
 
     def trunk_width(self, net):
         return max(0.4, self.width(net) * 3 if net in self.power else self.width(net))
+
+    def trunk_metal(self, net):
+        return 5 if net in self.ports and self.ports[net][1] > 5 else 4
 
     def room(self, net):
         """Width that a trunk keeps clear: a port on the top metals has a 3 um pad."""
@@ -597,9 +602,15 @@ class Chip:
             if net in self.power:
                 trunk[net] = [column(net, 'left'), column(net, 'right')]
         wanted = [n for n in spread if n not in trunk and (len(spread[n]) > 1 or n in self.ports)]
-        wanted.sort(key=lambda n: (self.room(n) != 3.0, span[n][0] - span[n][1], n))
+        wanted.sort(key=lambda n: (n not in self.lead, self.room(n) != 3.0, span[n][0] - span[n][1], n))
         for net in wanted:
-            xs = sorted(p['x'] for p in pins if p['net'] == net)
+            own = [p for p in pins if p['net'] == net]
+            # A bias trunk rises beside its pins in the RF rows, so that its long
+            # tracks run through the bias channels and not past the RF nets.
+            high = max(p['channel'] for p in own)
+            if net not in self.ports and self.rf_channel is not None and high >= self.rf_channel:
+                own = [p for p in own if p['channel'] == high]
+            xs = sorted(p['x'] for p in own)
             middle = xs[len(xs) // 2]
             for step in range(2000):
                 x = snap(middle + (step + 1) // 2 * 0.2 * (1 if step % 2 else -1))
@@ -664,13 +675,16 @@ class Chip:
             w = self.trunk_width(net)
             low = self.BOTTOM if self.ports.get(net, ('',))[0] == 'bottom' else min(ys) - w / 2
             for x in xs:
-                rect(self.cell, METAL[4], x - w / 2, low, x + w / 2, max(ys) + w / 2)
+                rect(self.cell, METAL[self.trunk_metal(net)], x - w / 2, low, x + w / 2, max(ys) + w / 2)
         for (c, net), (ty, x0, x1) in self.track_y.items():
             w = self.width(net)
             rect(self.cell, METAL[3], x0, ty - w / 2, x1, ty + w / 2)
             for x in trunk.get(net, []):
                 tw = self.trunk_width(net)
-                cuts(self.cell, 3, x - tw / 2 + 0.06, ty - w / 2 + 0.06, x + tw / 2 - 0.06, ty + w / 2 - 0.06)
+                if self.trunk_metal(net) == 5:
+                    via(self.cell, x, ty, 3, 5, tw, w)
+                else:
+                    cuts(self.cell, 3, x - tw / 2 + 0.06, ty - w / 2 + 0.06, x + tw / 2 - 0.06, ty + w / 2 - 0.06)
 
     def assign(self, pins, trunk):
         nets = {}
@@ -763,11 +777,11 @@ class Chip:
             if edge in ('top', 'bottom'):
                 y = self.edge_y(edge)
                 if metal > 4:
-                    via(self.cell, x, y, 4, metal, 3.0)
+                    via(self.cell, x, y, self.trunk_metal(net), metal, 3.0)
                 x0 = x
             else:
                 y = min(ty for (c, n), (ty, _, _) in self.track_y.items() if n == net)
-                via(self.cell, x, y, 4, metal, 3.0)
+                via(self.cell, x, y, self.trunk_metal(net), metal, 3.0)
                 x0 = self.outer[0] if edge == 'left' else self.outer[1]
                 rect(self.cell, METAL[metal], x, y - 1.5, x0, y + 1.5)
                 x0 += 1.0 if edge == 'left' else -1.0
@@ -1179,6 +1193,8 @@ def decaps(chip, x, y):
 def core():
     chip = Chip('lna_core', WIDTHS)
     chip.ports = dict(CORE_PORTS)
+    chip.lead = ['gin']
+    chip.rf_channel = 5
     ls = level_shifter(block_nets('level_shifter', 'xls'))
     bi = bias(block_nets('bias', 'xbias'))
     ins = input_stage(block_nets('input_stage', 'xin'))
