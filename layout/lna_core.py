@@ -291,9 +291,9 @@ def npn_stack(groups, pins, one_side=()):
             right.append(c)
     strap = {}
     for i, name in enumerate(left):
-        strap.setdefault(name, []).append(xs[0] - 4.15 - 1.7 * i)
+        strap.setdefault(name, []).append(xs[0] - 4.15 - 2.7 * i)
     for i, name in enumerate(right):
-        strap.setdefault(name, []).append(xs[-1] + 4.15 + 1.7 * i)
+        strap.setdefault(name, []).append(xs[-1] + 4.15 + 2.7 * i)
 
     # strips: collector and base on Metal1, emitter on Metal2
     reach = {}
@@ -509,6 +509,7 @@ class Chip:
     row, Metal2 stubs from pins to tracks, and Metal4 trunks between channels."""
 
     SPACE = 0.3
+    RF_SPACE = 2.0
     BOTTOM = -3.0
 
     def __init__(self, name, widths, power=('vdd', 'vss')):
@@ -633,11 +634,14 @@ class Chip:
                 y += row.height()
             levels = self.assign(channels.get(c, []), trunk)
             y += 0.5
-            for level in levels:
+            # Levels that carry an RF net are held 2 um from their neighbours to cut coupling.
+            rf = [any(net in RF_NETS + ['p2c', 'p3c'] for net, _, _ in level) for level in levels]
+            for i, level in enumerate(levels):
                 h = max(self.width(net) for net, _, _ in level)
                 for net, x0, x1 in level:
                     self.track_y[(c, net)] = (y + h / 2, x0, x1)
-                y += h + self.SPACE
+                after = rf[i] or (i + 1 < len(levels) and rf[i + 1])
+                y += h + (self.RF_SPACE if after else self.SPACE)
             y += 0.5 - self.SPACE if levels else 1.1
         self.height = y
 
@@ -863,10 +867,10 @@ def input_stage(n):
                 {name: n(name) for name in ('emit', 'gbase', 'vcas1', 'p1')})
 
     # input coupling and base feed, over the stack beside the coil ports
-    # The gap leaves room for the gin trunk up to its port.
+    # The gap leaves room for the gin, gbase and emit trunks up to their ports.
     coupling = Row()
     coupling.add(resistor(*xrfeed), {'a': n('ib_in'), 'b': n('gin')})
-    coupling.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=9.0)
+    coupling.add(capacitor(xcin, 3), {'t': n('rfin'), 'b': n('gin')}, gap=16.0)
     return {'bias': bias, 'xccas': decoupling, 'stack': cascode, 'coupling': coupling}
 
 
