@@ -42,3 +42,10 @@ After fix 3, the det bench of a clean-clone run read 5.08 dB at slow_hot (schema
 =============================================
 
 With the cascode gates on vdd, xqsense and xqbias sit a threshold below vdd in power-down, 1.48 V at typ and 1.56 V at fast_cold, and rise for about 2 ns at wake to 1.62 V and 1.70 V (wake bench of the same run, schematic). The vce_max row is therefore open at typ and fast_cold. A larger drop between vdd and these collectors in power-down is needed, for example a second device in series or a gate voltage below vdd, without moving the wake-up latch's threshold.
+
+8. Wiring capacitance on the RF nets of the drawn core
+======================================================
+
+Simulated from the extracted core with its lumped coils, the amplifier lost about 9 dB of gain at 30 GHz against the schematic and had mu below 0 near 7 GHz. The extraction gave 45 to 80 fF of wiring on most RF nets (emit 84 fF, xgm_cc 80 fF, xin_q1c 70 fF), with couplings up to 16 fF between RF nets and up to 13 fF from RF nets to bias lines. Every Nx 10 device was drawn as ten Nx 1 units at 7.05 um pitch, so each row of strips was 70 um long. All nets shared one channel router, whose Metal4 trunks sat at the median of their pins, so the ib_buf, vcas1 and vcas2 tracks crossed the full width of the RF rows, and the port trunks of gbase and gin were pushed about 95 um sideways by the capacitors.
+
+The RF devices are now one npn13G2 PCell with Nx 10 each, which passes the KLayout DRC deck and LVS. The port trunks of the TopMetal2 ports run on Metal5, a bias trunk rises beside its pins in the RF rows, channel levels that carry an RF net are held 2 um from their neighbours, and the strap pitch of the npn stacks is 2.7 um. The RF nets then carried 11 to 40 fF of wiring, and the largest coupling fell to 8.8 fF (emit to xin_q1c, inside the input stack). p1, xgm_gmb, xbuf_efe, xin_q1c, xgm_cc and outc are still above their wiring budgets, and several couplings inside the stacks and the channels are still above 1 fF. The remaining steps are a dedicated RF floorplan with the gm stack, RL, the follower and Cout joined by short straps, and vss shields between RF straps.
