@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# det.py  detector reading against output power, whole amplifier
+# det.py  detector reading against output power at 28 GHz
 # ==========================================================================
 """Command bench of the detector rows.
 
@@ -9,6 +9,18 @@ with the tone off, then a stepped 28 GHz tone at the corner's temperature.
 The reading of each step goes through the fixed reading law of
 model/detector_law.json and is compared with the power that the
 amplifier delivers into the mixer's 50 ohm.
+
+The deck holds the bias cell, gm stage, output buffer and detector as
+schematics, included from circuits/ by path, and drives port 1 from a 40 ohm
+source in place of the input stage. It lists no cells in
+signoff/trilna.toml, so $SIGNOFF_NETLIST (which would hold drawn blocks as
+extracted) defines none of them a second time.
+
+Each step is about two time constants of the detector filter. The reading
+is averaged over three adjacent windows at the end of the step and
+extrapolated to its settled value, because the filter settles as one
+exponential (within 40 uV at typ) and settling each step fully would
+double the run.
 
     det.py          bench run, inside signoff
     det.py --fit    sets the law's constants from this run (typical corner);
@@ -31,17 +43,23 @@ import detector_error  # noqa: E402
 import measure         # noqa: E402
 
 LAW_FILE   = ROOT / "model" / "detector_law.json"
+BLOCKS     = ["bias", "gm_stage", "output_buffer", "detector"]
 TONE       = 28e9
-STEP       = 15e-9
-WINDOW     = 3e-9
+STEP       = 7e-9
+WINDOW     = 56 / TONE
+MAX_STEP   = 3.2e-12
 LOW_DBM    = -25.0
 HIGH_DBM   = -10.0
 MIN_POINTS = 4
 
 # output power aimed at in each step, dBm. The run first takes the small-signal
 # gain at 28 GHz and sets the source from it, so the steps land in the range
-# at every corner. Each step is 4.4 time constants of the detector filter.
+# at every corner.
 TARGET_DBM = [-24.6, -21.0, -17.4, -13.8, -10.3]
+
+# The readings are taken behind the 200 kohm pin resistors, at det_int and the
+# reference branch's load, which is where the pins settle to at DC.
+COLUMNS = {"det_out": "v(det_int)", "det_ref": "v(xdet.reference_out)", "vdd": "v(vdd)"}
 
 
 def source_amplitude(dbm):
@@ -49,49 +67,109 @@ def source_amplitude(dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def deck(header, netlist, temperature):
+def deck(header, temperature):
     points = ["0 0"]
     for index, dbm in enumerate(TARGET_DBM):
         start = index * STEP
         points.append(f"{start + 0.05e-9:.5e} {source_amplitude(dbm):.5e}")
         points.append(f"{start + STEP:.5e} {source_amplitude(dbm):.5e}")
     stop = len(TARGET_DBM) * STEP
+    blocks = "\n".join(f".include {ROOT}/circuits/{block}.sp" for block in BLOCKS)
+    saved = " ".join(["rfout", "det_int", "xdet.reference_out", "vdd", "amp"])
+    readings = " ".join(COLUMNS.values())
     return f"""* det run
 .include {header}
-.include {netlist}
-.include {ROOT}/circuits/lna_core.sp
-.include {ROOT}/circuits/trilna.sp
+{blocks}
 .include {ROOT}/benches/mixer_load.sp
 .param tone=0 scale=0.1
 
-vdd    vdd    0  {{vdd}}
-vddd   vddd   0  {{vddd}}
-ven    en     0  {{vddd}}
-vmd1   mode1  0  0
-vmd0   mode0  0  0
-vclk   cmp_clk 0 0
-vthr   vthr   0  1.4
+* supplies
+vdd    vdd      0  {{vdd}}
 
-vamp   amp    0  pwl({' '.join(points)})
-vac    acsrc  0  dc 0 ac 1
-bsrc   src    acsrc  v = {{tone}} * {{scale}} * v(amp) * sin(6.283185307 * {TONE:g} * time)
-rsrc   src    rfin  50
+* control levels as the level shifters drive them, wideband mode
+ven    en_src    0  {{vdd}}
+venb   enb_src   0  0
+vm1    m1_src    0  0
+vm1b   m1b_src   0  {{vdd}}
+vm0    m0_src    0  0
+vm0b   m0b_src   0  {{vdd}}
+ren    en_src    en_h   1k
+renb   enb_src   enb_h  1k
+rm1    m1_src    m1_h   1k
+rm1b   m1b_src   m1b_h  1k
+rm0    m0_src    m0_h   1k
+rm0b   m0b_src   m0b_h  1k
+
+* ------------------------------------------------------------------------
+* Amplifier from port 1 on
+* ------------------------------------------------------------------------
+
+* Port 1 sits at vdd through the primary. The source's 40 ohm stands for
+* |Z11| of the three-winding load, and the run sets its level from the gain.
+vamp   amp      0       pwl({' '.join(points)})
+vac    acsrc    0       dc {{vdd}} ac 1
+bsrc   src      acsrc   v = {{tone}} * {{scale}} * v(amp) * sin(6.283185307 * {TONE:g} * time)
+rport  src      p1      40
+
+* secondaries' windings at DC, 2 pi f L / Q at 28 GHz
+rl2    p2       p2c     7.62
+rl3    p3       p3c     1.47
+
+xgm    p1  p2  p2c  p3  p3c  vcas2  ib_main  ib_low  ib_high
++      m1_h  m1b_h  m0_h  m0b_h  outc  vdd  0  gm_stage
+xbuf   outc  rfout  ib_buf  vdd  0  output_buffer
 xload  rfout  0  mixer_load
 
-xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 trilna
+xbias  en_h  enb_h  vcas1  vcas2  ib_in  ib_main  ib_low  ib_high  ib_buf  ib_det
++      vdd  0  bias
+
+* input stage's reference diode and cascode base decoupling
+xqref  ib_in  ib_in  0  0  npn13G2  Nx=1
+xccas  vcas1  0  cap_cmim  w=36.5u  l=36.5u
+
+* ------------------------------------------------------------------------
+* Detector and tester
+* ------------------------------------------------------------------------
+
+* The comparator is left out. With its strobe low it only adds gate
+* capacitance on det_int, which the extrapolation does not depend on.
+xdet   rfout  det_out  det_ref  det_int  ib_det  vdd  0  detector
+ctdo   det_out  0  100p
+ctdr   det_ref  0  100p
+
+* estimated wire loads, as in the core and the top
+xwp1   p1       0  cparasitic  c=5f
+xwp2   p2       0  cparasitic  c=5f
+xwp3   p3       0  cparasitic  c=5f
+xwout  outc     0  cparasitic  c=5f
+xwc1   vcas1    0  cparasitic  c=15f
+xwc2   vcas2    0  cparasitic  c=15f
+xwbi   ib_in    0  cparasitic  c=15f
+xwbm   ib_main  0  cparasitic  c=15f
+xwbl   ib_low   0  cparasitic  c=15f
+xwbh   ib_high  0  cparasitic  c=15f
+xwbb   ib_buf   0  cparasitic  c=15f
+xwbd   ib_det   0  cparasitic  c=15f
+xwen   en_h     0  cparasitic  c=10f
+xwenb  enb_h    0  cparasitic  c=10f
+xwm1   m1_h     0  cparasitic  c=10f
+xwm1b  m1b_h    0  cparasitic  c=10f
+xwm0   m0_h     0  cparasitic  c=10f
+xwm0b  m0b_h    0  cparasitic  c=10f
+xwdi   det_int  0  cparasitic  c=10f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3 trtol=1
-save rfout det_out det_ref vdd amp
+save {saved}
 
 * tester's offset, 27 C, tone off
 option temp=27
 reset
-tran 50p 40n
-wrdata calibration.txt v(det_ref) v(det_out) v(vdd)
+tran 50p 20n
+wrdata calibration.txt {readings}
 
 * small-signal gain at 28 GHz sets the source, at the corner's temperature
 option temp={temperature}
@@ -102,40 +180,47 @@ let scale_now = 1 / gain
 alterparam scale = $&scale_now
 alterparam tone = 1
 reset
-save rfout det_out det_ref vdd amp
-tran 10p {stop:.4e} 0 2.5p
-wrdata steps.txt v(rfout) v(det_ref) v(det_out) v(vdd) v(amp)
+save {saved}
+tran 10p {stop:.4e} 0 {MAX_STEP:g}
+wrdata steps.txt v(rfout) {readings} v(amp)
 .endc
 .end
 """
 
 
 def window_mean(table, name, stop):
+    """Time-weighted mean of a column over the WINDOW that ends at stop."""
     inside = (table["time"] >= stop - WINDOW) & (table["time"] <= stop)
     if np.count_nonzero(inside) < 3:
         raise ValueError(f"too few points of {name} before {stop:g} s")
-    return float(np.mean(table[name][inside]))
+    time = table["time"][inside]
+    return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
+
+
+def window_reading(table, stop, k):
+    return detector_error.reading(*(window_mean(table, COLUMNS[pin], stop)
+                                    for pin in ("det_ref", "det_out", "vdd")), k)
 
 
 def analyse(folder, constants):
     """Readings, output powers and the error of one run folder."""
     folder = Path(folder)
-    names = ["time", "v(det_ref)", "v(det_out)", "v(vdd)"]
+    names = ["time"] + list(COLUMNS.values())
     calibration = measure.read_table(folder / "calibration.txt", names)
     stop = calibration["time"][-1]
-    k = detector_error.ratio_offset(window_mean(calibration, "v(det_ref)", stop),
-                                    window_mean(calibration, "v(det_out)", stop),
-                                    window_mean(calibration, "v(vdd)", stop))
+    k = detector_error.ratio_offset(*(window_mean(calibration, COLUMNS[pin], stop)
+                                      for pin in ("det_ref", "det_out", "vdd")))
 
     steps = measure.read_table(folder / "steps.txt", names + ["v(rfout)"])
+    if steps["time"][-1] < len(TARGET_DBM) * STEP * (1 - 1e-6):
+        raise ValueError(f"the stepped run ends at {steps['time'][-1]:g} s")
     power, readings = [], []
     for index in range(len(TARGET_DBM)):
         end = (index + 1) * STEP
         amplitude = measure.fundamental_amplitude(steps["time"], steps["v(rfout)"], TONE, end - WINDOW, end)
         power.append(measure.dbm(amplitude))
-        readings.append(detector_error.reading(window_mean(steps, "v(det_ref)", end),
-                                               window_mean(steps, "v(det_out)", end),
-                                               window_mean(steps, "v(vdd)", end), k))
+        means = [window_reading(steps, end - shift * WINDOW, k) for shift in (2, 1, 0)]
+        readings.append(detector_error.settled_reading(means))
     power = np.array(power)
     readings = np.array(readings, dtype=float).ravel()
     inside = (power >= LOW_DBM) & (power <= HIGH_DBM)
@@ -150,10 +235,9 @@ def analyse(folder, constants):
 
 def run(folder):
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     path = Path(folder) / "det.sp"
-    path.write_text(deck(header, netlist, temperature))
+    path.write_text(deck(header, temperature))
     spiceinit = Path(folder) / ".spiceinit"
     if not spiceinit.exists():
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

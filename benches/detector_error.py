@@ -32,6 +32,8 @@ import sys
 import numpy as np
 
 LAW_CONSTANTS = 3
+SETTLE_RATIO_MAX = 0.8
+SETTLED_VOLTS = 1e-6
 RECORD_NAME = "detector_record.txt"
 LAW_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir,
                         "model", "detector_law.json")
@@ -108,6 +110,29 @@ def reading(det_ref, det_out, vdd, k):
     det_ref, det_out, vdd = arrays["det_ref"], arrays["det_out"], arrays["vdd"]
     value = (det_ref - det_out) - k * (vdd - det_ref)
     return float(value[0]) if value.size == 1 else value
+
+
+def settled_reading(means):
+    """Final value of a reading that settles as one exponential.
+
+    means holds the reading averaged over three equal, adjacent windows,
+    oldest first. Their differences shrink by the same factor q each window,
+    so the value still to come is d2 q / (1 - q) (Aitken's extrapolation).
+    A reading that moves by at most 1 uV in the last window is returned as
+    it stands. One whose differences change sign or do not shrink to below
+    0.8 of the one before raises, because it is not settling as one time
+    constant.
+    """
+    means = _vector("means", means)
+    if means.size != 3:
+        raise ValueError(f"the extrapolation takes three window means, got {means.size}")
+    first, second = np.diff(means)
+    if abs(second) <= SETTLED_VOLTS:
+        return float(means[2])
+    ratio = second / first if first != 0 else np.inf
+    if not 0 <= ratio <= SETTLE_RATIO_MAX:
+        raise ValueError(f"the windows do not settle as one exponential (ratio {ratio:.3g})")
+    return float(means[2] + second * ratio / (1 - ratio))
 
 
 # --------------------------------------------------------------------------

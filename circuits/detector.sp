@@ -30,11 +30,10 @@ xcmirror              ib                  vss                 cap_cmim      w=20
 * The diode runs at the cascodes' current density, so the PTAT drop across
 * xrheadroom (57 k, 0.49 V at 27 C) reappears as the collector-emitter
 * voltage of the square-law units.
-* xmbias_cascode holds xqbias a threshold below vdd, because mirror_gate
-* rises to vdd in power-down. Its gate is on vdd, not on cascode_bias,
-* which is low until the branch runs and would lock the detector asleep.
-xqbias                bias_collector         ib                  vss                 vss                 npn13G2       Nx=1
-xmbias_cascode        mirror_gate         vdd                 bias_collector      vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* xmbias_cascode holds xqbias a threshold below cascode_gate, because
+* mirror_gate rises to vdd in power-down.
+xqbias                bias_collector      ib                  vss                 vss                 npn13G2       Nx=1
+xmbias_cascode        mirror_gate         cascode_gate        bias_collector      vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * long PMOS for matching, mismatch here only moves the headroom
 xmpdiode              mirror_gate         mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xmpsource             cascode_bias        mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
@@ -45,6 +44,20 @@ xmdiode_switch        diode_foot          awake               vss               
 xccascode             cascode_bias        vss                 cap_cmim      w=20u  l=20u
 
 * --------------------------------------------------------------------------
+* Gate of the NMOS cascodes
+* --------------------------------------------------------------------------
+
+* 0.8 vdd from a divider, so xqsense and xqbias sit near 1.2 V in power-down
+* and their collectors stay below 1.5 V while ib_det rises at wake and lifts
+* them through Cbc. The gate must not come from cascode_bias, which is low
+* until the branch runs and would lock the detector asleep at 85 C. The
+* divider draws 0.7 to 1 uA in either state.
+xrgate_top            vdd                 cascode_gate        vss                 rhigh         w=0.5u  l=150u
+xrgate_bottom         cascode_gate        vss                 vss                 rhigh         w=0.5u  l=600u
+* 0.15 pF
+xcgate                cascode_gate        vss                 cap_cmim      w=10u  l=10u
+
+* --------------------------------------------------------------------------
 * Power-down hold
 * --------------------------------------------------------------------------
 
@@ -53,10 +66,10 @@ xccascode             cascode_bias        vss                 cap_cmim      w=20
 * path and xmmirror_off shuts the PMOS mirror, so the supply splits between
 * each cascode and its square-law units and every HBT stays below 1.4 V.
 * Nothing here draws current in either state.
-* xmsense_cascode keeps the sense device's collector a threshold below vdd,
-* so it does not carry the full supply while asleep sits at vdd
+* xmsense_cascode keeps the sense device's collector a threshold below
+* cascode_gate, so it does not carry the full supply while asleep sits at vdd
 xqsense               sense_collector     ib                  vss                 vss                 npn13G2       Nx=1
-xmsense_cascode       asleep              vdd                 sense_collector     vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmsense_cascode       asleep              cascode_gate        sense_collector     vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * 10u long, so the 9 uA of xqsense always pulls asleep low
 xmsense_load          asleep              vss                 vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=10u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmawake_p             awake               asleep              vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u

@@ -114,6 +114,45 @@ def test_evaluate_record():
     assert error < 1e-3
 
 
+def test_settled_reading_known_answer():
+    # each window closes half the gap that is left, so 0.125 V is still to come
+    assert de.settled_reading([0.5, 0.75, 0.875]) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_settled_reading_of_window_means_either_direction():
+    tau, width, final = 3.4e-9, 2e-9, 0.08
+    time = np.linspace(0.0, 3 * width, 30001)
+    for start in (0.02, 0.3):
+        wave = final + (start - final) * np.exp(-(time + 1e-9) / tau)
+        means = [np.trapezoid(wave[part], time[part]) / width
+                 for part in (time <= width,
+                              (time >= width) & (time <= 2 * width),
+                              time >= 2 * width)]
+        assert abs(means[2] - final) > 1e-3
+        assert de.settled_reading(means) == pytest.approx(final, abs=1e-9)
+
+
+def test_settled_reading_that_no_longer_moves():
+    assert de.settled_reading([0.05, 0.05, 0.05]) == pytest.approx(0.05, abs=1e-15)
+    assert de.settled_reading([0.05, 0.0500004, 0.0500005]) == pytest.approx(0.0500005, abs=1e-15)
+
+
+@pytest.mark.parametrize("means", [
+    [0.0, 0.1, 0.19],
+    [0.0, 0.1, 0.05],
+    [0.0, 0.1, 0.3],
+    [0.1, 0.1, 0.2],
+    [0.5, 0.75],
+    [0.5, 0.75, 0.875, 0.9375],
+    [0.5, math.nan, 0.875],
+    "0.5 0.75 0.875",
+    None,
+])
+def test_settled_reading_rejects(means):
+    with pytest.raises(ValueError):
+        de.settled_reading(means)
+
+
 # --------------------------------------------------------------------------
 # Bad input must raise
 # --------------------------------------------------------------------------
@@ -258,3 +297,155 @@ def test_record_rejects(tmp_path, text):
 def test_record_missing_file(tmp_path):
     with pytest.raises(OSError):
         de.read_record(tmp_path / "absent.txt")
+
+
+# --------------------------------------------------------------------------
+# Bench analysis of det.py
+# --------------------------------------------------------------------------
+
+import det  # noqa: E402
+
+BENCH_LAW = (0.0, 10.0, 0.0)
+BENCH_K = 0.04
+BENCH_STEP_POINTS = 40
+
+
+def bench_files(folder, readings=None, columns=None, amplitudes=None, tau=0.0):
+    """calibration.txt and steps.txt of a run whose readings and powers are known.
+
+    With the law 10 log10(v / 1 V) dBm, each step's reading is set to the
+    value the law maps to its output power, unless readings says otherwise.
+    With tau, each step's reading settles from the last one with that time
+    constant, as behind the detector filter.
+    """
+    names = columns or list(det.COLUMNS.values())
+    power = np.array(det.TARGET_DBM)
+    if amplitudes is None:
+        amplitudes = np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+    if readings is None:
+        readings = 10 ** (power / 10)
+
+    # det_ref 1.5 V, det_out 1.48 V, vdd 2.0 V, so k = 0.04
+    calibration_time = np.linspace(0.0, 40e-9, 801)
+    lines = [" ".join(["time"] + names)]
+    lines += [f"{t:.6e} 1.48 1.5 2.0" for t in calibration_time]
+    (folder / "calibration.txt").write_text("\n".join(lines) + "\n")
+
+    stop = len(power) * det.STEP
+    time = np.arange(0.0, stop + 1e-15, 1.0 / (det.TONE * BENCH_STEP_POINTS))
+    # each step's level starts 50 ps into it, as in the deck's source
+    index = np.clip(((time - 0.05e-9) / det.STEP).astype(int), 0, len(power) - 1)
+    rfout = np.asarray(amplitudes)[index] * np.sin(2 * np.pi * det.TONE * time)
+    levels = np.asarray(readings)[index]
+    if tau:
+        start = index * det.STEP + 0.05e-9
+        before = np.concatenate([[0.0], np.asarray(readings)[:-1]])[index]
+        levels = np.where(time < start, before,
+                          levels + (before - levels) * np.exp(-np.clip(time - start, 0, None) / tau))
+    det_out = 1.5 - BENCH_K * 0.5 - levels
+    lines = [" ".join(["time", "v(rfout)"] + names + ["v(amp)"])]
+    lines += [f"{t:.9e} {r:.9e} {o:.9e} 1.5 2.0 0.0" for t, r, o in zip(time, rfout, det_out)]
+    (folder / "steps.txt").write_text("\n".join(lines) + "\n")
+    return power
+
+
+def test_bench_known_answer(tmp_path):
+    power = bench_files(tmp_path)
+    result = det.analyse(tmp_path, BENCH_LAW)
+    assert result["k"] == pytest.approx(BENCH_K, abs=1e-12)
+    assert np.allclose(result["power"], power, atol=0.01)
+    assert np.allclose(result["readings"], 10 ** (power / 10), rtol=1e-9)
+    assert result["error_max_db"] < 0.01
+
+
+def test_bench_extrapolates_settling_steps(tmp_path):
+    power = bench_files(tmp_path, tau=3.4e-9)
+    steps = det.measure.read_table(tmp_path / "steps.txt", ["time", det.COLUMNS["det_out"]])
+    end = steps["time"] <= det.STEP
+    # the first step is still 3 % short of its final reading at its end
+    assert 1.5 - BENCH_K * 0.5 - steps[det.COLUMNS["det_out"]][end][-1] < 0.97 * 10 ** (power[0] / 10)
+    result = det.analyse(tmp_path, BENCH_LAW)
+    assert np.allclose(result["readings"], 10 ** (power / 10), rtol=1e-3)
+    assert result["error_max_db"] < 0.01
+
+
+def test_bench_error_of_one_low_step(tmp_path):
+    readings = 10 ** (np.array(det.TARGET_DBM) / 10)
+    readings[2] /= 2
+    bench_files(tmp_path, readings=readings)
+    assert det.analyse(tmp_path, BENCH_LAW)["error_max_db"] == pytest.approx(3.0103, abs=0.01)
+
+
+def test_bench_worst_step_whichever_end(tmp_path):
+    base = 10 ** (np.array(det.TARGET_DBM) / 10)
+    for worst, other in ((0, -1), (-1, 0)):
+        readings = base.copy()
+        readings[worst] *= 10 ** (1.2 / 10)
+        readings[other] *= 10 ** (-0.5 / 10)
+        bench_files(tmp_path, readings=readings)
+        assert det.analyse(tmp_path, BENCH_LAW)["error_max_db"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_bench_power_from_fundamental(tmp_path):
+    # 0.2 dB more power at every step, so the law reads 0.2 dB low
+    power = np.array(det.TARGET_DBM)
+    amplitudes = 10 ** (0.2 / 20) * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+    bench_files(tmp_path, amplitudes=amplitudes)
+    result = det.analyse(tmp_path, BENCH_LAW)
+    assert np.allclose(result["power"], power + 0.2, atol=0.01)
+    assert result["error_max_db"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_bench_drops_steps_outside_the_range(tmp_path):
+    # 1 dB more power pushes the top step above -10 dBm, which leaves four
+    power = np.array(det.TARGET_DBM)
+    bench_files(tmp_path, amplitudes=10 ** (1 / 20) * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10)))
+    result = det.analyse(tmp_path, BENCH_LAW)
+    assert np.allclose(result["power"], power[:4] + 1.0, atol=0.01)
+    assert result["error_max_db"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_bench_rejects_too_few_steps_in_range(tmp_path):
+    power = np.array(det.TARGET_DBM)
+    bench_files(tmp_path, amplitudes=2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10)))
+    with pytest.raises(ValueError):
+        det.analyse(tmp_path, BENCH_LAW)
+
+
+def test_bench_swapped_pins_fail(tmp_path):
+    names = list(det.COLUMNS.values())
+    bench_files(tmp_path, columns=[names[1], names[0], names[2]])
+    with pytest.raises(ValueError):
+        det.analyse(tmp_path, BENCH_LAW)
+
+
+def test_bench_window_mean(tmp_path):
+    # a ramp from 0 to 1 over 10 ns, uneven steps, averaged over the last window
+    time = np.sort(np.concatenate([np.linspace(0.0, 10e-9, 1001), [9.3e-9, 9.31e-9, 9.33e-9]]))
+    table = {"time": time, "x": time / 10e-9}
+    start = 10e-9 - det.WINDOW
+    inside = time[time >= start]
+    expected = (inside[0] + inside[-1]) / 2 / 10e-9
+    assert det.window_mean(table, "x", 10e-9) == pytest.approx(expected, abs=1e-12)
+    assert det.window_mean(table, "x", 10e-9) == pytest.approx(1 - det.WINDOW / 20e-9, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no steps", "no calibration", "garbled", "short", "column"])
+def test_bench_rejects(tmp_path, damage):
+    bench_files(tmp_path)
+    steps = tmp_path / "steps.txt"
+    if damage == "no steps":
+        steps.unlink()
+    elif damage == "no calibration":
+        (tmp_path / "calibration.txt").unlink()
+    elif damage == "garbled":
+        lines = steps.read_text().splitlines()
+        lines[500] = lines[500].replace(" ", " x", 1)
+        steps.write_text("\n".join(lines) + "\n")
+    elif damage == "short":
+        lines = steps.read_text().splitlines()
+        steps.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    elif damage == "column":
+        steps.write_text(steps.read_text().replace("v(xdet.reference_out)", "v(det_ref)", 1))
+    with pytest.raises(ValueError):
+        det.analyse(tmp_path, BENCH_LAW)
