@@ -165,21 +165,24 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 save {saved}
 
+* Every reset reloads the header's .temp, so the temperature is set after it.
+
 * tester's offset, 27 C, tone off
-option temp=27
 reset
+option temp=27
 tran 50p 20n
 wrdata calibration.txt {readings}
 
 * small-signal gain at 28 GHz sets the source, at the corner's temperature
-option temp={temperature}
 reset
+option temp={temperature}
 ac lin 1 {TONE:g} {TONE:g}
 let gain = 2 * abs(v(rfout))
 let scale_now = 1 / gain
 alterparam scale = $&scale_now
 alterparam tone = 1
 reset
+option temp={temperature}
 save {saved}
 tran 10p {stop:.4e} 0 {MAX_STEP:g}
 wrdata steps.txt v(rfout) {readings} v(amp)
@@ -233,6 +236,13 @@ def analyse(folder, constants):
     return result
 
 
+def check_temperatures(log, temperature):
+    """The offset must run at 27 C, and the gain and steps at the corner's temperature."""
+    used = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(used) != 3 or abs(used[0] - 27) > 0.01 or any(abs(value - temperature) > 0.01 for value in used[1:]):
+        raise ValueError(f"the analyses ran at {used} C, not 27 C and then {temperature:g} C")
+
+
 def run(folder):
     header = os.environ["SIGNOFF_HEADER"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -246,6 +256,7 @@ def run(folder):
     (Path(folder) / "det.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
         raise RuntimeError(f"ngspice failed, see {folder}/det.log")
+    check_temperatures(result.stdout + result.stderr, temperature)
 
 
 def main():

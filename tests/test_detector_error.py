@@ -449,3 +449,25 @@ def test_bench_rejects(tmp_path, damage):
         steps.write_text(steps.read_text().replace("v(xdet.reference_out)", "v(det_ref)", 1))
     with pytest.raises(ValueError):
         det.analyse(tmp_path, BENCH_LAW)
+
+
+def analysis_log(*temperatures):
+    return "".join(f"Circuit: * det run\nDoing analysis at TEMP = {value:f} and TNOM = 27.000000\n"
+                   for value in temperatures)
+
+
+def test_bench_temperatures():
+    det.check_temperatures(analysis_log(27, 85, 85), 85)
+    det.check_temperatures(analysis_log(27, -40, -40), -40)
+
+
+@pytest.mark.parametrize("log", [
+    analysis_log(-40, -40, -40),
+    analysis_log(27, 27, 27),
+    analysis_log(85, 27, 27),
+    analysis_log(27, -40),
+    "",
+])
+def test_bench_temperatures_reject(log):
+    with pytest.raises(ValueError):
+        det.check_temperatures(log, -40)
