@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import det  # noqa: E402
 import detector_error as de  # noqa: E402
 
 VDD = 2.0
@@ -302,8 +303,6 @@ def test_record_missing_file(tmp_path):
 # --------------------------------------------------------------------------
 # Bench analysis of det.py
 # --------------------------------------------------------------------------
-
-import det  # noqa: E402
 
 BENCH_LAW = (0.0, 10.0, 0.0)
 BENCH_K = 0.04
