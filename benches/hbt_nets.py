@@ -18,6 +18,10 @@ SAVE     = ROOT / "benches" / "vce_save.inc"
 DEVICE   = "npn13g2"
 GROUNDS  = {"0", "vss"}
 
+# drawn blocks, simulated from their flat extracted netlists, where a net
+# x1/n is named x1_n
+DRAWN    = {"lna_core"}
+
 
 def logical_lines(text):
     lines = []
@@ -60,18 +64,38 @@ def parse(folder=CIRCUITS):
     return subcircuits
 
 
-def flatten(subcircuits, master, prefix, mapping):
-    """Yield (collector, emitter) ngspice names of every npn13G2 below master."""
+def flatten(subcircuits, master, prefix, mapping, inside=None):
+    """Yield (collector, emitter) ngspice names of every npn13G2 below master.
+
+    Below a drawn block, inside is the list of instance names from the block
+    down, and a net is named by joining them and the net with underscores.
+    """
     ports, instances = subcircuits[master]
+
+    def name(node):
+        if node in mapping:
+            return mapping[node]
+        if node in GROUNDS:
+            return node
+        if inside:
+            return f"{prefix}.{'_'.join(inside + [node])}"
+        return f"{prefix}.{node}"
+
     for instance, nodes, child in instances:
-        resolved = [mapping.get(node, node if node in GROUNDS else f"{prefix}.{node}") for node in nodes]
+        resolved = [name(node) for node in nodes]
         if child == DEVICE:
             yield resolved[0], resolved[2]
         elif child in subcircuits:
             child_ports = subcircuits[child][0]
             if len(child_ports) != len(resolved):
                 raise ValueError(f"{prefix}.{instance}: {len(resolved)} nodes for {len(child_ports)} ports of {child}")
-            yield from flatten(subcircuits, child, f"{prefix}.{instance}", dict(zip(child_ports, resolved)))
+            if inside is not None:
+                below = (prefix, inside + [instance])
+            elif child in DRAWN:
+                below = (f"{prefix}.{instance}", [])
+            else:
+                below = (f"{prefix}.{instance}", None)
+            yield from flatten(subcircuits, child, below[0], dict(zip(child_ports, resolved)), below[1])
 
 
 def pairs(top="trilna", instance="xdut", top_nodes=None, folder=CIRCUITS):

@@ -78,3 +78,20 @@ def test_largest_vce_rejects_bad_input():
         except (ValueError, KeyError):
             continue
         raise AssertionError(f"{found} must fail")
+
+
+def test_hbt_pairs_inside_drawn_block(tmp_path):
+    # below a drawn block the extracted netlist is flat: x1/n is x1_n
+    (tmp_path / "leaf.sp").write_text(
+        ".subckt leaf a vss\n"
+        "xq1 inner a vss vss npn13G2 Nx=1\n"
+        ".ends leaf\n")
+    (tmp_path / "core.sp").write_text(
+        ".subckt lna_core in vss\n"
+        "xl in vss leaf\n"
+        ".ends lna_core\n")
+    (tmp_path / "top.sp").write_text(
+        ".subckt trilna in vss\n"
+        "xc in vss lna_core\n"
+        ".ends trilna\n")
+    assert hbt_nets.pairs(folder=tmp_path) == [("xdut.xc.xl_inner", "vss")]
