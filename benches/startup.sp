@@ -43,7 +43,7 @@ ctdr        det_ref     0           100p
 .control
 set num_threads=1
 option reltol=1e-3
-save i(vmeter) i(vdd) v(xcore.vcas1) v(xcore.vcas2)
+save i(vmeter) i(vdd)
 tran 0.1n 405n 0 0.5n
 
 * power-down state, before the edge
@@ -74,14 +74,6 @@ let error = abs(i(vmeter) / ref_final - 1)
 meas tran last_miss when error=0.01 cross=last
 let settle_ns = (last_miss - 5n) * 1e9
 echo "settle_ns = $&settle_ns"
-
-* cascode bases at the end
-let vcas1_on = -1
-let vcas2_on = -1
-meas tran vcas1_on avg v(xcore.vcas1) from=395n to=405n
-meas tran vcas2_on avg v(xcore.vcas2) from=395n to=405n
-echo "vcas1_on = $&vcas1_on"
-echo "vcas2_on = $&vcas2_on"
 .endc
 
 .end

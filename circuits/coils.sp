@@ -9,18 +9,18 @@
 
 .subckt coils gin gbase emit p1 p2 p2c p3 p3c vdd vss
 
-* l1, l2, l3, k12, k13 and the three tank capacitors come from a search at
-* all four corners, with the ports' device admittances taken from the
-* transistor circuit and the load solved as a linear network, each point
-* also with 12 fF more on every port for the drawn core. It aimed at the
-* highest least wideband gain with at most 3 dB of ripple, low band 13 dB
-* down at 30 GHz and high band within 1.5 dB of wideband at 30 GHz; the sp
-* bench gives the figures reached. Port 1 carries about 230 fF of device
-* capacitance (gm_main through Cc, Q2), so a tuned primary would need
-* under 150 pH, and the search kept L1 near a choke and let the
-* secondaries shape the band.
+* l1, l2, l3, k12 and k13 come from a search at all four corners on the
+* extracted core, with the ports' admittances taken from the transistor
+* circuit and the load solved as a linear network. It aimed at the highest
+* least wideband gain with low band 13 dB down and high band within 1.5 dB
+* of wideband at 30 GHz, and no gain peak below the band. Port 1 carries
+* about 300 fF of device and wiring capacitance, so the primary is tuned
+* by 100 pH; the high secondary is tuned near 30 GHz. Searches that also
+* held low-band gain at 24 to 26 GHz within 6 dB of wideband lost 9 dB of
+* wideband gain at slow_hot, so low band is weak below 26 GHz. lg and le
+* were then set for S11 on the extracted core.
 .param q=12 f0=28e9
-.param lg=188p le=61p l1=1400p l2=390p l3=170p k12=0.3 k13=0.4
+.param lg=270p le=50p l1=100p l2=1200p l3=129p k12=0.25 k13=0.29
 
 * input coils
 lg    gin    lgr    {lg}
