@@ -9,9 +9,13 @@ PYTHON_BASE ?= python3
 VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIG      := signoff/trilna.toml
-BENCHES     := sp noise wake startup power pd p1db
+CONFIGS     := signoff/lna_core.toml signoff/trilna.toml
+BENCHES     := sp noise wake startup power pd p1db det cmp top
+CROSSED     := corners/crossed.toml
+CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
+               ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law layout layout-png sim test signoff pytest clean
+.PHONY: all venv build sizing detector-law layout layout-png sim crossed test signoff pytest clean
 
 all: build
 
@@ -30,7 +34,7 @@ $(VENV)/.installed: requirements.txt
 # Build from source
 # --------------------------------------------------------------------------
 
-build: venv
+build: venv layout
 	$(MAKE) -C rtl cosim
 
 # fT and NFmin table of npn13G2, committed with its plot
@@ -61,14 +65,29 @@ sim: build
 	done; \
 	exit $$status
 
+# each block's shortest bench at the crossed corners, outside CI
+crossed: build
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in sp noise startup wake det cmp; do \
+	    signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 pytest: venv
 	$(PY) -m pytest -q tests
 
+# every configuration, the drawn core first; a failed one fails at the end
 signoff: build
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).log || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: build pytest signoff
 

@@ -11,7 +11,8 @@
 * after a sleep of any length: the keep-alive divider holds both cascode
 * bases at their power-down level, so the drivers slew the whole step.
 .param ton=5n awake=0
-.param tone_amp=20m
+.param tone_amp=6.32m
+.param step=2.5p
 
 * supplies
 vdd    vdd    0  {vdd}
@@ -25,13 +26,21 @@ vmd0   mode0  0  0
 vclk   cmp_clk 0 0
 vthr   vthr   0  1.4
 
-* 28 GHz tone, -30 dBm available
+* 28 GHz tone, -40 dBm available, which keeps the output 10 dB under its
+* compression point at fast_cold
 * It starts 8 ns before the check window, because the run is charged by the
 * RF time step; in the awake run the output settled to the tone within
 * about 1 ns. The bias wake was not simulated with the tone on throughout.
 vgate  gate   0  pwl(0 0 {ton+92n} 0 {ton+92.05n} {1-awake} {ton+120n} {1-awake}) 
 bsrc   src    0  v = {tone_amp} * max(v(gate), {awake}) * sin(6.283185307 * 28e9 * time)
 rsrc   src    rfin  50
+
+* step limit in the RF window
+* Each corner of this pulse is a breakpoint, so the run takes at most one
+* step per corner from the tone's start on and moves fast before it. The
+* awake run is all tone and takes the same limit as a cap.
+vtick  tick   0  pulse(0 1 {(1-awake)*(ton+92n)} {step/2} {step/2} 0 {step})
+rtick  tick   0  1k
 
 xload  rfout  0  mixer_load
 ctdo   det_out 0 100p
@@ -46,16 +55,15 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 
 * wake from power-down
-* Both runs take the same 2.5 ps step cap, because the amplitude that a run
-* reads depends on its step; halving the cap moved the settle error by
-* 0.01 dB at slow_cold.
-tran 10p 115n 0 2.5p
+* Both runs read the tone with the same 1.25 ps step limit, because the
+* amplitude that a run reads depends on its step.
+tran 0.2n 115n
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
 alterparam awake=1
 reset
-tran 10p 6n 0 2.5p
+tran 10p 6n 0 1.25p
 wrdata final.txt v(rfout)
 .endc
 
