@@ -18,13 +18,14 @@ vmd0   mode0  0  0
 vclk   cmp_clk 0 0
 vthr   vthr   0  1.4
 
-* stepped tone, -34 to -10 dBm available in 2 dB steps of 1 ns
+* stepped tone, -48 to -20 dBm available in 2 dB steps of 1 ns
 * open-circuit amplitude 2 sqrt(2 R P)
-vamp   amp    0  pwl(0 0.01262 1n 0.01262 1.01n 0.01589 2n 0.01589 
-+ 2.01n 0.02000 3n 0.02000 3.01n 0.02518 4n 0.02518 4.01n 0.03170 5n 0.03170 
-+ 5.01n 0.03991 6n 0.03991 6.01n 0.05024 7n 0.05024 7.01n 0.06325 8n 0.06325 
-+ 8.01n 0.07962 9n 0.07962 9.01n 0.10024 10n 0.10024 10.01n 0.12619 
-+ 11n 0.12619 11.01n 0.15887 12n 0.15887 12.01n 0.20000 13n 0.20000)
+vamp   amp    0  pwl(0 0.00252 1n 0.00252 1.01n 0.00317 2n 0.00317 
++ 2.01n 0.00399 3n 0.00399 3.01n 0.00502 4n 0.00502 4.01n 0.00632 5n 0.00632 
++ 5.01n 0.00796 6n 0.00796 6.01n 0.01002 7n 0.01002 7.01n 0.01262 8n 0.01262 
++ 8.01n 0.01589 9n 0.01589 9.01n 0.02000 10n 0.02000 10.01n 0.02518 
++ 11n 0.02518 11.01n 0.03170 12n 0.03170 12.01n 0.03991 13n 0.03991 
++ 13.01n 0.05024 14n 0.05024 14.01n 0.06325 15n 0.06325)
 bsrc   src    0  v = v(amp) * sin(6.283185307e0 * 28e9 * time)
 rsrc   src    rfin  50
 
@@ -39,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3 trtol=1
-tran 10p 13n
+tran 10p 15n
 wrdata p1db.txt v(rfout) v(amp)
 wrdata vce.txt all
 .endc

@@ -14,7 +14,7 @@ import measure   # noqa: E402
 
 TONE   = 28e9
 STEP   = 1e-9
-STEPS  = 13
+STEPS  = 15
 WINDOW = 0.5e-9
 
 

@@ -49,3 +49,33 @@ With the cascode gates on vdd, xqsense and xqbias sit a threshold below vdd in p
 Simulated from the extracted core with its lumped coils, the amplifier lost about 9 dB of gain at 30 GHz against the schematic and had mu below 0 near 7 GHz. The extraction gave 45 to 80 fF of wiring on most RF nets (emit 84 fF, xgm_cc 80 fF, xin_q1c 70 fF), with couplings up to 16 fF between RF nets and up to 13 fF from RF nets to bias lines. Every Nx 10 device was drawn as ten Nx 1 units at 7.05 um pitch, so each row of strips was 70 um long. All nets shared one channel router, whose Metal4 trunks sat at the median of their pins, so the ib_buf, vcas1 and vcas2 tracks crossed the full width of the RF rows, and the port trunks of gbase and gin were pushed about 95 um sideways by the capacitors.
 
 The RF devices are now one npn13G2 PCell with Nx 10 each, which passes the KLayout DRC deck and LVS. The port trunks of the TopMetal2 ports run on Metal5, a bias trunk rises beside its pins in the RF rows, channel levels that carry an RF net are held 2 um from their neighbours, and the strap pitch of the npn stacks is 2.7 um. The RF nets then carried 11 to 40 fF of wiring, and the largest coupling fell to 8.8 fF (emit to xin_q1c, inside the input stack). p1, xgm_gmb, xbuf_efe, xin_q1c, xgm_cc and outc are still above their wiring budgets, and several couplings inside the stacks and the channels are still above 1 fF. The remaining steps are a dedicated RF floorplan with the gm stack, RL, the follower and Cout joined by short straps, and vss shields between RF straps.
+
+9. Detector devices above 1.6 V at wake, fixed
+==============================================
+
+The fix asked for in failure 7 is in place. The gates of both NMOS cascodes above xqsense and xqbias now sit on cascode_gate, held at 0.8 vdd by an rhigh divider with 0.15 pF to vss. At wake the rising ib_det had lifted their collectors by about 0.13 V through the base-collector capacitance, with nothing to pull them back until the HBTs conducted. The wake bench then gave at most 1.29 V on these two devices at typ and 1.35 V at fast_cold (schematic core), and the wake-up latch released at every corner at -40 C and 85 C. The divider draws 0.5 to 1.0 uA, which the pd bench shows (4.4 uA at fast_cold and 85 C, stretch limit 10 uA).
+
+10. Detector offset taken at the run's own temperature
+======================================================
+
+The det bench set ``option temp=27`` before ``reset``, and reset reloads the header's temperature, so every ratio offset was taken at the temperature of the run and not at 27 C. Corners without mismatch were not affected, because k is near zero there. The temperature is now set after each reset, and det.py checks in the log that the three analyses ran at 27 C, at the run's temperature and at the run's temperature again.
+
+11. det bench too slow for CI
+=============================
+
+One det run took 5.1 CPU-minutes, because it simulated 30,000 time points of the whole amplifier and the MOS models of the level shifter, comparator and bias cell dominated each point. The bench now drives port 1 of the schematic gm stage from a 40 ohm source and keeps the bias cell, gm stage, output buffer, mixer load, detector and the 100 pF pins; the enables are plain levels through 1 kohm and the comparator, whose strobe is low, is left out. Each power step lasts 7 ns, and three adjacent 2 ns windows are extrapolated to the settled value. One run then took 61 to 79 CPU-seconds, and the error moved 0.017 dB against 15 ns steps at slow_hot.
+
+12. Load tuned at two corners, and a choke primary on the drawn core
+====================================================================
+
+The first load was searched at typ and slow_hot only. It gave 9.62 dB of low-band rejection at fast_cold, and its wideband response peaked near 20 GHz with 13.3 dB at 30 GHz at slow_hot (sp bench, schematic). A second search over all four corners on the schematic, with the ports' admittances taken from the transistor circuit and the coupled coils solved as a linear network, kept the primary near a 1.4 nH choke and gave 15.3 dB at slow_hot. On the extracted core the same coils gave mu of -0.88 at 7 GHz in wideband mode and 10.9 dB of least gain at typ, because the primary's resonance with about 300 fF of port 1 capacitance fell to 7 GHz, where the gain reached 45 dB and the input turned active. The search was repeated on the extracted core with the gain below the band held under the in-band peak. It tuned the primary with 100 pH and the high secondary near 30 GHz, which gave 21.2 dB of least gain at slow_hot with mu above 1 in every mode (sp bench, extracted core). The low-band mode is then weak below 26 GHz, which stays open.
+
+13. Wake settle error set by unequal step caps
+==============================================
+
+The wake run read the tone with a 10 ps step cap and the awake run with 1.5 ps, so the settle error compared two amplitudes read at different steps. With both runs at 2.5 ps the error at slow_cold fell from 0.30 dB to 0.035 dB, and halving both caps moved it by 0.01 dB (schematic core). The per-cycle amplitude was also read from the highest and lowest sample, which depends on where the samples fall; it is now a least-squares fit of the carrier over each cycle. On the extracted core a 2.5 ps cap over the whole 115 ns run took 14 CPU-minutes, so the wake run now limits its step only in the RF window, through the breakpoints of a pulse source.
+
+14. Bench tones in compression after the gain rose
+==================================================
+
+With 25 to 33 dB of gain on the extracted core, the -30 dBm tone of the wake bench drove the output to 205 mV at typ, at its compression point, and the p1db sweep started 0.8 dB into compression at typ, so the compression point was read against a compressed reference. The wake tone is now -40 dBm, and the p1db sweep runs from -48 to -20 dBm.
