@@ -6,6 +6,11 @@
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 
+* continuous=1 keeps the 30 GHz tone on from its first window to the end
+.param max_step   = 100p
+.param continuous = 0
+.csparam max_step = {max_step}
+
 * --------------------------------------------------------------------------
 * Supplies and chip-side stimuli
 * --------------------------------------------------------------------------
@@ -17,7 +22,7 @@ vddd      vddd       0  {vddd}
 vclk      clk_drive  0  pulse(0 {vddd} 5n 50p 50p 4.95n 10n)
 rclk      clk_drive  clk  100
 
-* reset release, then the chip wakes the amplifier in normal operation
+* reset release, then the chip asks for wideband operation
 vrst      rst_drive  0  pwl(0 0  7n 0  7.05n {vddd})
 rrst      rst_drive  rst_n  100
 ven       en_drive   0  pwl(0 0  12n 0  12.05n {vddd})
@@ -25,30 +30,37 @@ ren       en_drive   en_in  100
 vmode1    mode_in1   0  0
 vmode0    mode_in0   0  0
 
-* self-test start, after the tester has set its threshold
-vstart    start_drive  0  pwl(0 0  172n 0  172.05n {vddd}  182n {vddd}  182.05n 0)
+* The self-test starts at the first edge after the reset synchroniser
+* releases (35 ns), so the sequencer's own wake raises en. Strobes follow
+* at 215, 285 and 355 ns, and done at 365 ns.
+vstart    start_drive  0  pwl(0 0  28n 0  28.05n {vddd}  45n {vddd}  45.05n 0)
 rstart    start_drive  start  100
 
 * --------------------------------------------------------------------------
 * Tester
 * --------------------------------------------------------------------------
 
-* -30 dBm available: 28 GHz from 115 to 135 ns for the gain, and 30 GHz
-* from 320 ns, 35 ns before the first strobe, to the end. The tone is off
-* where nothing is measured, because the run is charged by the RF time
-* step; the detector follows the tone with a 3.4 ns time constant.
-vgate28   gate28  0  pwl(0 0  115n 0  115.05n 1  135n 1  135.05n 0)
-vgate30   gate30  0  pwl(0 0  320n 0  320.05n 1)
+* -30 dBm available. The run is charged by the RF time step, so the tone is
+* on only where a figure is read: 28 GHz for the gain from 128 to 135 ns,
+* and 30 GHz ending 2 ns after each strobe, once the latch has decided.
+* Each 30 GHz window opens 14 ns (4 time constants of the detector's
+* filter) ahead of its strobe, the wideband one another 16 ns earlier for
+* the tester's own reading.
+vgate28   gate28  0  pwl(0 0  128n 0  128.05n 1  135n 1  135.05n 0)
+vgate30   gate30  0  pwl(0 0  185n 0  185.05n 1  217n 1  217.05n {continuous}
++                        271n {continuous}  271.05n 1  287n 1  287.05n {continuous}
++                        341n {continuous}  341.05n 1  357n 1  357.05n {continuous})
 bsrc      src     0  v = 20m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
 
-* threshold, set at 350 ns from the tester's own wideband reading, taken
-* in wideband mode with the tone settled, 5 ns before the first strobe
+* The threshold is parked at the quiet detector level at 110 ns, and set at
+* 199 ns from the tester's wideband reading, 16 ns ahead of the first
+* strobe, because the comparator filters thr with the same 3.4 ns as det_int.
 * The tester's DC readings are taken behind the pin resistors, where the
 * pins settle to at DC; through 100 pF the pins themselves take
 * microseconds.
-vthr      vthr    0  1.0
+vthr      vthr    0  {vdd - 0.5}
 ctdo      det_out 0  100p
 ctdr      det_ref 0  100p
 
@@ -82,17 +94,22 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 .control
 set num_threads=1
 option reltol=1e-3 trtol=3
-save rfout vdd vddd en mode1 mode0 cmp pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
-stop when time = 350n
-tran 10p 515n
+save rfout vdd vddd cmp_clk pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
+stop when time = 110n
+stop when time = 199n
+tran 10p 372n 0 $&max_step
 
-* tester calibration: ratio offset with the tone off, wideband reading at 30 GHz
+* tester's ratio offset with the tone off, threshold parked at the quiet level
 meas tran ref_off avg v(xdut.xdet.reference_out) from=100n to=110n
 meas tran out_off avg v(xdut.det_int)            from=100n to=110n
 meas tran vdd_off avg v(vdd)                     from=100n to=110n
 let k = (ref_off - out_off) / (vdd_off - ref_off)
-meas tran ref_wb  avg v(xdut.xdet.reference_out) from=343n to=350n
-meas tran out_wb  avg v(xdut.det_int)            from=343n to=350n
+alter vthr dc = $&out_off
+resume
+
+* tester's wideband reading at 30 GHz
+meas tran ref_wb  avg v(xdut.xdet.reference_out) from=198n to=199n
+meas tran out_wb  avg v(xdut.det_int)            from=198n to=199n
 let v_wb = (ref_wb - out_wb) - k * (vdd_off - ref_wb)
 
 * threshold 5 dB below the wideband reading, square-law reading
@@ -101,13 +118,30 @@ let vthr_level = ref_wb - k * (vdd_off - ref_wb) - v_thr
 alter vthr dc = $&vthr_level
 resume
 
-* gain at 28 GHz, about 100 ns after en
-meas tran out_pp pp v(rfout) from=125n to=135n
+* gain at 28 GHz, 96 to 100 ns after en
+meas tran out_pp pp v(rfout) from=131n to=135n
 let gain_db = 20 * log10(out_pp / 2 / 10m)
 
-* pass bits, read 5 ns after done rises
+* readings 0.5 ns before each strobe, ahead of the comparator's kick
 meas tran vddd_level find v(vddd) at=1n
 let half = vddd_level / 2
+meas tran strobe_wb when v(cmp_clk)=$&half rise=1
+meas tran strobe_lb when v(cmp_clk)=$&half rise=2
+meas tran strobe_hb when v(cmp_clk)=$&half rise=3
+let read_wb = strobe_wb - 0.5e-9
+let read_lb = strobe_lb - 0.5e-9
+let read_hb = strobe_hb - 0.5e-9
+meas tran ref_at_wb find v(xdut.xdet.reference_out) at=$&read_wb
+meas tran out_at_wb find v(xdut.det_int)            at=$&read_wb
+meas tran ref_at_lb find v(xdut.xdet.reference_out) at=$&read_lb
+meas tran out_at_lb find v(xdut.det_int)            at=$&read_lb
+meas tran ref_at_hb find v(xdut.xdet.reference_out) at=$&read_hb
+meas tran out_at_hb find v(xdut.det_int)            at=$&read_hb
+let reading_wb_mv = ((ref_at_wb - out_at_wb) - k * (vdd_off - ref_at_wb)) * 1e3
+let reading_lb_mv = ((ref_at_lb - out_at_lb) - k * (vdd_off - ref_at_lb)) * 1e3
+let reading_hb_mv = ((ref_at_hb - out_at_hb) - k * (vdd_off - ref_at_hb)) * 1e3
+
+* pass bits, read 5 ns after done rises
 meas tran done_at when v(done)=$&half rise=1
 let read_at = done_at + 5e-9
 meas tran pass0_level find v(pass0) at=$&read_at
@@ -115,13 +149,18 @@ meas tran pass1_level find v(pass1) at=$&read_at
 meas tran pass2_level find v(pass2) at=$&read_at
 let selftest_code = (pass0_level gt half) + 2 * (pass1_level gt half) + 4 * (pass2_level gt half)
 
+let v_wb_mv = v_wb * 1e3
+let threshold_mv = v_thr * 1e3
 echo "gain_db = $&gain_db"
 echo "selftest_code = $&selftest_code"
-let v_wb_mv = v_wb * 1e3
-let v_thr_mv = v_thr * 1e3
 echo "v_wb_mv = $&v_wb_mv"
-echo "v_thr_mv = $&v_thr_mv"
+echo "threshold_mv = $&threshold_mv"
+echo "reading_wb_mv = $&reading_wb_mv"
+echo "reading_lb_mv = $&reading_lb_mv"
+echo "reading_hb_mv = $&reading_hb_mv"
 echo "k_ratio = $&k"
+let time_points = length(time)
+echo "time_points = $&time_points"
 .endc
 
 .end

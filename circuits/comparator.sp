@@ -5,20 +5,32 @@
 .subckt comparator inp thr clk_h cmp vdd vddd vss
 
 * --------------------------------------------------------------------------
+* Threshold filter
+* --------------------------------------------------------------------------
+
+* A copy of det_int's load and filter capacitor. When the tail turns on,
+* the input pair kicks both gates through Cgs by about 60 mV. det_int is
+* held only by 3.3 k and 1 pF, so thr must see the same impedance, or the
+* kick on det_int alone reads as 20 mV of offset.
+xrthr                 thr                 thr_filtered        vss                 rsil          w=0.5u  l=240u
+xcthr                 thr_filtered        vdd                 cap_cmim      w=26u  l=26u
+
+* --------------------------------------------------------------------------
 * StrongARM latch
 * --------------------------------------------------------------------------
 
 * NMOS inputs, because inp and thr sit between 1.1 V and vdd. The thr side
 * falls first when inp is below thr, which sets the SR latch.
 
-* tail
-xmtail                tail                clk_h               vss                 vss                 sg13_hv_nmos  w=8u  l=0.45u  ng=2  as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u
-* 24u x 1u, sized for input offset (hv Avt is 7 mV um)
-xminp                 stage_inp           inp                 tail                vss                 sg13_hv_nmos  w=24u  l=1u  ng=8  as=5.46p  ad=4.56p  ps=33.6u  pd=27u
-xmthr                 stage_thr           thr                 tail                vss                 sg13_hv_nmos  w=24u  l=1u  ng=8  as=5.46p  ad=4.56p  ps=33.6u  pd=27u
+* A long tail keeps the input pair near weak inversion, where its
+* gain ahead of the latch divides the latch pair's mismatch by about five.
+xmtail                tail                clk_h               vss                 vss                 sg13_hv_nmos  w=4u  l=1u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* 48u x 2u for input offset (hv Avt is 7 mV um)
+xminp                 stage_inp           inp                 tail                vss                 sg13_hv_nmos  w=48u  l=2u  ng=8  as=10.92p  ad=9.12p  ps=63.6u  pd=51u
+xmthr                 stage_thr           thr_filtered        tail                vss                 sg13_hv_nmos  w=48u  l=2u  ng=8  as=10.92p  ad=9.12p  ps=63.6u  pd=51u
 * cross-coupled pair
-xmlatch_inp           latch_inp           latch_thr           stage_inp           vss                 sg13_hv_nmos  w=8u  l=0.45u  ng=2  as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u
-xmlatch_thr           latch_thr           latch_inp           stage_thr           vss                 sg13_hv_nmos  w=8u  l=0.45u  ng=2  as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u
+xmlatch_inp           latch_inp           latch_thr           stage_inp           vss                 sg13_hv_nmos  w=16u  l=1u  ng=4  as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
+xmlatch_thr           latch_thr           latch_inp           stage_thr           vss                 sg13_hv_nmos  w=16u  l=1u  ng=4  as=4.24p  ad=3.04p  ps=26.1u  pd=17.5u
 xmload_inp            latch_inp           latch_thr           vdd                 vdd                 sg13_hv_pmos  w=4u  l=0.45u  ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
 xmload_thr            latch_thr           latch_inp           vdd                 vdd                 sg13_hv_pmos  w=4u  l=0.45u  ng=2  as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u
 

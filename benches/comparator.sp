@@ -1,0 +1,130 @@
+* ==========================================================================
+* comparator.sp  comparator input offset from det_int's own source
+* ==========================================================================
+
+.param vcm       = {vdd - 0.5}
+.param dprior    = 0
+.param dtrial    = 0
+
+* supplies
+vdd      vdd      0  {vdd}
+vddd     vddd     0  {vddd}
+
+* --------------------------------------------------------------------------
+* Inputs
+* --------------------------------------------------------------------------
+
+* det_int's network: the detector's load, filter capacitor, wire and pin
+vinp     inp_dc   0  {vcm}
+xrload   inp_dc   inp      0      rsil       w=0.5u  l=240u
+xcfilter inp      vdd             cap_cmim   w=26u   l=26u
+xwire    inp      0               cparasitic c=10f
+xrpin    inp      pin      0      rhigh      w=0.5u  l=68u
+cpin     pin      0  100p
+
+* The tester's threshold is stiff. It sits at the prior level for the
+* first strobe and steps to the trial level 10 ns after it, so inp and its
+* pin capacitor stay at their operating point through the whole search.
+vstep    step     0  pwl(0 0  14n 0  14.1n 1)
+bthr     thr      0  v = {vcm} - {dprior} - ({dtrial} - {dprior}) * v(step)
+
+* --------------------------------------------------------------------------
+* Strobe
+* --------------------------------------------------------------------------
+
+* cmp_clk on vddd through the chip's own level shifter, as in trilna
+vclk     clk      0  pulse(0 {vddd} 4n 50p 50p 9.5n 40n)
+xls      0 0 0 clk  en_h enb_h m1_h m1b_h m0_h m0b_h clk_h  vdd vddd 0  level_shifter
+xwclock  clk_h    0               cparasitic c=10f
+
+xdut     inp thr clk_h cmp vdd vddd 0 comparator
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save cmp
+
+* Each trial is one run of two strobes, the first at the prior level and the
+* second, 40 ns later, at the trial level. The search brackets the flip
+* between -40 and +40 mV, then halves the bracket eight times.
+let vddd_level = @vddd[dc]
+let half = vddd_level / 2
+let range = 40m
+let halvings = 8
+
+* from below, then from above
+foreach prior_sign -1 1
+  let prior = $prior_sign * range
+  set prior_level = "$&prior"
+  alterparam dprior = $prior_level
+
+  set below = "-$&range"
+  set above = "$&range"
+  set bracketed = 1
+  let trial_count = 0
+  while trial_count lt halvings + 2
+    if trial_count eq 0
+      set trial = $below
+    else
+      if trial_count eq 1
+        set trial = $above
+      else
+        let middle = ($below + $above) / 2
+        set trial = "$&middle"
+      end
+    end
+    alterparam dtrial = $trial
+    reset
+    tran 20p 54n 0 20p
+    meas tran decision find v(cmp) at=53n
+
+    * cmp is high when inp is below thr
+    let reads_below = decision gt half
+    if trial_count eq 0
+      if reads_below eq 0
+        set bracketed = 0
+      end
+    end
+    if trial_count eq 1
+      if reads_below eq 1
+        set bracketed = 0
+      end
+    end
+    if trial_count gt 1
+      if reads_below eq 1
+        set below = $trial
+      else
+        set above = $trial
+      end
+    end
+    destroy all
+    let trial_count = trial_count + 1
+  end
+
+  * A flip outside the bracket is given as the bracket's edge, so it fails.
+  if $bracketed eq 1
+    let flip_mv = ($below + $above) / 2 * 1e3
+  else
+    let flip_mv = range * 1e3
+  end
+  if $prior_sign lt 0
+    let offset_up_mv = flip_mv
+  else
+    let offset_down_mv = flip_mv
+  end
+end
+
+let offset_mv = (offset_up_mv + offset_down_mv) / 2
+let offset_abs_mv = abs(offset_up_mv)
+if abs(offset_down_mv) gt offset_abs_mv
+  let offset_abs_mv = abs(offset_down_mv)
+end
+let hysteresis_mv = offset_up_mv - offset_down_mv
+echo "offset_up_mv = $&offset_up_mv"
+echo "offset_down_mv = $&offset_down_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+.endc
+
+.end
