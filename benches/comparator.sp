@@ -2,6 +2,7 @@
 * comparator.sp  comparator input offset from det_int's own source
 * ==========================================================================
 
+* det_int sits about 0.5 V below vdd in operation
 .param vcm       = {vdd - 0.5}
 .param dprior    = 0
 .param dtrial    = 0
@@ -23,8 +24,8 @@ xrpin    inp      pin      0      rhigh      w=0.5u  l=68u
 cpin     pin      0  100p
 
 * The tester's threshold is stiff. It sits at the prior level for the
-* first strobe and steps to the trial level 10 ns after it, so inp and its
-* pin capacitor stay at their operating point through the whole search.
+* first strobe and steps to the trial level as that strobe ends, so inp and
+* its pin capacitor stay at their operating point through the whole search.
 vstep    step     0  pwl(0 0  14n 0  14.1n 1)
 bthr     thr      0  v = {vcm} - {dprior} - ({dtrial} - {dprior}) * v(step)
 

@@ -6,8 +6,10 @@
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 
-* continuous=1 keeps the 30 GHz tone on from its first window to the end
-.param max_step   = 100p
+* max_step bounds the step between RF windows only. Inside them the
+* truncation-error control takes about 16 points a carrier cycle.
+* continuous=1 keeps the 30 GHz tone on from its first window to the end.
+.param max_step   = 200p
 .param continuous = 0
 .csparam max_step = {max_step}
 
@@ -41,22 +43,23 @@ rstart    start_drive  start  100
 * --------------------------------------------------------------------------
 
 * -30 dBm available. The run is charged by the RF time step, so the tone is
-* on only where a figure is read: 28 GHz for the gain from 128 to 135 ns,
-* and 30 GHz ending 2 ns after each strobe, once the latch has decided.
-* Each 30 GHz window opens 14 ns (4 time constants of the detector's
-* filter) ahead of its strobe, the wideband one another 16 ns earlier for
-* the tester's own reading.
-vgate28   gate28  0  pwl(0 0  128n 0  128.05n 1  135n 1  135.05n 0)
-vgate30   gate30  0  pwl(0 0  185n 0  185.05n 1  217n 1  217.05n {continuous}
-+                        271n {continuous}  271.05n 1  287n 1  287.05n {continuous}
-+                        341n {continuous}  341.05n 1  357n 1  357.05n {continuous})
+* on only where a figure is read: 28 GHz for the gain from 129 to 135 ns,
+* then 30 GHz for the tester's wideband reading up to 155 ns, and 30 GHz
+* again from 20 ns before each strobe to 2 ns after it, once the latch has
+* decided. 20 ns is four time constants of the detector's filter at
+* slow_hot (rsil at 85 C).
+vgate28   gate28  0  pwl(0 0  129n 0  129.05n 1  135n 1  135.05n 0)
+vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  155n 1  155.05n {continuous}
++                        195n {continuous}  195.05n 1  217n 1  217.05n {continuous}
++                        265n {continuous}  265.05n 1  287n 1  287.05n {continuous}
++                        335n {continuous}  335.05n 1  357n 1  357.05n {continuous})
 bsrc      src     0  v = 20m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
 
-* The threshold is parked at the quiet detector level at 110 ns, and set at
-* 199 ns from the tester's wideband reading, 16 ns ahead of the first
-* strobe, because the comparator filters thr with the same 3.4 ns as det_int.
+* The threshold is set at 155 ns from the tester's wideband reading, 60 ns
+* ahead of the first strobe, because the comparator filters thr with the
+* same RC as det_int.
 * The tester's DC readings are taken behind the pin resistors, where the
 * pins settle to at DC; through 100 pF the pins themselves take
 * microseconds.
@@ -95,21 +98,16 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 set num_threads=1
 option reltol=1e-3 trtol=3
 save rfout vdd vddd cmp_clk pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
-stop when time = 110n
-stop when time = 199n
+stop when time = 155n
 tran 10p 372n 0 $&max_step
 
-* tester's ratio offset with the tone off, threshold parked at the quiet level
+* tester's ratio offset with the tone off, then its wideband reading at 30 GHz
 meas tran ref_off avg v(xdut.xdet.reference_out) from=100n to=110n
 meas tran out_off avg v(xdut.det_int)            from=100n to=110n
 meas tran vdd_off avg v(vdd)                     from=100n to=110n
 let k = (ref_off - out_off) / (vdd_off - ref_off)
-alter vthr dc = $&out_off
-resume
-
-* tester's wideband reading at 30 GHz
-meas tran ref_wb  avg v(xdut.xdet.reference_out) from=198n to=199n
-meas tran out_wb  avg v(xdut.det_int)            from=198n to=199n
+meas tran ref_wb  avg v(xdut.xdet.reference_out) from=154n to=155n
+meas tran out_wb  avg v(xdut.det_int)            from=154n to=155n
 let v_wb = (ref_wb - out_wb) - k * (vdd_off - ref_wb)
 
 * threshold 5 dB below the wideband reading, square-law reading
@@ -118,8 +116,8 @@ let vthr_level = ref_wb - k * (vdd_off - ref_wb) - v_thr
 alter vthr dc = $&vthr_level
 resume
 
-* gain at 28 GHz, 96 to 100 ns after en
-meas tran out_pp pp v(rfout) from=131n to=135n
+* gain at 28 GHz, 97 to 100 ns after en
+meas tran out_pp pp v(rfout) from=132n to=135n
 let gain_db = 20 * log10(out_pp / 2 / 10m)
 
 * readings 0.5 ns before each strobe, ahead of the comparator's kick

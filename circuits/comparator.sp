@@ -9,9 +9,8 @@
 * --------------------------------------------------------------------------
 
 * A copy of det_int's load and filter capacitor. When the tail turns on,
-* the input pair kicks both gates through Cgs by about 60 mV. det_int is
-* held only by 3.3 k and 1 pF, so thr must see the same impedance, or the
-* kick on det_int alone reads as 20 mV of offset.
+* the input pair kicks both gates through Cgs, and det_int is held only by
+* 3.3 k and 1 pF. With thr stiff, that kick read as 20 mV of offset.
 xrthr                 thr                 thr_filtered        vss                 rsil          w=0.5u  l=240u
 xcthr                 thr_filtered        vdd                 cap_cmim      w=26u  l=26u
 
