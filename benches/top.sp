@@ -7,7 +7,9 @@
 .include benches/mixer_load.sp
 
 * max_step bounds the step between RF windows only. Inside them the
-* truncation-error control takes about 16 points a carrier cycle.
+* truncation-error control takes about 16 points a carrier cycle, with
+* trtol at 1 as XSPICE sets it in a run with digital devices. xtrtol=2
+* moved the gain by 0.5 dB at slow_hot.
 * continuous=1 keeps the 30 GHz tone on from its first window to the end.
 .param max_step   = 200p
 .param continuous = 0
@@ -45,13 +47,15 @@ rstart    start_drive  start  100
 * -30 dBm available. The run is charged by the RF time step, so the tone is
 * on only where a figure is read: 28 GHz for the gain from 129 to 135 ns,
 * then 30 GHz for the tester's wideband reading up to 155 ns, and 30 GHz
-* again from 20 ns before each strobe to 2 ns after it, once the latch has
-* decided. 20 ns is four time constants of the detector's filter at
-* slow_hot (rsil at 85 C).
+* again up to 2 ns after each strobe, once the latch has decided. The
+* wideband and high-band windows open 20 ns ahead of their strobes, four
+* time constants of the detector's filter at slow_hot (rsil at 85 C). The
+* low-band reading is small, so its 12 ns leave an error of under 3 % of
+* its margin.
 vgate28   gate28  0  pwl(0 0  129n 0  129.05n 1  135n 1  135.05n 0)
 vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  155n 1  155.05n {continuous}
 +                        195n {continuous}  195.05n 1  217n 1  217.05n {continuous}
-+                        265n {continuous}  265.05n 1  287n 1  287.05n {continuous}
++                        273n {continuous}  273.05n 1  287n 1  287.05n {continuous}
 +                        335n {continuous}  335.05n 1  357n 1  357.05n {continuous})
 bsrc      src     0  v = 20m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
@@ -96,7 +100,7 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 
 .control
 set num_threads=1
-option reltol=1e-3 trtol=3
+option reltol=1e-3
 save rfout vdd vddd cmp_clk pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
 stop when time = 155n
 tran 10p 372n 0 $&max_step
