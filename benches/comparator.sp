@@ -2,6 +2,9 @@
 * comparator.sp  comparator input offset from det_int's own source
 * ==========================================================================
 
+* the level shifter is drawn inside lna_core, so its schematic stands in here
+.include circuits/level_shifter.sp
+
 * det_int sits about 0.5 V below vdd in operation
 .param vcm       = {vdd - 0.5}
 .param dprior    = 0

@@ -43,7 +43,8 @@ rstart    start_drive  start  100
 * Tester
 * --------------------------------------------------------------------------
 
-* -30 dBm available. The run is charged by the RF time step, so the tone is
+* -42 dBm available, which keeps the wideband output inside the detector's
+* -25 to -10 dBm range at every corner. The run is charged by the RF time step, so the tone is
 * on only where a figure is read: 28 GHz for the gain from 129 to 135 ns,
 * then 30 GHz for the tester's wideband reading up to 155 ns, and 30 GHz
 * again up to 2 ns after each strobe, once the latch has decided. The
@@ -56,7 +57,7 @@ vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  155n 1  155.05n {continuous}
 +                        195n {continuous}  195.05n 1  217n 1  217.05n {continuous}
 +                        273n {continuous}  273.05n 1  287n 1  287.05n {continuous}
 +                        335n {continuous}  335.05n 1  357n 1  357.05n {continuous})
-bsrc      src     0  v = 20m * (v(gate28) * sin(6.283185307 * 28e9 * time)
+bsrc      src     0  v = 5.02m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
 
@@ -121,7 +122,7 @@ resume
 
 * gain at 28 GHz, 97 to 100 ns after en
 meas tran out_pp pp v(rfout) from=132n to=135n
-let gain_db = 20 * log10(out_pp / 2 / 10m)
+let gain_db = 20 * log10(out_pp / 2 / 2.51m)
 
 * readings 0.5 ns before each strobe, ahead of the comparator's kick
 meas tran vddd_level find v(vddd) at=1n

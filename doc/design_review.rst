@@ -90,3 +90,63 @@ Before design work the plan was checked against the specification by reading alo
      - serious
      - The sequencer always waits WAKE cycles after start, whatever en_in is.
      - top bench, where en_in rises 160 ns before start; the case of start with en_in is listed for the logic bench, which is not built yet
+
+2. Findings on the first whole circuit
+======================================
+
+The first whole circuit on transistors was checked against the specification by simulation at the four locked corners. Table 2 lists each finding with the run that showed it, the fix in the design and the run that covers it. D1 to D9 were found on the schematic, before the core was drawn.
+
+.. list-table:: Table 2. Findings on the first whole circuit
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The wideband response was centred below the band: 22.2 dB at 20 GHz and 13.3 dB at 30 GHz at slow_hot, NF 4.15 dB at 30 GHz (sp and noise benches, schematic).
+     - serious
+     - Stage currents raised (Q1 7.2 mA, gm cells 4.8 mA with RL 75 ohm) and Cout 0.5 pF. The coils were searched again at all four corners on the extracted core; the primary is now tuned by 100 pH with port 1's own capacitance, and the high secondary near 30 GHz (design failure 12). The low-band mode stays weak below 26 GHz.
+     - sp and noise benches at every corner, extracted core; lb_mode and hb_mode rows of the project's own
+   * - D2
+     - The detector's xqsense and xqbias reached 1.70 V at fast_cold at wake (wake bench, schematic).
+     - serious
+     - The NMOS cascodes above them are gated from a 0.8 vdd divider (design failure 9).
+     - wake bench, vce_max row at every corner
+   * - D3
+     - Comparator kickback: with inp fed from det_int's 3.3 kohm and 1 pF and thr stiff, the latch read below for inp up to 20 mV above thr, so the low-band bit passed at the slow corners (code 7).
+     - serious
+     - The threshold input carries the same RC as det_int inside the comparator, and the input pair, tail and latch are resized for offset.
+     - cmp bench at every corner and over 8 mismatch samples (cmp_offset rows of the project's own); top bench, selftest_all row
+   * - D4
+     - Low-band rejection 9.62 dB at fast_cold.
+     - serious
+     - Covered by the load of D1.
+     - sp bench, lb_rejection row at every corner
+   * - D5
+     - The locked corners do not cross process, supply, temperature and passives.
+     - minor
+     - Each block's shortest bench was run at six crossed corners outside CI (corners/crossed.toml, ``make crossed``); the verification notes give the table.
+     - make crossed
+   * - D6
+     - A follower's Vce follows its output, and a gm cell biased from a stiff base rectifies under a strong tone, so outc falls.
+     - serious
+     - None yet. The p1db bench prints the largest Vce over its sweep, and the first attempt (10 kohm base feeds) did not lower it, because Cc and the secondaries' decoupling hold the bases over the 1 ns steps.
+     - p1db bench, p1db_vce row of the project's own, open
+   * - D7
+     - A transient amplitude moved from 74.4 to 87.9 mV with the step cap, and the wake bench read its two runs at different caps.
+     - serious
+     - Both wake runs read the tone at the same step limit; the per-cycle amplitude is a least-squares fit; the verification notes give each transient figure's move when the step is halved.
+     - wake, p1db, det and top benches
+   * - D8
+     - CI took about 250 CPU-minutes, which would pass the 120-minute limit on a 2-core machine.
+     - serious
+     - The det bench drives the detector from the gm stage and output buffer alone, the top bench keeps the tone on only before each strobe, the wake bench limits its step only in the RF window.
+     - CPU times in the verification notes
+   * - D9
+     - ``make sim`` stopped at the first missed row and hid the verdicts; a stray configuration pointed outside the project.
+     - minor
+     - ``make sim`` runs every bench, prints every verdict and fails at the end; the stray configuration is removed.
+     - make sim
