@@ -9,10 +9,13 @@ trilna verification
 1. Benches
 ==========
 
-Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. Leaf blocks are the configuration's cells; lna_core and trilna are included by the decks. Table 1 lists the benches and the CPU time of one run at typ, measured with ``signoff sim`` on this machine while other simulations shared it.
+Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds, with the lumped coils of circuits/coils.sp attached at the core's labelled ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
+
+Table 1 lists the benches. The CPU times were taken with ``/usr/bin/time`` around ``signoff sim`` on this machine while other runs shared its cores, so they are upper figures.
 
 .. list-table:: Table 1. Benches
    :header-rows: 1
+   :widths: 10 50 25 15
 
    * - Bench
      - What it runs
@@ -20,42 +23,46 @@ Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four 
      - CPU per run
    * - sp
      - .sp 1 to 60 GHz in the three modes, mixer's 40 fF beside port 2
-     - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb
-     - 9 s
+     - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
+     - 25 s
    * - noise
      - .noise 24 to 30 GHz, 50 ohm source at 290 K, noiseless mixer load
      - nf_max_db
-     - 5 s
+     - 12 s
    * - wake
-     - tran from the power-down operating point, en at 5 ns, tone from 97 ns; a second tran from the awake operating point gives the final amplitude
+     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns with the step limited to 1.25 ps from there on; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
      - settle_error_db, vce_max_v
-     - 3.8 min
+     - 6.6 to 8.3 min
    * - startup
-     - bias cell alone from power-down reached in transient
+     - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 9 s
+     - 33 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 36 s
+     - 80 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 42 s
+     - 83 s
    * - p1db
-     - 28 GHz tone stepped from -34 to -10 dBm in 1 ns steps
-     - op1db_dbm
-     - 2.9 min
+     - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps; Vce of every HBT over the sweep
+     - op1db_dbm, vce_max_v
+     - 5.1 min
    * - det
-     - command: 27 C ratio offset with the tone off, then the small-signal gain, then five 15 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output
+     - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 7 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 2 ns windows
      - error_max_db
-     - 5.2 min
+     - 61 to 79 s
+   * - cmp
+     - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; the flip is searched from below and from above by halving a 80 mV bracket eight times
+     - offset_abs_mv
+     - 87 to 98 s
    * - top
-     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, tester's threshold, self-test at 30 GHz
-     - gain_db, selftest_code
-     - 24 min
+     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, the tester's threshold, self-test at 30 GHz, -42 dBm tone only where a figure is read
+     - gain_db, selftest_code, readings at the strobes
+     - see section 5
 
-The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C).
+The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
 2. Measurements
 ===============
@@ -74,23 +81,149 @@ The figures that the project computes itself are product code with pytest tests 
    * - noise figure
      - benches/measure.py
      - source alone is 0 dB, twice the noise power is 3.01 dB, a factor of 2 in density is 6.02 dB
-   * - settle error
+   * - carrier amplitude and settle error
      - benches/measure.py
-     - a 6.02 dB step, a late droop and an overshoot after the check time
+     - a least-squares fit of each cycle read at 14 points a cycle off the peaks, a 6.02 dB step, a late droop and an overshoot after the check time
    * - compression point
      - benches/measure.py
      - a gain that falls 0.5 dB per dB from a known knee
+   * - largest Vce
+     - benches/hbt_nets.py
+     - two devices in both orders, a grounded emitter, a swapped pair that reads negative, and names below the drawn core
    * - detector error
      - benches/detector_error.py
-     - ratio offset, reading, reading law and worst error, swapped pins and signs
+     - ratio offset, reading, reading law and worst error, swapped pins and signs, the settled value of three windows
 
 Every measurement raises on missing, empty, non-finite, garbled or mismatched input. An amplitude read from fewer than 10 points a carrier cycle also raises.
 
-3. Simulation settings and their limits
+3. Step dependence of the transient figures
+===========================================
+
+Each transient figure was read twice, the second time with the step limit halved. Table 3 gives how far it moved. The wake and final runs of the wake bench take the same limit, because the amplitude that a run reads depends on its step.
+
+.. list-table:: Table 3. Move of each transient figure when the step limit is halved
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Limits
+     - Move
+   * - wake.settle_error_db
+     - slow_cold, extracted core
+     - 1.25 ps and 0.625 ps in the RF window and the awake run
+     - 0.053 dB (0.201 to 0.253 dB)
+   * - wake.final_amplitude_mv
+     - slow_cold, extracted core
+     - as above
+     - 0.05 dB
+   * - wake.vce_max_v
+     - slow_cold, extracted core
+     - as above
+     - under 1 mV
+   * - p1db.op1db_dbm
+     - slow_cold, schematic core
+     - 10 ps, 5 ps and 2.5 ps cap
+     - 0.015 dB
+   * - det.error_max_db
+     - slow_hot, schematic blocks
+     - 3.2 ps and 1.6 ps cap
+     - 0.022 dB
+   * - top.gain_db and the readings
+     - see section 5
+     -
+     -
+
+The first wake bench took a 10 ps cap in its wake run and 1.5 ps in its awake run, and its settle error read 0.30 dB at slow_cold against 0.035 dB with both at 2.5 ps (design failure 13).
+
+4. Crossed corners
+==================
+
+Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, with ``make crossed`` on corners/crossed.toml. Table 4 gives the figures, from the extracted core with the detector, comparator and coils on their schematics.
+
+.. list-table:: Table 4. Crossed corners
+   :header-rows: 1
+
+   * - Corner
+     - Gain min, dB
+     - S11, dB
+     - LB rej., dB
+     - NF, dB
+     - Start-up ratio
+     - Detector, dB
+     - Cmp offset, mV
+     - Settle, dB
+     - Vce max, V
+   * - ss, 1.9 V, -40 C, typical passives
+     - 24.87
+     - -10.98
+     - CROSS1
+     - 2.07
+     - 1.002
+     - 0.21
+     - 0.47
+     - 0.12
+     - 1.45
+   * - ff, 1.9 V, 85 C, typical passives
+     - 24.51
+     - -11.30
+     - CROSS2
+     - 3.02
+     - 0.999
+     - 0.14
+     - CMP2
+     - WAKE2
+     - VCE2
+   * - tt, 2.0 V, 27 C, wcs passives and HBT
+     - 22.76
+     - -10.90
+     - CROSS3
+     - 3.08
+     - 1.000
+     - 0.03
+     - CMP3
+     - WAKE3
+     - VCE3
+   * - tt, 2.0 V, 27 C, bcs passives and HBT
+     - 26.43
+     - -10.79
+     - CROSS4
+     - 2.16
+     - 1.000
+     - 0.12
+     - 0.47
+     - WAKE4
+     - VCE4
+   * - ss, 1.9 V, 85 C, bcs passives and HBT
+     - 25.70
+     - -11.01
+     - CROSS5
+     - 2.56
+     - 1.000
+     - DET5
+     - 0.47
+     - WAKE5
+     - VCE5
+   * - ff, 2.1 V, -40 C, wcs passives and HBT
+     - 24.16
+     - -10.89
+     - CROSS6
+     - 2.46
+     - 0.995
+     - 0.35
+     - 0.47
+     - WAKE6
+     - VCE6
+
+CROSSNOTE
+
+5. CPU time
+===========
+
+CPUNOTE
+
+6. Simulation settings and their limits
 =======================================
 
-The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1 (top: trtol 3), and keep the tone on only where a figure is measured. A 2 ns comparison at typ put the 28 GHz fundamental within 0.4 dB of a run with a fixed 1 ps step and gear integration at reltol 1e-4. The awake run of the wake bench and the stepped run of the det bench set a maximum step of 1.5 ps and 2.5 ps. The wake run itself and the top bench rely on truncation-error control, which gave 16 points a cycle in the wake run at typ; the top bench's gain reads its peak-to-peak swing without that check.
+The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The wake run takes large steps until its tone starts and is held to one step per 1.25 ps from there on by the breakpoints of a pulse source, so the bias wake is read with truncation-error control alone.
 
-The top bench is the longest single run. Its first form, with the tone on for 250 ns, had not finished after 40 minutes of CPU at typ; the present form took 24 minutes at typ. XSPICE sets trtol back to 1 in a run with digital devices. The spec check of ``.ci/run`` at commit 5106396 took 1654 s on the 8 cores of this machine. Its CPU time, about 250 minutes, is well over the 150 CPU-minute aim of the plan, so on a machine with 2 cores the run would pass the 120-minute limit of CI. That is open.
-
-The wake bench starts from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The det bench leaves the tester's 100 pF off the pins, which changes only their settling. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC.
+The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports.
