@@ -9,7 +9,7 @@ trilna, 24 to 30 GHz LNA with three-winding load
 1. Description
 ==============
 
-trilna is the receive LNA of one element of a 5G millimetre-wave phased-array chip on IHP SG13G2. It amplifies 24 to 30 GHz from a 50 ohm feed into the channel's mixer, whose input is modelled as 50 ohm in parallel with 40 fF. The first stage is an npn13G2 cascode with inductive degeneration. Its load is a three-winding transformer: the primary (port 1) couples with k = 0.5 to two secondaries that are not coupled to each other, port 2 tuned low and port 3 tuned high, which places three poles and two zeros in Z11 (the three-winding transformer paper, Section II, equations (3) and (4)). Three switched gm cells read port 1 through a coupling capacitor, or port 2 or port 3 through their windings, into a shared cascode, a 90 ohm load and an emitter follower. The mode therefore changes without touching the input match, as in the reconfigurable LNA of the same paper, Section III-B.
+trilna is the receive LNA of one element of a 5G millimetre-wave phased-array chip on IHP SG13G2. It amplifies 24 to 30 GHz from a 50 ohm feed into the channel's mixer, whose input is modelled as 50 ohm in parallel with 40 fF. The first stage is an npn13G2 cascode with inductive degeneration. Its load is a three-winding transformer: the primary (port 1) couples with k12 = 0.25 and k13 = 0.29 to two secondaries that are not coupled to each other, port 2 tuned low and port 3 tuned high, which places three poles and two zeros in Z11 (the three-winding transformer paper, Section II, equations (3) and (4)). Three switched gm cells read port 1 through a coupling capacitor, or port 2 or port 3 through their windings, into a shared cascode, a 75 ohm load and an emitter follower. The mode therefore changes without touching the input match, as in the reconfigurable LNA of the same paper, Section III-B.
 
 A PTAT bias cell with start-up feeds every block through mirrors and holds the cascode bases with followers. In power-down a keep-alive divider holds both cascode bases at 1.35 V. A square-law detector and a matched reference branch tap the output, and a StrongARM comparator compares the detector against a threshold that the tester sets. A SystemVerilog sequencer steps the three modes, strobes the comparator and reports three pass bits.
 
@@ -106,13 +106,13 @@ For the self-test the tester applies a 30 GHz tone and sets vthr = det_ref - k (
 5. Sizing
 =========
 
-Devices are sized from the fT and NFmin table of one npn13G2 against collector current density in ``sizing/`` (``make sizing``, typical model, Vce 1.0 V, 27 C). NFmin at 28 GHz is lowest, about 1.2 dB, near 3 to 4 mA/um2, where fT is about 170 GHz. Q1 is three Nx 10 devices at 6 mA (3.2 mA/um2), whose noise resistance of about 9 ohm makes the 50 ohm source cost under 0.1 dB against NFmin. Each gm cell is two Nx 10 devices at 4 mA, and Qcas and the follower are one Nx 10 device each, at 4 mA and 8 mA. The follower's sink is an sg13_hv NMOS mirror at 8 mA.
+Devices are sized from the fT and NFmin table of one npn13G2 against collector current density in ``sizing/`` (``make sizing``, typical model, Vce 1.0 V, 27 C). NFmin at 28 GHz is lowest, about 1.2 dB, near 3 to 4 mA/um2, where fT is about 170 GHz. Q1 is three Nx 10 devices at 7.2 mA (3.8 mA/um2), whose noise resistance of about 8 ohm makes the 50 ohm source cost under 0.1 dB against NFmin. Each gm cell is two Nx 10 devices at 4.8 mA into 75 ohm, and Qcas and the follower are one Nx 10 device each, at 4.8 mA and 8 mA. The follower's sink is an sg13_hv NMOS mirror at 8 mA, and Cout is 0.5 pF.
 
 .. figure:: ../sizing/npn13g2_ft_nfmin.png
 
    Figure 1. fT and NFmin at 28 GHz of npn13G2 (Nx 1) against current density, from ``sizing/ft_nfmin.py``.
 
-The load was set by a search over Lg, Le, L1, L2, L3 and the port 2 and port 3 tank capacitors, at typ and slow_hot together, on the schematic. Table 3 lists the result.
+The coils were set by a search at all four corners on the extracted core, in which the ports' admittances were taken from the transistor circuit and the coupled coils were solved as a linear network, and Lg and Le were then set for S11 on the extracted core. Table 3 lists the result.
 
 .. list-table:: Table 3. Lumped coils, Q = 12 at 28 GHz
    :header-rows: 1
@@ -120,13 +120,17 @@ The load was set by a search over Lg, Le, L1, L2, L3 and the port 2 and port 3 t
    * - Coil
      - Value
    * - Lg, Le
-     - 188 pH, 61 pH
+     - 270 pH, 50 pH
    * - L1, L2, L3
-     - 900 pH, 520 pH, 100 pH
+     - 100 pH, 1200 pH, 129 pH
    * - k12, k13, k23
-     - 0.5, 0.5, 0
+     - 0.25, 0.29, 0
 
-L1 is larger than the 250 to 350 pH of a tuned primary because port 1 carries only its devices' capacitance and no tank capacitor.
+Port 1 carries about 300 fF of device and wiring capacitance on the drawn core, so 100 pH tunes the primary into the band. The high secondary resonates near 30 GHz. The low secondary sits far below the band, so the low-band mode is weak from 24 to 26 GHz (section 7).
+
+.. figure:: lna_core_layout.png
+
+   Figure 2. The drawn core lna_core, 239 by 338 um, from ``make layout-png``. The PTAT array and the bias mirrors are in common centroid with dummies; the coil ports leave on TopMetal2 at the edges.
 
 6. Electrical characteristics
 =============================

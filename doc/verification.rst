@@ -60,7 +60,7 @@ Table 1 lists the benches. The CPU times were taken with ``/usr/bin/time`` aroun
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, the tester's threshold, self-test at 30 GHz, -42 dBm tone only where a figure is read
      - gain_db, selftest_code, readings at the strobes
-     - see section 5
+     - 18 to 24 min
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -129,9 +129,11 @@ Each transient figure was read twice, the second time with the step limit halved
      - 3.2 ps and 1.6 ps cap
      - 0.022 dB
    * - top.gain_db and the readings
-     - see section 5
-     -
-     -
+     - typ, schematic core
+     - 200 ps and 100 ps cap between the tone windows
+     - 0.003 dB (gain), 0.001 to 0.01 dB (readings)
+
+Inside its tone windows the top bench's step is set by truncation-error control, which XSPICE holds at trtol 1; loosening it (xtrtol 2) moved the gain by 0.54 dB at slow_hot, so the top figures are not shown to converge within 0.1 dB inside the windows. The self-test code does not depend on that, because each reading is two to three times its threshold or under a third of it.
 
 The first wake bench took a 10 ps cap in its wake run and 1.5 ps in its awake run, and its settle error read 0.30 dB at slow_cold against 0.035 dB with both at 2.5 ps (design failure 13).
 
@@ -156,7 +158,7 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
    * - ss, 1.9 V, -40 C, typical passives
      - 24.87
      - -10.98
-     - CROSS1
+     - 17.26
      - 2.07
      - 1.002
      - 0.21
@@ -166,55 +168,55 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
    * - ff, 1.9 V, 85 C, typical passives
      - 24.51
      - -11.30
-     - CROSS2
+     - 16.04
      - 3.02
      - 0.999
      - 0.14
-     - CMP2
-     - WAKE2
-     - VCE2
+     - 0.47
+     - 0.04
+     - 1.35
    * - tt, 2.0 V, 27 C, wcs passives and HBT
      - 22.76
      - -10.90
-     - CROSS3
+     - 12.56
      - 3.08
      - 1.000
      - 0.03
-     - CMP3
-     - WAKE3
-     - VCE3
+     - 0.47
+     - 0.30
+     - 1.34
    * - tt, 2.0 V, 27 C, bcs passives and HBT
      - 26.43
      - -10.79
-     - CROSS4
+     - 20.25
      - 2.16
      - 1.000
      - 0.12
      - 0.47
-     - WAKE4
-     - VCE4
+     - 0.32
+     - 1.38
    * - ss, 1.9 V, 85 C, bcs passives and HBT
      - 25.70
      - -11.01
-     - CROSS5
+     - 22.77
      - 2.56
      - 1.000
-     - DET5
+     - 0.26
      - 0.47
-     - WAKE5
-     - VCE5
+     - 0.31
+     - 1.41
    * - ff, 2.1 V, -40 C, wcs passives and HBT
      - 24.16
      - -10.89
-     - CROSS6
+     - 13.33
      - 2.46
      - 0.995
      - 0.35
      - 0.47
-     - WAKE6
-     - VCE6
+     - 0.22
+     - 1.54
 
-CROSSNOTE
+Every row held at every crossed corner, so no crossed corner is added to the project's configuration. The largest Vce, 1.54 V at ff with wcs passives, is on xqmult of the bias cell's vcas2 reference (collector stack2) at wake; it is under the specification's 1.6 V but above the 1.5 V design target, as is the bias cell at slow_cold (1.50 V). The low-band rejection is least with wcs passives at typical devices (12.6 dB).
 
 5. CPU time
 ===========

@@ -47,9 +47,9 @@ The table below is copied from `spec/table.md` of `signoff run signoff/trilna.to
 
 ## Commands
 
-`make test` is the test command: it builds the sequencer for co-simulation, runs the pytest tests of the measurements, then `signoff run signoff/trilna.toml` over every corner and mismatch sample, and prints `signoff/pending`. `make sim` runs every bench once at the typical corner. `make sizing` renews the fT and NFmin table of npn13G2 in `sizing/`, and `make detector-law` renews the detector's reading law in `model/detector_law.json` from the typical schematic.
+`make test` is the test command: it draws lna_core (`make layout`, build/layout/lna_core.gds), builds the sequencer for co-simulation, runs the pytest tests of the measurements, then `signoff run` on `signoff/lna_core.toml` (DRC, LVS and the drawn core's own row) and on `signoff/trilna.toml` (every row over every corner and mismatch sample, on the extracted core), and prints `signoff/pending`. `make sim` runs every bench once at the typical corner and prints each row's verdict. `make crossed` runs each block's shortest bench at six crossed corners, outside CI. `make layout-png` renews the picture of the core in `doc/`. `make sizing` renews the fT and NFmin table of npn13G2 in `sizing/`, and `make detector-law` renews the detector's reading law in `model/detector_law.json` from the typical schematic.
 
-The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 and Python 3.11. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met and each part not built yet with its reason.
+The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the kit's PCells), Icarus Verilog 13 and Python 3.11 with gdstk. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met and each part not built yet with its reason.
 
 ## Files
 
@@ -60,6 +60,8 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 | rtl/ | the sequencer and its co-simulation build |
 | sizing/ | fT and NFmin of npn13G2 against current density, with its generator |
 | model/ | the detector's reading law (the behavioural model is not built yet) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements |
+| layout/ | the gdstk script that draws lna_core |
+| corners/ | the crossed-corner configuration, run outside CI |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the measurements, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, verification notes and design failures |
