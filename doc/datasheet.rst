@@ -135,9 +135,9 @@ Port 1 carries about 300 fF of device and wiring capacitance on the drawn core, 
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 5106396, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. Every figure is from the schematic. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 3607a9a, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
 
-.. list-table:: Table 4. Electrical characteristics, schematic
+.. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
 
    * - Row
@@ -150,131 +150,131 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 51063
      - Status
    * - Gain into the mixer load, 24 to 30 GHz
      - at least 10
-     - 13.333
+     - 21.165
      - dB
      - slow_hot
-     - 13.333
-     - 22.863
+     - 21.165
+     - 27.02
      - met on the schematic
    * - Noise figure from .noise, 24 to 30 GHz
      - at most 5
-     - 4.1501
+     - 3.6686
      - dB
      - slow_hot
-     - 1.6448
-     - 4.1501
+     - 1.7446
+     - 3.6686
      - met on the schematic
    * - S11, 24 to 30 GHz
      - at most -7
-     - -10.625
+     - -10.431
      - dB
      - fast_cold
-     - -11.507
-     - -10.625
+     - -11.243
+     - -10.431
      - met on the schematic
    * - Gain at 30 GHz, wideband mode less low-band mode
      - at least 10
-     - 9.6187
+     - 11.584
      - dB
-     - fast_cold
-     - 9.6187
-     - 12.547
-     - missed on the schematic
+     - slow_hot
+     - 11.584
+     - 20.658
+     - met on the schematic
    * - Least mu from 1 to 60 GHz, wideband mode
      - at least 1
-     - 1.0038
+     - 1.0079
      -  
      - fast_cold
-     - 1.0038
-     - 1.0056
+     - 1.0079
+     - 1.014
      - met on the schematic
    * - Least mu from 1 to 60 GHz, low-band mode
      - at least 1
-     - 1.004
+     - 1.0079
      -  
      - fast_cold
-     - 1.004
-     - 1.0056
+     - 1.0079
+     - 1.014
      - met on the schematic
    * - Least mu from 1 to 60 GHz, high-band mode
      - at least 1
-     - 1.004
+     - 1.0079
      -  
      - fast_cold
-     - 1.004
-     - 1.0057
+     - 1.0079
+     - 1.014
      - met on the schematic
    * - Output amplitude against its final value, from 100 ns after enable
      - at most 1
-     - 0.5044
+     - 0.351
      - dB
      - slow_hot
-     - 0.1817
-     - 0.5044
+     - 0.0417
+     - 0.351
      - met on the schematic
    * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
      - at most 1.6
-     - 1.6952
+     - 1.4981
      - V
-     - fast_cold
-     - 1.4517
-     - 1.6952
-     - missed on the schematic
+     - slow_cold
+     - 1.3152
+     - 1.4981
+     - met on the schematic
    * - Supply power in operation
      - at most 60
-     - 36.495
+     - 40.638
      - mW
      - typ
-     - 36.495
-     - 36.495
+     - 40.638
+     - 40.638
      - met on the schematic
    * - Bias reference current 100 ns after enable from power-down, over its final value
      - at least 0.9, at most 1.1
-     - 1
+     - 0.99635
      -  
-     - typ
-     - 1
-     - 1
+     - fast_cold
+     - 0.99635
+     - 1.0013
      - met on the schematic
    * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
      - at most 2
-     - 0.3956
+     - 0.2629
      - dB
-     - slow_hot
-     - 0.0025
-     - 0.3956
-     - met on the schematic
+     - slow_cold
+     - 0.0188
+     - 0.2629
+     - met
    * - Output 1 dB compression point at 28 GHz
      - at least -5
-     - -7.6037
+     - -8.6253
      - dBm
      - slow_cold
-     - -7.6037
-     - -4.0125
+     - -8.6253
+     - -5.4245
      - missed on the schematic (stretch)
    * - Supply current in power-down at 85 C
      - at most 10
-     - 3.0873
+     - 4.4075
      - uA
      - fast_cold temp=85
-     - 1.6263
-     - 3.0873
+     - 2.3416
+     - 4.4075
      - met on the schematic (stretch)
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 20.05
+     - 28.766
      - dB
      - typ
-     - 20.05
-     - 20.05
+     - 28.766
+     - 28.766
      - met on the schematic
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 15.106
+     - 23.451
      - dB
      - slow_hot
-     - 15.106
-     - 23.135
+     - 23.451
+     - 32.069
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
@@ -286,28 +286,28 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 51063
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
-     - 7
-     -  
-     - slow_hot
      - 5
-     - 7
-     - missed on the schematic
+     -  
+     - typ
+     - 5
+     - 5
+     - met on the schematic
    * - Gain into the mixer load, 24 to 30 GHz, mismatch samples
      - at least 10
-     - 17.282
+     - 23.426
      - dB
-     - typ sample 2
-     - 17.282
-     - 19.552
+     - typ sample 3
+     - 23.426
+     - 25.636
      - met on the schematic
    * - Detector reading error at both ends of temperature after the 27 C offset, mismatch samples
      - at most 2
-     - 0.4086
+     - 0.3985
      - dB
-     - typ temp=85 sample 3
-     - 0.0491
-     - 0.4086
-     - met on the schematic
+     - typ temp=-40 sample 4
+     - 0.0458
+     - 0.3985
+     - met
    * - Behavioural model against transistors, gain at 28 GHz, worst of the three modes
      - at most 1
      -  
@@ -356,10 +356,54 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 51063
      -  
      -  
      - not measured
+   * - Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz
+     - at most 1.6
+     - 2.1081
+     - V
+     - fast_cold
+     - 1.662
+     - 2.1081
+     - missed on the schematic
+   * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
+     - at most 3
+     - 18.578
+     - dB
+     - typ
+     - 17.688
+     - 18.578
+     - missed on the schematic
+   * - Gain at 24 GHz, wideband mode less high-band mode
+     - at least 10
+     - 4.5094
+     - dB
+     - slow_hot
+     - 4.5094
+     - 5.3289
+     - missed on the schematic
+   * - Comparator input offset from the detector's source impedance, worst of both search directions
+     - at most 5
+     - 0.78125
+     - mV
+     - fast_cold
+     - 0.46875
+     - 0.78125
+     - met on the schematic
+   * - Comparator input offset from the detector's source impedance, mismatch samples
+     - at most 5
+     - 3.5938
+     - mV
+     - typ sample 2
+     - 0.15625
+     - 3.5938
+     - met on the schematic
 
-Four rows are open. Low-band rejection is 9.62 dB at fast_cold. The largest collector-emitter voltage is 1.70 V at fast_cold and 1.62 V at typ, on two detector devices at wake. The self-test reads code 7 at slow_hot and slow_cold, where the low-band bit passes. The stretch compression point is -7.6 dBm at slow_cold. Each is described in ``signoff/pending`` and in the design failure notes.
+The crossed corners of the verification notes, section 4, meet every row that they run.
 
-7. Not yet built
-================
+7. Open items and parts not yet built
+=====================================
 
-The behavioural model, the sequencer's self-checking bench, reset test and OpenROAD flow, the drawn core with its DRC, LVS and extracted simulation, and the four planted faults are not built yet. Each stands in ``signoff/pending``, and every row of the specification that depends on them is open.
+The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary sits far below the band, because every load that kept the low band within 6 dB of wideband on the drawn core's port capacitance lost about 9 dB of wideband gain at slow_hot. The self-test does not depend on either, because it reads at 30 GHz.
+
+Under a strong tone the gm cells rectify and outc falls, so the emitter follower's collector-emitter voltage reaches 1.66 to 2.11 V over the p1db sweep, above the 1.6 V limit (row p1db_vce of the project's own). The stretch compression point is -5.4 to -8.6 dBm against -5 dBm.
+
+The behavioural model, the sequencer's self-checking bench, reset test and OpenROAD flow, and two of the four planted faults (the low-band cell wired to port 3, the pass bit stored in the wrong place) are not built yet. Each stands in ``signoff/pending``, and every row of the specification that depends on them is open.

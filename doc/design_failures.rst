@@ -79,3 +79,13 @@ The wake run read the tone with a 10 ps step cap and the awake run with 1.5 ps, 
 ==================================================
 
 With 25 to 33 dB of gain on the extracted core, the -30 dBm tone of the wake bench drove the output to 205 mV at typ, at its compression point, and the p1db sweep started 0.8 dB into compression at typ, so the compression point was read against a compressed reference. The wake tone is now -40 dBm, and the p1db sweep runs from -48 to -20 dBm.
+
+15. Comparator kickback and offset
+==================================
+
+The top bench read code 7 at slow_hot and slow_cold. Turning on the tail pulled the input pair's common source down and kicked both gates by about 60 mV through Cgs. The soft det_int (3.3 kohm and 1 pF) followed the kick and the stiff vthr did not, which the cmp bench measured as a +20.5 mV offset at typ. thr now passes through a copy of det_int's rsil load and filter capacitor inside the comparator, and the offset fell to -0.16 mV. With the first sizes the mismatch samples reached 7.0 mV at typ, most of it from the latch NMOS, and a 2 um by 2 um tail gave +9.2 mV at slow_cold and 4.7 mV of hysteresis at slow_hot. The input pair is now 48 by 2 um, the latch NMOS 16 by 1 um and the tail 4 by 1 um; the worst of eight samples is 3.59 mV (cmp bench, schematic). Because thr now carries an RC, the tester's threshold is set 60 ns ahead of the first strobe.
+
+16. Layout rules met while drawing lna_core
+===========================================
+
+The following were met while drawing the core with the kit's PCells, each found by signoff's DRC or LVS and fixed in layout/lna_core.py. The LV PMOS PCell repeats its Metal1 strips, so source and drain were taken wrongly and the inverter outputs shorted to vddd; duplicate shapes are now removed. The ntap1's own nBuLay notched the nBuLay that the deck grows under wide wells (NBL.a), so it is dropped. A tap in thick oxide needs 0.62 um of NWell around it (NW.e1), and P+ in an NWell must lie within 20 um of a tie (LU.a), which the twelve-unit mirror rows broke until a tie was placed beside each diode. The deck recognises npn13G2 by its layer-63 texts, which are kept. Via cuts are snapped to the 5 nm grid, touching stubs of one net get one row of cuts, gaps between stubs of one net are filled (M2.b), and wide trunks are spaced by their real widths (M4.b). The rfin TopMetal2 strip ran under the gbase pad and shorted the two until the pads were raised by 3 um. LVS refuses ideal elements, so the estimated wire loads left circuits/lna_core.sp once the core was drawn.

@@ -11,7 +11,7 @@ trilna verification
 
 Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds, with the lumped coils of circuits/coils.sp attached at the core's labelled ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
 
-Table 1 lists the benches. The CPU times were taken with ``/usr/bin/time`` around ``signoff sim`` on this machine while other runs shared its cores, so they are upper figures.
+Table 1 lists the benches, with the run time of one run in the clean-clone run of section 5, which includes waiting for a shared core.
 
 .. list-table:: Table 1. Benches
    :header-rows: 1
@@ -20,47 +20,47 @@ Table 1 lists the benches. The CPU times were taken with ``/usr/bin/time`` aroun
    * - Bench
      - What it runs
      - Figures
-     - CPU per run
+     - Time per run
    * - sp
      - .sp 1 to 60 GHz in the three modes, mixer's 40 fF beside port 2
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 25 s
+     - 12 to 19 s
    * - noise
      - .noise 24 to 30 GHz, 50 ohm source at 290 K, noiseless mixer load
      - nf_max_db
-     - 12 s
+     - 4 to 7 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns with the step limited to 1.25 ps from there on; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
      - settle_error_db, vce_max_v
-     - 6.6 to 8.3 min
+     - 5.2 to 7.4 min
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 33 s
+     - 20 to 25 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 80 s
+     - 57 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 83 s
+     - 66 to 73 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 5.1 min
+     - 4.1 to 6.8 min
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 7 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 2 ns windows
      - error_max_db
-     - 61 to 79 s
+     - 54 to 82 s
    * - cmp
      - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; the flip is searched from below and from above by halving a 80 mV bracket eight times
      - offset_abs_mv
-     - 87 to 98 s
+     - 78 to 91 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, the tester's threshold, self-test at 30 GHz, -42 dBm tone only where a figure is read
      - gain_db, selftest_code, readings at the strobes
-     - 18 to 24 min
+     - 26 to 31 min
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -221,7 +221,57 @@ Every row held at every crossed corner, so no crossed corner is added to the pro
 5. CPU time
 ===========
 
-CPUNOTE
+The clean-clone run of ``.ci/run`` at commit 3607a9a took 1966 s on the 8 cores of this machine and 186 CPU-minutes (11145 s user, 58 s system, from ``/usr/bin/time`` around the whole script). Table 5 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 214 minutes, is therefore above the CPU time.
+
+.. list-table:: Table 5. Run time of each bench in the clean-clone run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each, s
+     - Total, min
+   * - top
+     - 4
+     - 1543 to 1838
+     - 115.7
+   * - wake
+     - 4
+     - 312 to 444
+     - 26.7
+   * - det
+     - 20
+     - 54 to 82
+     - 22.0
+   * - p1db
+     - 4
+     - 247 to 408
+     - 21.4
+   * - cmp
+     - 12
+     - 78 to 91
+     - 16.6
+   * - pd
+     - 4
+     - 66 to 73
+     - 4.7
+   * - sp
+     - 14
+     - 12 to 19
+     - 3.7
+   * - startup
+     - 4
+     - 20 to 25
+     - 1.5
+   * - power
+     - 1
+     - 57
+     - 0.9
+   * - noise
+     - 4
+     - 4 to 7
+     - 0.3
+
+The 186 CPU-minutes are over the aim of 150, and on a machine with 2 cores the run would take about 95 minutes of simulation alone, close to CI's limit of 120 minutes. The top bench is more than half of it: on the extracted core one run costs 18 to 24 CPU-minutes against 7 to 10 on the schematic core, because every time point in its 84 ns of tone solves the core's 1,500 wiring capacitors. Shorter tone windows (three filter time constants instead of four) and a coarser tone step outside the strobes' last nanoseconds are the next steps; this is open.
 
 6. Simulation settings and their limits
 =======================================

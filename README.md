@@ -14,36 +14,43 @@ trilna is a 24 to 30 GHz low-noise amplifier for the receive channel of a 5G mil
 
 ## Results
 
-The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit 5106396, run by `.ci/run` in a clean clone on this machine. Every figure is from the schematic, because no block is drawn yet; the worst of the four corners (and of the mismatch samples, where a row has them) is given. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+The core lna_core is drawn (layout/lna_core.py) and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit 3607a9a, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN. lna_core is simulated from its extracted layout with the lumped coils attached in every row except the detector rows, which signoff marks "met" and which are judged on schematic transistors as the specification asks; the detector, comparator and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The worst of the four corners (and of the mismatch samples, where a row has them) is given. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain into the mixer load, 24 to 30 GHz | at least 10 | 13.333 | dB | slow_hot | 13.333 | 22.863 | met on the schematic |
-| Noise figure from .noise, 24 to 30 GHz | at most 5 | 4.1501 | dB | slow_hot | 1.6448 | 4.1501 | met on the schematic |
-| S11, 24 to 30 GHz | at most -7 | -10.625 | dB | fast_cold | -11.507 | -10.625 | met on the schematic |
-| Gain at 30 GHz, wideband mode less low-band mode | at least 10 | 9.6187 | dB | fast_cold | 9.6187 | 12.547 | missed on the schematic |
-| Least mu from 1 to 60 GHz, wideband mode | at least 1 | 1.0038 |  | fast_cold | 1.0038 | 1.0056 | met on the schematic |
-| Least mu from 1 to 60 GHz, low-band mode | at least 1 | 1.004 |  | fast_cold | 1.004 | 1.0056 | met on the schematic |
-| Least mu from 1 to 60 GHz, high-band mode | at least 1 | 1.004 |  | fast_cold | 1.004 | 1.0057 | met on the schematic |
-| Output amplitude against its final value, from 100 ns after enable | at most 1 | 0.5044 | dB | slow_hot | 0.1817 | 0.5044 | met on the schematic |
-| Largest collector-emitter voltage of any HBT, in power-down, wake and operation | at most 1.6 | 1.6952 | V | fast_cold | 1.4517 | 1.6952 | missed on the schematic |
-| Supply power in operation | at most 60 | 36.495 | mW | typ | 36.495 | 36.495 | met on the schematic |
-| Bias reference current 100 ns after enable from power-down, over its final value | at least 0.9, at most 1.1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C | at most 2 | 0.3956 | dB | slow_hot | 0.0025 | 0.3956 | met on the schematic |
-| Output 1 dB compression point at 28 GHz | at least -5 | -7.6037 | dBm | slow_cold | -7.6037 | -4.0125 | missed on the schematic (stretch) |
-| Supply current in power-down at 85 C | at most 10 | 3.0873 | uA | fast_cold temp=85 | 1.6263 | 3.0873 | met on the schematic (stretch) |
-| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 20.05 | dB | typ | 20.05 | 20.05 | met on the schematic |
-| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 15.106 | dB | slow_hot | 15.106 | 23.135 | met on the schematic |
+| Gain into the mixer load, 24 to 30 GHz | at least 10 | 21.165 | dB | slow_hot | 21.165 | 27.02 | met on the schematic |
+| Noise figure from .noise, 24 to 30 GHz | at most 5 | 3.6686 | dB | slow_hot | 1.7446 | 3.6686 | met on the schematic |
+| S11, 24 to 30 GHz | at most -7 | -10.431 | dB | fast_cold | -11.243 | -10.431 | met on the schematic |
+| Gain at 30 GHz, wideband mode less low-band mode | at least 10 | 11.584 | dB | slow_hot | 11.584 | 20.658 | met on the schematic |
+| Least mu from 1 to 60 GHz, wideband mode | at least 1 | 1.0079 |  | fast_cold | 1.0079 | 1.014 | met on the schematic |
+| Least mu from 1 to 60 GHz, low-band mode | at least 1 | 1.0079 |  | fast_cold | 1.0079 | 1.014 | met on the schematic |
+| Least mu from 1 to 60 GHz, high-band mode | at least 1 | 1.0079 |  | fast_cold | 1.0079 | 1.014 | met on the schematic |
+| Output amplitude against its final value, from 100 ns after enable | at most 1 | 0.351 | dB | slow_hot | 0.0417 | 0.351 | met on the schematic |
+| Largest collector-emitter voltage of any HBT, in power-down, wake and operation | at most 1.6 | 1.4981 | V | slow_cold | 1.3152 | 1.4981 | met on the schematic |
+| Supply power in operation | at most 60 | 40.638 | mW | typ | 40.638 | 40.638 | met on the schematic |
+| Bias reference current 100 ns after enable from power-down, over its final value | at least 0.9, at most 1.1 | 0.99635 |  | fast_cold | 0.99635 | 1.0013 | met on the schematic |
+| Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C | at most 2 | 0.2629 | dB | slow_cold | 0.0188 | 0.2629 | met |
+| Output 1 dB compression point at 28 GHz | at least -5 | -8.6253 | dBm | slow_cold | -8.6253 | -5.4245 | missed on the schematic (stretch) |
+| Supply current in power-down at 85 C | at most 10 | 4.4075 | uA | fast_cold temp=85 | 2.3416 | 4.4075 | met on the schematic (stretch) |
+| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 28.766 | dB | typ | 28.766 | 28.766 | met on the schematic |
+| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 23.451 | dB | slow_hot | 23.451 | 32.069 | met on the schematic |
 | Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5) | at least 5, at most 5 | 5 |  | typ | 5 | 5 | met on the schematic |
-| Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5) | at least 5, at most 5 | 7 |  | slow_hot | 5 | 7 | missed on the schematic |
-| Gain into the mixer load, 24 to 30 GHz, mismatch samples | at least 10 | 17.282 | dB | typ sample 2 | 17.282 | 19.552 | met on the schematic |
-| Detector reading error at both ends of temperature after the 27 C offset, mismatch samples | at most 2 | 0.4086 | dB | typ temp=85 sample 3 | 0.0491 | 0.4086 | met on the schematic |
+| Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5) | at least 5, at most 5 | 5 |  | typ | 5 | 5 | met on the schematic |
+| Gain into the mixer load, 24 to 30 GHz, mismatch samples | at least 10 | 23.426 | dB | typ sample 3 | 23.426 | 25.636 | met on the schematic |
+| Detector reading error at both ends of temperature after the 27 C offset, mismatch samples | at most 2 | 0.3985 | dB | typ temp=-40 sample 4 | 0.0458 | 0.3985 | met |
 | Behavioural model against transistors, gain at 28 GHz, worst of the three modes | at most 1 |  | dB |  |  |  | not measured |
 | Errors of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz | at most 1.6 | 2.1081 | V | fast_cold | 1.662 | 2.1081 | missed on the schematic |
+| Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz | at most 3 | 18.578 | dB | typ | 17.688 | 18.578 | missed on the schematic |
+| Gain at 24 GHz, wideband mode less high-band mode | at least 10 | 4.5094 | dB | slow_hot | 4.5094 | 5.3289 | missed on the schematic |
+| Comparator input offset from the detector's source impedance, worst of both search directions | at most 5 | 0.78125 | mV | fast_cold | 0.46875 | 0.78125 | met on the schematic |
+| Comparator input offset from the detector's source impedance, mismatch samples | at most 5 | 3.5938 | mV | typ sample 2 | 0.15625 | 3.5938 | met on the schematic |
+
+The last five rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, and the comparator's offset from the detector's source impedance. The first three are open in `signoff/pending`, each with its figure and its attempt.
 
 ## Commands
 
