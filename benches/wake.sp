@@ -27,7 +27,7 @@ vclk   cmp_clk 0 0
 vthr   vthr   0  1.4
 
 * 28 GHz tone, -40 dBm available. With the sp bench's gains the output
-* is -16 dBm at slow_hot and -8 dBm at fast_cold, 11 and 2 dB under the
+* is -16 dBm at slow_hot and -8 dBm at fast_cold, 10 and 1.5 dB under the
 * p1db bench's compression points.
 * It starts 8 ns before the check window, because the run is charged by the
 * RF time step; in the awake run the output settled to the tone within
