@@ -46,9 +46,10 @@ rstart    start_drive  start  100
 * -42 dBm available. With the sp bench's gains at 30 GHz the wideband
 * output is -21 dBm at slow_hot and -9 dBm at fast_cold, about the
 * detector's -25 to -10 dBm range. The run is charged by the RF time
-* step, so the tone is on only where a figure is read: 28 GHz for the gain from 129 to 135 ns,
-* then 30 GHz for the tester's wideband reading up to 155 ns, and 30 GHz
-* again up to 2 ns after each strobe, once the latch has decided. The
+* step, so the tone is on only where a figure is read: 28 GHz for the
+* gain from 129 to 135 ns, then 30 GHz for the tester's wideband reading
+* up to 155 ns, and 30 GHz again up to 2 ns after each strobe, once the
+* latch has decided. The
 * wideband and high-band windows open 20 ns ahead of their strobes, four
 * time constants of the detector's filter at slow_hot (rsil at 85 C). The
 * low-band reading is small, so its 12 ns leave an error of under 3 % of
