@@ -15,9 +15,10 @@
 * least wideband gain with low band 13 dB down and high band within 1.5 dB
 * of wideband at 30 GHz, and no gain peak below the band. Port 1 carries
 * about 300 fF of device and wiring capacitance, so the primary is tuned
-* by 100 pH; the high secondary is tuned near 30 GHz. Searches that also
-* held low-band gain at 24 to 26 GHz within 6 dB of wideband lost 9 dB of
-* wideband gain at slow_hot, so low band is weak below 26 GHz. lg and le
+* by 100 pH; the high secondary is tuned near 30 GHz. The best load that
+* the same search found with low-band gain at 24 to 26 GHz held within
+* 6 dB of wideband kept 10.9 dB of least wideband gain at slow_hot in the
+* network model, against 20.9 dB, so low band is weak below 26 GHz. lg and le
 * were then set for S11 on the extracted core.
 .param q=12 f0=28e9
 .param lg=270p le=50p l1=100p l2=1200p l3=129p k12=0.25 k13=0.29

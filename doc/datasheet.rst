@@ -402,7 +402,7 @@ The crossed corners of the verification notes, section 4, meet every row that th
 7. Open items and parts not yet built
 =====================================
 
-The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary sits far below the band, because every load that kept the low band within 6 dB of wideband on the drawn core's port capacitance lost about 9 dB of wideband gain at slow_hot. The self-test does not depend on either, because it reads at 30 GHz.
+The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary sits far below the band, because the best load that the coil search found with the low band held within 6 dB of wideband kept only 10.9 dB of least wideband gain at slow_hot, against 20.9 dB, in the search's linear-network model of the extracted core. The self-test does not depend on either, because it reads at 30 GHz.
 
 Under a strong tone the gm cells rectify and outc falls, so the emitter follower's collector-emitter voltage reaches 1.66 to 2.11 V over the p1db sweep, above the 1.6 V limit (row p1db_vce of the project's own). The stretch compression point is -5.4 to -8.6 dBm against -5 dBm.
 

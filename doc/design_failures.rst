@@ -68,12 +68,12 @@ One det run took 5.1 CPU-minutes, because it simulated 30,000 time points of the
 12. Load tuned at two corners, and a choke primary on the drawn core
 ====================================================================
 
-The first load was searched at typ and slow_hot only. It gave 9.62 dB of low-band rejection at fast_cold, and its wideband response peaked near 20 GHz with 13.3 dB at 30 GHz at slow_hot (sp bench, schematic). A second search over all four corners on the schematic, with the ports' admittances taken from the transistor circuit and the coupled coils solved as a linear network, kept the primary near a 1.4 nH choke and gave 15.3 dB at slow_hot. On the extracted core the same coils gave mu of -0.88 at 7 GHz in wideband mode and 10.9 dB of least gain at typ, because the primary's resonance with about 300 fF of port 1 capacitance fell to 7 GHz, where the gain reached 45 dB and the input turned active. The search was repeated on the extracted core with the gain below the band held under the in-band peak. It tuned the primary with 100 pH and the high secondary near 30 GHz, which gave 21.2 dB of least gain at slow_hot with mu above 1 in every mode (sp bench, extracted core). The low-band mode is then weak below 26 GHz, which stays open.
+The first load was searched at typ and slow_hot only. It gave 9.62 dB of low-band rejection at fast_cold, and its wideband response peaked near 20 GHz with 13.3 dB at 30 GHz at slow_hot (sp bench, schematic). A second search over all four corners on the schematic, with the ports' admittances taken from the transistor circuit and the coupled coils solved as a linear network, kept the primary near a 1.4 nH choke and gave 15.3 dB at slow_hot. On the first drawing of the core, before its RF wiring was cut, the same coils gave mu of -0.88 at 7 GHz in wideband mode and 10.9 dB of least gain at typ, because the primary's resonance with about 300 fF of port 1 capacitance fell to 7 GHz, where the gain reached 45 dB and the input turned active. The search was repeated on the extracted core with the gain below the band held under the in-band peak. It tuned the primary with 100 pH and the high secondary near 30 GHz, which gave 21.2 dB of least gain at slow_hot with mu above 1 in every mode (sp bench, extracted core). The low-band mode is then weak below 26 GHz, which stays open.
 
 13. Wake settle error set by unequal step caps
 ==============================================
 
-The wake run read the tone with a 10 ps step cap and the awake run with 1.5 ps, so the settle error compared two amplitudes read at different steps. With both runs at 2.5 ps the error at slow_cold fell from 0.30 dB to 0.035 dB, and halving both caps moved it by 0.01 dB (schematic core). The per-cycle amplitude was also read from the highest and lowest sample, which depends on where the samples fall; it is now a least-squares fit of the carrier over each cycle. On the extracted core a 2.5 ps cap over the whole 115 ns run took 14 CPU-minutes, so the wake run now limits its step only in the RF window, through the breakpoints of a pulse source.
+The wake run read the tone with a 10 ps step cap and the awake run with 1.5 ps, so the settle error compared two amplitudes read at different steps. With both runs at 2.5 ps the error at slow_cold fell from 0.30 dB to 0.035 dB, and halving both caps moved it by 0.01 dB (schematic core). The per-cycle amplitude was also read from the highest and lowest sample, which depends on where the samples fall; it is now a least-squares fit of the carrier over each cycle. On the extracted core a 2.5 ps cap over the whole 115 ns run took 14 minutes on the shared machine, so the wake run now limits its step only in the RF window, through the breakpoints of a pulse source.
 
 14. Bench tones in compression after the gain rose
 ==================================================

@@ -216,7 +216,7 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 0.22
      - 1.54
 
-Every row held at every crossed corner, so no crossed corner is added to the project's configuration. The largest Vce, 1.54 V at ff with wcs passives, is on xqmult of the bias cell's vcas2 reference (collector stack2) at wake; it is under the specification's 1.6 V but above the 1.5 V design target, as is the bias cell at slow_cold (1.50 V). The low-band rejection is least with wcs passives at typical devices (12.6 dB).
+Every row held at every crossed corner, so no crossed corner is added to the project's configuration. The largest Vce, 1.54 V at ff with wcs passives, is on xqmult of the bias cell's vcas2 reference (collector stack2) at wake; it is under the specification's 1.6 V but above the 1.5 V design target. The same device reaches 1.498 V at the locked slow_cold corner. The low-band rejection is least with wcs passives at typical devices (12.6 dB).
 
 5. CPU time
 ===========
