@@ -221,7 +221,7 @@ Every row held at every crossed corner, so no crossed corner is added to the pro
 5. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit 3607a9a took 1966 s on the 8 cores of this machine and 186 CPU-minutes (11145 s user, 58 s system, from ``/usr/bin/time`` around the whole script). Table 5 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 214 minutes, is therefore above the CPU time.
+The clean-clone run of ``.ci/run`` at commit 3607a9a took 1966 s on the 8 cores of this machine and 186 CPU-minutes (11145 s user, 58 s system, from ``/usr/bin/time`` around the whole script); a second one at 8119664 took 2047 s and 195 CPU-minutes. Table 5 gives each bench's share in the first, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 214 minutes, is therefore above the CPU time.
 
 .. list-table:: Table 5. Run time of each bench in the clean-clone run
    :header-rows: 1

@@ -14,7 +14,7 @@ trilna is a 24 to 30 GHz low-noise amplifier for the receive channel of a 5G mil
 
 ## Results
 
-The core lna_core is drawn (layout/lna_core.py) and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit 3607a9a, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN. lna_core is simulated from its extracted layout with the lumped coils attached in every row except the detector rows, which signoff marks "met" and which are judged on schematic transistors as the specification asks; the detector, comparator and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The worst of the four corners (and of the mismatch samples, where a row has them) is given. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+The core lna_core is drawn (layout/lna_core.py) and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit 8119664, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN (an earlier clean-clone run at 3607a9a, before docs and comments changed, gave the same table). lna_core is simulated from its extracted layout with the lumped coils attached in every row except the detector rows, which signoff marks "met" and which are judged on schematic transistors as the specification asks; the detector, comparator and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The worst of the four corners (and of the mismatch samples, where a row has them) is given. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
