@@ -15,7 +15,7 @@ CROSSED     := corners/crossed.toml
 CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
                ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law layout layout-png sim crossed test signoff pytest clean
+.PHONY: all venv build sizing detector-law layout layout-png sim logic crossed test signoff pytest clean
 
 all: build
 
@@ -64,6 +64,10 @@ sim: build
 	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || status=1; \
 	done; \
 	exit $$status
+
+# sequencer testbench and reset test in Icarus, into build/logic
+logic: venv
+	$(PY) benches/logic.py
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed: build
