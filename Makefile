@@ -15,7 +15,7 @@ CROSSED     := corners/crossed.toml
 CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
                ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law layout layout-png sim crossed test signoff pytest clean
+.PHONY: all venv build sizing detector-law layout layout-png flow sim crossed test signoff pytest clean
 
 all: build
 
@@ -52,6 +52,10 @@ layout: venv
 # picture of the drawn core for the datasheet
 layout-png: layout
 	$(PY) layout/lna_core.py --png doc/lna_core_layout.png
+
+# sequencer through the stock ORFS flow, timed slow and fast, under build/flow
+flow: venv
+	$(PY) flow/sequencer_flow.py
 
 # --------------------------------------------------------------------------
 # Simulation and sign-off

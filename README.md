@@ -65,6 +65,7 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks, their Python post-processing and the measurement code |
 | rtl/ | the sequencer and its co-simulation build |
+| flow/ | the sequencer's ORFS configuration and the script that routes and times it |
 | sizing/ | fT and NFmin of npn13G2 against current density, with its generator |
 | model/ | the detector's reading law (the behavioural model is not built yet) |
 | layout/ | the gdstk script that draws lna_core |
