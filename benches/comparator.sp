@@ -21,7 +21,7 @@ vddd     vddd     0  {vddd}
 * det_int's network: the detector's load, filter capacitor, wire and pin
 vinp     inp_dc   0  {vcm}
 xrload   inp_dc   inp      0      rsil       w=0.5u  l=240u
-xcfilter inp      vdd             cap_cmim   w=26u   l=26u
+xcfilter inp      vdd             cap_cmim   w=20u   l=20u
 xwire    inp      0               cparasitic c=10f
 xrpin    inp      pin      0      rhigh      w=0.5u  l=68u
 cpin     pin      0  100p
@@ -49,16 +49,19 @@ option reltol=1e-4 method=gear
 save cmp
 
 * Each trial is one run of two strobes, the first at the prior level and the
-* second, 40 ns later, at the trial level. The search brackets the flip
-* between -40 and +40 mV, then halves the bracket eight times.
+* second, 40 ns later, at the trial level. The prior level is 40 mV off, as
+* far as det_int moves between two strobes of the self-test. The search
+* brackets the flip between -10 and +10 mV, twice the offset limit, then
+* halves the bracket six times, to 0.3 mV.
 let vddd_level = @vddd[dc]
 let half = vddd_level / 2
-let range = 40m
-let halvings = 8
+let prior_offset = 40m
+let range = 10m
+let halvings = 6
 
 * from below, then from above
 foreach prior_sign -1 1
-  let prior = $prior_sign * range
+  let prior = $prior_sign * prior_offset
   set prior_level = "$&prior"
   alterparam dprior = $prior_level
 

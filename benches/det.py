@@ -16,11 +16,10 @@ source in place of the input stage. It lists no cells in
 signoff/trilna.toml, so $SIGNOFF_NETLIST (which would hold drawn blocks as
 extracted) defines none of them a second time.
 
-Each step is about two time constants of the detector filter. The reading
-is averaged over three adjacent windows at the end of the step and
-extrapolated to its settled value, because the filter settles as one
-exponential (within 40 uV at typ) and settling each step fully would
-double the run.
+Each step is under two time constants of the detector filter at 85 C.
+The reading is averaged over three adjacent windows at the end of the
+step and extrapolated to its settled value, because the filter settles as
+one exponential and settling each step fully would double the run.
 
     det.py          bench run, inside signoff
     det.py --fit    sets the law's constants from this run (typical corner);
@@ -45,8 +44,8 @@ import measure         # noqa: E402
 LAW_FILE   = ROOT / "model" / "detector_law.json"
 BLOCKS     = ["bias", "gm_stage", "output_buffer", "detector"]
 TONE       = 28e9
-STEP       = 7e-9
-WINDOW     = 56 / TONE
+STEP       = 4.5e-9
+WINDOW     = 28 / TONE
 MAX_STEP   = 3.2e-12
 LOW_DBM    = -25.0
 HIGH_DBM   = -10.0

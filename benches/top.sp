@@ -47,23 +47,22 @@ rstart    start_drive  start  100
 * output is -21 dBm at slow_hot and -9 dBm at fast_cold, about the
 * detector's -25 to -10 dBm range. The run is charged by the RF time
 * step, so the tone is on only where a figure is read: 28 GHz for the
-* gain from 129 to 135 ns, then 30 GHz for the tester's wideband reading
-* up to 155 ns, and 30 GHz again up to 2 ns after each strobe, once the
-* latch has decided. The
-* wideband and high-band windows open 20 ns ahead of their strobes, four
-* time constants of the detector's filter at slow_hot (rsil at 85 C). The
-* low-band reading is small, so its 12 ns leave an error of under 3 % of
-* its margin.
-vgate28   gate28  0  pwl(0 0  129n 0  129.05n 1  135n 1  135.05n 0)
-vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  155n 1  155.05n {continuous}
-+                        195n {continuous}  195.05n 1  217n 1  217.05n {continuous}
-+                        273n {continuous}  273.05n 1  287n 1  287.05n {continuous}
-+                        335n {continuous}  335.05n 1  357n 1  357.05n {continuous})
+* gain from 131 to 135 ns, then 30 GHz for the tester's wideband reading
+* up to 144 ns, and 30 GHz again from 9 ns before each strobe to 1 ns
+* after it, once the latch has decided. 9 ns are three time constants of
+* the detector's filter at slow_hot, so a strobed reading is 5 % short of
+* its settled value, 0.2 dB against the threshold's 5 dB. The low-band
+* window is 2 ns shorter, because its reading is far below the threshold.
+vgate28   gate28  0  pwl(0 0  131n 0  131.05n 1  135n 1  135.05n 0)
+vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  144n 1  144.05n {continuous}
++                        206n {continuous}  206.05n 1  216n 1  216.05n {continuous}
++                        278n {continuous}  278.05n 1  286n 1  286.05n {continuous}
++                        346n {continuous}  346.05n 1  356n 1  356.05n {continuous})
 bsrc      src     0  v = 5.02m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
 
-* The threshold is set at 155 ns from the tester's wideband reading, 60 ns
+* The threshold is set at 144 ns from the tester's wideband reading, 71 ns
 * ahead of the first strobe, because the comparator filters thr with the
 * same RC as det_int.
 * The tester's DC readings are taken behind the pin resistors, where the
@@ -104,7 +103,7 @@ xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 tri
 set num_threads=1
 option reltol=1e-3
 save rfout vdd vddd cmp_clk pass2 pass1 pass0 done xdut.det_int xdut.xdet.reference_out
-stop when time = 155n
+stop when time = 144n
 tran 10p 372n 0 $&max_step
 
 * tester's ratio offset with the tone off, then its wideband reading at 30 GHz
@@ -112,8 +111,8 @@ meas tran ref_off avg v(xdut.xdet.reference_out) from=100n to=110n
 meas tran out_off avg v(xdut.det_int)            from=100n to=110n
 meas tran vdd_off avg v(vdd)                     from=100n to=110n
 let k = (ref_off - out_off) / (vdd_off - ref_off)
-meas tran ref_wb  avg v(xdut.xdet.reference_out) from=154n to=155n
-meas tran out_wb  avg v(xdut.det_int)            from=154n to=155n
+meas tran ref_wb  avg v(xdut.xdet.reference_out) from=143n to=144n
+meas tran out_wb  avg v(xdut.det_int)            from=143n to=144n
 let v_wb = (ref_wb - out_wb) - k * (vdd_off - ref_wb)
 
 * threshold 5 dB below the wideband reading, square-law reading
@@ -122,8 +121,8 @@ let vthr_level = ref_wb - k * (vdd_off - ref_wb) - v_thr
 alter vthr dc = $&vthr_level
 resume
 
-* gain at 28 GHz, 97 to 100 ns after en
-meas tran out_pp pp v(rfout) from=132n to=135n
+* gain at 28 GHz, 98 to 100 ns after en
+meas tran out_pp pp v(rfout) from=133n to=135n
 let gain_db = 20 * log10(out_pp / 2 / 2.51m)
 
 * readings 0.5 ns before each strobe, ahead of the comparator's kick

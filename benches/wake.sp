@@ -58,13 +58,13 @@ option reltol=1e-3 trtol=1
 * wake from power-down
 * Both runs read the tone with the same 1.25 ps step limit, because the
 * amplitude that a run reads depends on its step.
-tran 0.2n 115n
+tran 0.2n 112n
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
 alterparam awake=1
 reset
-tran 10p 6n 0 1.25p
+tran 10p 4n 0 1.25p
 wrdata final.txt v(rfout)
 .endc
 

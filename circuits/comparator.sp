@@ -10,9 +10,9 @@
 
 * A copy of det_int's load and filter capacitor. When the tail turns on,
 * the input pair kicks both gates through Cgs, and det_int is held only by
-* 3.3 k and 1 pF. With thr stiff, that kick read as 20 mV of offset.
+* 3.3 k and 0.6 pF. With thr stiff, that kick read as 20 mV of offset.
 xrthr                 thr                 thr_filtered        vss                 rsil          w=0.5u  l=240u
-xcthr                 thr_filtered        vdd                 cap_cmim      w=26u  l=26u
+xcthr                 thr_filtered        vdd                 cap_cmim      w=20u  l=20u
 
 * --------------------------------------------------------------------------
 * StrongARM latch

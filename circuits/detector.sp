@@ -109,8 +109,9 @@ xqcascode_signal2     det_int             cascode_bias        collector_signal  
 * 3.3 k of rsil gives Ic*RL = 0.46 V at 27 C, and its tempco keeps
 * Ic*RL/VT^2 flat with the PTAT current
 xrload_signal         vdd                 det_int             vss                 rsil          w=0.5u  l=240u
-* 1 pF, 3.4 ns with RL against the 28 GHz ripple
-xcfilter_signal       det_int             vdd                 cap_cmim      w=26u  l=26u
+* 0.6 pF, 2 ns with RL at 27 C, which leaves well under 1 % of ripple at
+* twice the tone and keeps the self-test's reading windows short
+xcfilter_signal       det_int             vdd                 cap_cmim      w=20u  l=20u
 * 200 k keeps the tester's 100 pF to a drag of under 2 % on det_int at 40 ns
 xrpin_signal          det_int             det_out             vss                 rhigh         w=0.5u  l=68u
 
@@ -141,7 +142,7 @@ xqreference16         collector_reference base_reference      vss               
 xqcascode_reference1  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
 xqcascode_reference2  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
 xrload_reference      vdd                 reference_out       vss                 rsil          w=0.5u  l=240u
-xcfilter_reference    reference_out       vdd                 cap_cmim      w=26u  l=26u
+xcfilter_reference    reference_out       vdd                 cap_cmim      w=20u  l=20u
 xrpin_reference       reference_out       det_ref             vss                 rhigh         w=0.5u  l=68u
 
 .ends detector
