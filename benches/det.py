@@ -38,9 +38,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import detector_error  # noqa: E402
-import measure         # noqa: E402
+sys.path.insert(0, str(ROOT))
+from measurement import detector_error, measure  # noqa: E402
 
 LAW_FILE   = ROOT / "model" / "detector_law.json"
 BLOCKS     = ["bias", "gm_stage", "output_buffer", "detector"]

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measurement import measure  # noqa: E402
 
 BAND_LOW   = 24e9
 BAND_HIGH  = 30e9

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import hbt_nets  # noqa: E402
-import measure   # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import hbt_nets                  # noqa: E402
+from measurement import measure  # noqa: E402
 
 TONE       = 28e9
 ENABLE     = 5e-9

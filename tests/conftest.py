@@ -1,5 +1,5 @@
 # ==========================================================================
-# conftest.py  import path for the bench measurements
+# conftest.py  import paths of the benches and the shared packages
 # ==========================================================================
 
 import sys
@@ -7,4 +7,4 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))

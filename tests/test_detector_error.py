@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import det  # noqa: E402
-import detector_error as de  # noqa: E402
+from measurement import detector_error as de  # noqa: E402
 
 VDD = 2.0
 DET_REF = 1.50

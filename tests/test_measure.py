@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-import measure
+from measurement import measure
 
 
 # --------------------------------------------------------------------------
