@@ -12,10 +12,11 @@ CONFIG      := signoff/trilna.toml
 CONFIGS     := signoff/lna_core.toml signoff/trilna.toml
 BENCHES     := sp noise wake startup power pd p1db det cmp top
 CROSSED     := corners/crossed.toml
+CORNERS     := typ slow_hot slow_cold fast_cold
 CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
                ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law layout layout-png sim crossed test signoff pytest clean
+.PHONY: all venv build sizing detector-law model-records layout layout-png sim crossed test signoff pytest clean
 
 all: build
 
@@ -44,6 +45,16 @@ sizing: venv
 # reading law of the detector, from the typical schematic without mismatch
 detector-law: build
 	TRILNA_DET_FIT=1 signoff sim $(CONFIG) det --corner typ --samples 0
+
+# records of the behavioural model, from its block simulations at every corner
+model-records: build
+	rm -rf build/model
+	mkdir -p build/model
+	for corner in $(CORNERS); do \
+	  TRILNA_MODEL_RECORDS=$(CURDIR)/build/model \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
+	done
+	$(PY) model/records.py build/model model/records
 
 # drawn core, GDS under build/layout; PCells are made under $(PYTHON_EXE)
 layout: venv

@@ -1,0 +1,467 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# model.py  block simulations, behavioural model and transistor check
+# ==========================================================================
+"""Block simulations of one corner, the model built from them, and the
+whole amplifier at 28 and 30 GHz to compare with.
+
+The core is an eight-port in each mode (rfin, the load nodes, outc and
+rfout), with the input coils of circuits/coils.sp but not the windings,
+which the model adds. With TRILNA_MODEL_RECORDS set to a folder, the run
+also takes the noise parameters over 20 to 35 GHz and writes the corner's
+block figures there for model/records.py.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# The script's own folder is replaced by the root, so that "model" names the
+# package and not this file.
+sys.path[0] = str(ROOT)
+
+from measurement import detector_error, measure   # noqa: E402
+from model import amplifier, blocks, coils, corner, detector, load, noise  # noqa: E402
+
+TONE            = 28e9
+REJECTION       = 30e9
+BENCH_SWEEP     = (3, 28e9, 30e9)
+RECORD_SWEEP    = (16, 20e9, 35e9)
+SOURCE          = corner.SOURCE_RESISTANCE
+MODE_CONTROL    = {"wb": (0, 0), "lb": (0, 1), "hb": (1, 0)}
+
+# detector tone levels, output dBm, each held for one step; the reading is
+# extrapolated from three windows at the step's end (detector_error)
+DETECTOR_LEVELS = (-30.0, -5.0)
+DETECTOR_STEP   = 5.5e-9
+DETECTOR_WINDOW = 1.5e-9
+MAX_STEP        = 3.2e-12
+
+
+# --------------------------------------------------------------------------
+# decks
+# --------------------------------------------------------------------------
+
+def control_lines():
+    return """* supplies and control, awake
+vdd    vdd     0  {vdd}
+vddd   vddd    0  {vddd}
+ven    en      0  {vddd}
+vmd1   mode1   0  {m1*vddd}
+vmd0   mode0   0  {m0*vddd}
+vclk   cmp_clk 0  0
+"""
+
+
+def mode_steps(mode):
+    first, second = MODE_CONTROL[mode]
+    return f"alterparam m1={first}\nalterparam m0={second}\nreset\n"
+
+
+def core_deck(header, netlist, sweep):
+    count = len(amplifier.PORTS)
+    ports = ["vport1 rfin   0      dc 0 ac 0 portnum 1 z0 50"]
+    for number, node in enumerate(load.LOAD_NODES + ("xcore.outc",), start=2):
+        ports.append(f"cport{number} {node:10s} port{number}  {blocks.FIXTURE_CAPACITANCE:g}")
+        ports.append(f"vport{number} port{number}  0      dc 0 ac 0 portnum {number} z0 50")
+    ports.append(f"vport{count} rfout  0      dc 0 ac 0 portnum {count} z0 50")
+    columns = " ".join(blocks.s_columns(count))
+    runs = "".join(f"{mode_steps(mode) if index else ''}sp lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}\n"
+                   f"wrdata core_{mode}.txt {columns}\n"
+                   for index, mode in enumerate(amplifier.MODES))
+    return f"""* trilna model, core blocks
+.include {header}
+.include {netlist}
+.param m1=0 m0=0
+
+{control_lines()}
+xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_core
++      vdd vddd 0 lna_core
+
+* input coils; the windings hang on nodes of their own, and the model
+* adds them from circuits/coils.sp
+xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
+rw2c   w2c  0  1g
+rw3c   w3c  0  1g
+
+* detector, for the core's bias current into it; its tap is grounded
+vibdet ib_core ib_det dc 0
+xdet   0 det_out det_ref det_int ib_det vdd 0 detector
+
+* DC feeds of the load nodes, open at RF
+lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
+lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
+lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
+
+* ports
+{chr(10).join(ports)}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+print i(vibdet) > core_op.txt
+{runs}.endc
+.end
+"""
+
+
+def detector_deck(header, netlist, bias, temperature, sweep):
+    points = ["0 0"]
+    for index, level in enumerate(DETECTOR_LEVELS):
+        value = detector.amplitude(level)
+        points += [f"{index * DETECTOR_STEP + 0.05e-9:.5e} {value:.6e}",
+                   f"{(index + 1) * DETECTOR_STEP:.5e} {value:.6e}"]
+    stop = len(DETECTOR_LEVELS) * DETECTOR_STEP
+    return f"""* trilna model, detector block
+.include {header}
+.include {netlist}
+
+vdd    vdd   0  {{vdd}}
+
+* the core's bias current into the detector at this corner
+iib    vdd   ib  {bias:.6e}
+
+* output tone, on top of a unit AC source for the tap and input admittance
+vamp   amp   0   pwl({' '.join(points)})
+vac    ac    0   dc 0 ac 1
+brf    rf    ac  v = v(amp) * sin(6.283185307 * {TONE:g} * time)
+
+* the tester's pins are left open, so det_int and reference_out are the
+* levels they settle to
+xdet   rf det_out det_ref det_int ib vdd 0 detector
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-3
+
+* Every reset reloads the header's .temp, so the temperature is set after it.
+
+* tester's offset, 27 C, tone off; ib stays at the corner's value,
+* which the ratio k does not depend on
+reset
+option temp=27
+op
+print v(det_int) v(xdet.reference_out) v(vdd) > offset.txt
+
+* tone off, tap and input admittance, then the two levels at the corner
+reset
+option temp={temperature}
+op
+print v(det_int) v(xdet.reference_out) v(vdd) > idle.txt
+save xdet.base_signal vac#branch det_int xdet.reference_out vdd
+ac lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}
+wrdata tap.txt v(xdet.base_signal) i(vac)
+tran 2p {stop:.4e} 0 {MAX_STEP:g}
+wrdata steps.txt v(det_int) v(xdet.reference_out) v(vdd)
+.endc
+.end
+"""
+
+
+def chain_deck(header, netlist, capacitance):
+    runs = "".join(f"{mode_steps(mode) if index else ''}sp lin 3 {TONE:g} {REJECTION:g}\n"
+                   f"wrdata chain_{mode}.txt s_1_1 s_2_1\n"
+                   for index, mode in enumerate(amplifier.MODES))
+    return f"""* trilna model, whole amplifier at 28 and 30 GHz
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/trilna.sp
+.param m1=0 m0=0
+
+{control_lines()}vthr   vthr    0  1.4
+
+* ports, the mixer's capacitance beside port 2's 50 ohm
+vin    rfin    0  dc 0 ac 1 portnum 1 z0 50
+vout   rfout   0  dc 0 ac 0 portnum 2 z0 50
+cmix   rfout   0  {capacitance:g}
+
+* tester pins
+ctdo   det_out 0  100p
+ctdr   det_ref 0  100p
+
+xdut   rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref vdd vddd 0 trilna
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{runs}.endc
+.end
+"""
+
+
+def noise_core(header, netlist, mixer, mode):
+    """The core as in core_deck, with the detector on rfout, whose noise
+    belongs to the amplifier, and the mixer's resistor noiseless, whose
+    noise belongs to the mixer."""
+    first, second = MODE_CONTROL[mode]
+    return f""".include {header}
+.include {netlist}
+.param m1={first} m0={second}
+
+{control_lines()}
+xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_det
++      vdd vddd 0 lna_core
+xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
+rw2c   w2c  0  1g
+rw3c   w3c  0  1g
+xdet   rfout det_out det_ref det_int ib_det vdd 0 detector
+rmix   rfout 0  {mixer[0]:g}  noisy=0
+cmix   rfout 0  {mixer[1]:g}
+
+lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
+lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
+lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
+"""
+
+
+def noise_runs(source, output, sweep, prefix):
+    lines = []
+    for index, (resistance, inductance, capacitance) in enumerate(noise.SOURCE_SET):
+        lines += [f"alter rns{source} {resistance:g}", f"alter lns{source} {inductance:g}",
+                  f"alter cns{source} {capacitance:g}",
+                  f"noise {output} vns{source} lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}",
+                  "setplot noise1", f"wrdata {prefix}_{index}.txt inoise_spectrum", "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def source_network(name, node):
+    return (f"vns{name}  ns{name}  0  dc 0 ac 1\n"
+            f"rns{name}  ns{name}  na{name}  1m  noisy=0\n"
+            f"lns{name}  na{name}  nb{name}  1e-18\n"
+            f"cns{name}  nb{name}  {node}  1e-6\n")
+
+
+def input_noise_deck(header, netlist, mixer, sweep):
+    """Input stage in low-band mode, where gm_main is off, with the load
+    nodes shorted and the current into p1 read across a noiseless 1 ohm."""
+    shorts = "\n".join(f"cshort{node} {node} 0 1e-6" for node in load.LOAD_NODES[1:])
+    return f"""* trilna model, input stage noise
+{noise_core(header, netlist, mixer, "lb")}
+{source_network("", "rfin")}
+* DC path of rfin behind the source's capacitor
+rdc    rfin  0  1g  noisy=0
+
+* current into p1, the other load nodes shorted
+csense p1  sense  1e-6
+rsense sense 0  1  noisy=0
+{shorts}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{noise_runs("", "v(sense)", sweep, "noise_input")}.endc
+.end
+"""
+
+
+def port_noise_deck(header, netlist, mixer, sweep):
+    """Each mode's port driven through the four sources, the other load
+    nodes on short networks or shorted, rfin on a noiseless 50 ohm."""
+    runs = []
+    for mode in amplifier.MODES:
+        port = amplifier.MODE_PORT[mode]
+        runs.append(mode_steps(mode))
+        for other in ("p1", "p2", "p3"):
+            runs.append(f"alter rns{other} 1m\nalter lns{other} 1e-18\nalter cns{other} 1e-6\n")
+        runs.append(noise_runs(port, "v(rfout)", sweep, f"noise_{mode}"))
+    networks = "".join(source_network(node, node) for node in ("p1", "p2", "p3"))
+    return f"""* trilna model, noise at the ports
+{noise_core(header, netlist, mixer, "wb")}
+rin    rfin  0  {SOURCE:g}  noisy=0
+
+* a source network on each mode's port, a short unless it is driven
+{networks}cshortc2 p2c 0 1e-6
+cshortc3 p3c 0 1e-6
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{"".join(runs)}.endc
+.end
+"""
+
+
+# --------------------------------------------------------------------------
+# runs
+# --------------------------------------------------------------------------
+
+def spiceinit(folder):
+    path = Path(folder) / ".spiceinit"
+    if not path.exists():
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        path.write_text("".join(f"osdi {file}\n" for file in sorted(osdi.glob("*.osdi"))))
+
+
+def run(folder, name, text, temperatures):
+    """One ngspice run; its analyses must have run at the given temperatures."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error", log, re.M):
+        raise RuntimeError(f"ngspice failed, see {folder}/{name}.log")
+    used = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(used) != len(temperatures) or any(abs(a - b) > 0.01 for a, b in zip(used, temperatures)):
+        raise RuntimeError(f"{name} ran at {used} C, not at {temperatures} C")
+
+
+def window_mean(table, name, stop):
+    inside = (table["time"] >= stop - DETECTOR_WINDOW) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"too few points of {name} before {stop:g} s")
+    time = table["time"][inside]
+    return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
+
+
+def detector_block(folder, temperature):
+    pins = ["v(det_int)", "v(xdet.reference_out)", "v(vdd)"]
+    offset = blocks.read_values(folder / "offset.txt", pins)
+    idle = blocks.read_values(folder / "idle.txt", pins)
+    k = detector_error.ratio_offset(offset["v(xdet.reference_out)"], offset["v(det_int)"], offset["v(vdd)"])
+    steps = measure.read_table(folder / "steps.txt", ["time"] + pins)
+    readings = []
+    for index in range(len(DETECTOR_LEVELS)):
+        end = (index + 1) * DETECTOR_STEP
+        means = [detector_error.reading(*(window_mean(steps, pin, end - shift * DETECTOR_WINDOW)
+                                          for pin in ("v(xdet.reference_out)", "v(det_int)", "v(vdd)")), k)
+                 for shift in (2, 1, 0)]
+        readings.append(detector_error.settled_reading(means))
+    return detector.characterise(DETECTOR_LEVELS, readings, idle["v(vdd)"],
+                                 idle["v(vdd)"] - idle["v(det_int)"],
+                                 idle["v(vdd)"] - idle["v(xdet.reference_out)"], k, temperature)
+
+
+def noise_block(folder, frequency, prefix):
+    densities = []
+    for index in range(len(noise.SOURCE_SET)):
+        table = measure.read_table(folder / f"{prefix}_{index}.txt", ["frequency", "inoise_spectrum"])
+        if not np.allclose(table["frequency"], frequency, rtol=1e-9):
+            raise ValueError(f"{prefix}_{index}.txt is not on the block frequencies")
+        densities.append(table["inoise_spectrum"])
+    return noise.NoiseParameters.from_runs(noise.source_impedances(frequency), np.array(densities))
+
+
+def simulate(folder, records):
+    folder = Path(folder)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    name = os.environ.get("SIGNOFF_CORNER", "")
+    sweep = RECORD_SWEEP if records else BENCH_SWEEP
+    spiceinit(folder)
+
+    run(folder, "core", core_deck(header, netlist, sweep), [temperature] * 4)
+    bias = blocks.read_values(folder / "core_op.txt", ["i(vibdet)"])["i(vibdet)"]
+    admittance = {}
+    for mode in amplifier.MODES:
+        frequency, scattering = blocks.read_s_matrix(folder / f"core_{mode}.txt", len(amplifier.PORTS))
+        admittance[mode] = blocks.core_admittance(frequency, scattering)
+
+    run(folder, "detector", detector_deck(header, netlist, bias, temperature, sweep),
+        [27.0] + [temperature] * 3)
+    tap = measure.read_table(folder / "tap.txt", ["frequency", "v(xdet.base_signal)",
+                                                  "v(xdet.base_signal)_imag", "i(vac)", "i(vac)_imag"])
+    if not np.allclose(tap["frequency"], frequency, rtol=1e-9):
+        raise ValueError("the detector's AC run is not on the block frequencies")
+
+    first_noise, second_noise = None, {}
+    if records:
+        run(folder, "noise_input", input_noise_deck(header, netlist, coils.mixer_load(), sweep),
+            [temperature] * len(noise.SOURCE_SET))
+        run(folder, "noise_ports", port_noise_deck(header, netlist, coils.mixer_load(), sweep),
+            [temperature] * len(noise.SOURCE_SET) * len(amplifier.MODES))
+        first_noise = noise_block(folder, frequency, "noise_input")
+        second_noise = {mode: noise_block(folder, frequency, f"noise_{mode}") for mode in amplifier.MODES}
+
+    return blocks.Blocks(corner=name, temperature=temperature, frequency=frequency,
+                         admittance=admittance,
+                         detector_admittance=-measure.complex_column(tap, "i(vac)"),
+                         tap_ratio=measure.complex_column(tap, "v(xdet.base_signal)"),
+                         detector=detector_block(folder, temperature),
+                         first_noise=first_noise, second_noise=second_noise)
+
+
+def transistor_gain(folder):
+    """S21 and S11 of the whole amplifier, dB, by mode, at 28 and 30 GHz."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    _, capacitance = coils.mixer_load()
+    run(folder, "chain", chain_deck(header, netlist, capacitance), [temperature] * 3)
+    result = {}
+    for mode in amplifier.MODES:
+        table = measure.read_table(Path(folder) / f"chain_{mode}.txt",
+                                   ["frequency", "s_1_1", "s_1_1_imag", "s_2_1", "s_2_1_imag"])
+        result[mode] = (table["frequency"], measure.db20(measure.complex_column(table, "s_2_1")),
+                        measure.db20(measure.complex_column(table, "s_1_1")))
+    return result
+
+
+# --------------------------------------------------------------------------
+# model figures
+# --------------------------------------------------------------------------
+
+def report(figures, transistor):
+    transformer = coils.read()
+    gains = corner.gains(figures, transformer)
+    constants = detector.law_constants()
+    result = {}
+    errors = []
+    for mode in amplifier.MODES:
+        frequency, gain, _ = transistor[mode]
+        chain = float(measure.at(frequency, gain, TONE))
+        model = float(measure.at(figures.frequency, gains[mode], TONE))
+        result[f"gain_{mode}_db"] = chain
+        result[f"model_gain_{mode}_db"] = model
+        errors.append(abs(model - chain))
+    result["gain_error_db"] = max(errors)
+
+    wb_frequency, wb_gain, wb_match = transistor["wb"]
+    lb_frequency, lb_gain, _ = transistor["lb"]
+    result["lb_rejection_db"] = float(measure.at(wb_frequency, wb_gain, REJECTION)
+                                      - measure.at(lb_frequency, lb_gain, REJECTION))
+    result["model_lb_rejection_db"] = float(measure.at(figures.frequency, gains["wb"] - gains["lb"], REJECTION))
+
+    match = measure.db20(corner.input_match(figures, transformer, "wb"))
+    result["s11_wb_db"] = float(measure.at(wb_frequency, wb_match, TONE))
+    result["model_s11_wb_db"] = float(measure.at(figures.frequency, match, TONE))
+
+    _, errors = corner.detector_errors(figures, np.arange(-25.0, -9.9, 1.0), constants)
+    result["model_detector_error_db"] = float(np.max(np.abs(errors)))
+    for mode, test in corner.selftest(figures, gains, constants).items():
+        result[f"model_margin_{mode}_db"] = float(test["margin_db"])
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    records = os.environ.get("TRILNA_MODEL_RECORDS")
+    figures = simulate(folder, bool(records))
+    transistor = transistor_gain(folder)
+    for name, value in report(figures, transistor).items():
+        print(f"{name} = {value:.4f}")
+    if records:
+        target = Path(records)
+        target.mkdir(parents=True, exist_ok=True)
+        (target / f"{figures.corner}.json").write_text(figures.to_json())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -66,7 +66,7 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 | benches/ | ngspice decks, their Python post-processing and the measurement code |
 | rtl/ | the sequencer and its co-simulation build |
 | sizing/ | fT and NFmin of npn13G2 against current density, with its generator |
-| model/ | the detector's reading law (the behavioural model is not built yet) |
+| model/ | the behavioural model in Python (gain, noise figure, detector and self-test from block simulations of each corner), the detector's reading law, and the model's records in model/records/ with their generator |
 | layout/ | the gdstk script that draws lna_core |
 | corners/ | the crossed-corner configuration, run outside CI |
 | signoff/ | the configurations, the locked limits and the pending list |
