@@ -35,7 +35,7 @@ def capacitive_ports(frequency, capacitance):
 # --------------------------------------------------------------------------
 
 def test_spice_numbers():
-    assert netlist.number("270p") == pytest.approx(270e-12, rel=1e-12)
+    assert netlist.number("270p") == pytest.approx(270e-12, rel=1e-12, abs=0)
     assert netlist.number("1.5meg") == pytest.approx(1.5e6, rel=1e-12)
     assert netlist.number("28e9") == pytest.approx(28e9, rel=1e-12)
     assert netlist.evaluate("{6.2831853*f0*l/q}", {"f0": 28e9, "l": 1e-10, "q": 12.0}) == \
@@ -58,7 +58,7 @@ def test_coils_from_file(tmp_path):
     assert found.windings["l1"].resistance == pytest.approx(6.2831853 * 1e9 * 1e-9 / 10, rel=1e-12)
     assert found.windings["l2"].resistance == 3.0
     mutual = found.inductance_matrix(["l1", "l2"])[0, 1]
-    assert mutual == pytest.approx(0.5 * math.sqrt(2) * 1e-9, rel=1e-12)
+    assert mutual == pytest.approx(0.5 * math.sqrt(2) * 1e-9, rel=1e-12, abs=0)
 
 
 def test_project_coils_follow_their_q():
@@ -88,7 +88,7 @@ def test_coils_reject(tmp_path, text):
 
 
 def test_mixer_load_from_file():
-    assert coils.mixer_load() == (50.0, pytest.approx(40e-15, rel=1e-12))
+    assert coils.mixer_load() == (50.0, pytest.approx(40e-15, rel=1e-12, abs=0))
 
 
 # --------------------------------------------------------------------------
@@ -138,7 +138,7 @@ def test_closed_form_equals_matrix_form():
     ports = capacitive_ports(frequency, [capacitance[0], capacitance[1], 1.0, capacitance[2], 1.0])
     matrix = load.load_network(coil, ports, frequency).z[:, 0, 0]
     closed = load.z11_closed_form(frequency, inductance, coupling, capacitance)
-    assert np.allclose(matrix, closed, rtol=1e-6)
+    assert np.allclose(matrix, closed, rtol=1e-6, atol=0)
     poles, zeros = load.poles_and_zeros(inductance, coupling, capacitance)
     assert len(poles) == 3 and len(zeros) == 2
     assert poles[0] < zeros[0] < poles[1] < zeros[1] < poles[2]
@@ -196,7 +196,7 @@ def test_cascade_equals_the_whole_network():
     coil = transformer(k12=0.25, k13=0.29)
     output = amplifier.mixer_admittance(frequency, 50.0, 40e-15)
     model = amplifier.s21(admittance, coil, frequency, output, 50.0)
-    assert np.allclose(model, exact_s21(admittance, coil, frequency, output, 50.0), rtol=1e-9)
+    assert np.allclose(model, exact_s21(admittance, coil, frequency, output, 50.0), rtol=1e-9, atol=0)
 
 
 def test_cascade_known_answer():
@@ -260,9 +260,9 @@ def test_noise_parameters_round_trip():
     truth = noise.NoiseParameters(np.array([4e-19, 3e-19]), np.array([2e-21, 1e-21]),
                                   np.array([3e-21 - 8e-21j, 1e-21 + 2e-21j]))
     found = noise.NoiseParameters.from_runs(*synthetic_runs(truth, frequency))
-    assert np.allclose(found.voltage, truth.voltage, rtol=1e-9)
-    assert np.allclose(found.current, truth.current, rtol=1e-9)
-    assert np.allclose(found.correlation, truth.correlation, rtol=1e-7)
+    assert np.allclose(found.voltage, truth.voltage, rtol=1e-9, atol=0)
+    assert np.allclose(found.current, truth.current, rtol=1e-9, atol=0)
+    assert np.allclose(found.correlation, truth.correlation, rtol=1e-7, atol=0)
 
 
 def test_noise_parameters_uncorrelated_known_answer():
@@ -503,4 +503,32 @@ def test_winding_noise_is_thermal_noise_of_z11():
     impedance = np.linalg.inv(network)
     found = noise.winding_noise(coil, frequency, 85.0, impedance, 0)
     expected = 4 * BOLTZMANN * (85.0 + 273.15) * impedance[:, 0, 0].real
-    assert np.allclose(found, expected, rtol=1e-9)
+    assert np.allclose(found, expected, rtol=1e-9, atol=0)
+
+
+def test_correlated_noise_optimum():
+    # Fmin is reached at Zopt and nowhere else
+    parameters = noise.NoiseParameters([3e-19], [1.6e-21], [1.3e-21 + 1.3e-20j])
+    optimum = parameters.optimum_impedance
+    assert parameters.factor(optimum)[0] == pytest.approx(parameters.minimum_factor[0], rel=1e-12)
+    for step in (1 + 0j, -1 + 0j, 1j, -1j):
+        assert parameters.factor(optimum + step)[0] > parameters.minimum_factor[0]
+
+
+def test_compressed_rise_known_answer():
+    # 1 + y = A exp(-rho y) has 1 + y = W(rho A e^rho) / rho
+    from scipy.special import lambertw
+    x, compression = 2.0, 0.5
+    scale = float(np.i0(x))
+    expected = lambertw(compression * scale * math.exp(compression)).real / compression - 1
+    assert detector.rise(x, compression) == pytest.approx(expected, rel=1e-9)
+    assert detector.rise(x, 0.0) == pytest.approx(scale - 1, rel=1e-12)
+
+
+def test_tank_capacitance_of_the_secondaries():
+    # a secondary's tank is its hot port in series with its cold end
+    frequency = 28e9
+    ports = np.diag(1j * 2 * np.pi * frequency * np.array([300e-15, 100e-15, 1e-12, 60e-15, 0.5e-12]))
+    found = load.tank_capacitance(ports, frequency)
+    expected = (300e-15, 100e-15 * 1e-12 / 1.1e-12, 60e-15 * 0.5e-12 / 0.56e-12)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
