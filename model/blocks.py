@@ -13,6 +13,7 @@ Every reader raises ValueError on missing, garbled or non-finite figures.
 
 import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -48,7 +49,7 @@ def read_s_matrix(path, count):
 def read_values(path, names):
     """Named numbers of a file of "name = value" lines (ngspice print)."""
     values = {}
-    for number, line in enumerate(open(path), start=1):
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if not line.strip():
             continue
         name, equals, text = line.partition("=")
