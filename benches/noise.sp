@@ -15,9 +15,11 @@ vmd0   mode0  0  0
 vclk   cmp_clk 0 0
 vthr   vthr   0  1.4
 
-* source at 290 K
+* Noiseless source. Its own 4kTR at 290 K is added in noise_post.py,
+* because temp=16.85 on the resistor set it to 317 K in ngspice 45
+* whatever the circuit's temperature.
 vsrc   src    0  dc 0 ac 1
-rsrc   src    rfin  50  temp=16.85
+rsrc   src    rfin  50  noisy=0
 
 * mixer load
 * noiseless, because its noise belongs to the mixer and not to the LNA

@@ -17,7 +17,7 @@ SOURCE_RESISTANCE = 50.0
 def figures(folder):
     table = measure.read_table(Path(folder) / "noise.txt", ["frequency", "inoise_spectrum"])
     frequency = table["frequency"]
-    noise_figure = measure.noise_figure_db(table["inoise_spectrum"], SOURCE_RESISTANCE)
+    noise_figure = measure.added_noise_figure_db(table["inoise_spectrum"], SOURCE_RESISTANCE)
     inside = measure.band(frequency, noise_figure, 24e9, 30e9)
     return {
         "nf_max_db": float(np.max(inside)),

@@ -22,12 +22,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import det          # noqa: E402
-import measure      # noqa: E402
-import noise_post   # noqa: E402
-import sp_post      # noqa: E402
-import wake_post    # noqa: E402
+import det                       # noqa: E402
+import noise_post                # noqa: E402
+import sp_post                   # noqa: E402
+import wake_post                 # noqa: E402
+from measurement import measure  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 STYLES  = {"typ": "-", "slow_hot": "--", "slow_cold": "-.", "fast_cold": ":"}
@@ -75,7 +76,7 @@ def nf_s11(run, out):
         table = measure.read_table(corner_folder(run, "noise", corner) / "noise.txt",
                                    ["frequency", "inoise_spectrum"])
         left.plot(table["frequency"] / 1e9,
-                  measure.noise_figure_db(table["inoise_spectrum"], noise_post.SOURCE_RESISTANCE),
+                  measure.added_noise_figure_db(table["inoise_spectrum"], noise_post.SOURCE_RESISTANCE),
                   STYLES[corner], color="k", label=corner)
         frequency, parameters = sp_post.load(corner_folder(run, "sp", corner) / "sp_wb.txt")
         inside = (frequency >= 15e9) & (frequency <= 40e9)

@@ -132,21 +132,18 @@ def db20(values):
 # noise
 # --------------------------------------------------------------------------
 
-def noise_figure_db(input_noise, source_resistance=50.0):
-    """NF from the input-referred noise density (V/sqrt(Hz)) of a source at 290 K.
+def added_noise_figure_db(amplifier_noise, source_resistance=50.0):
+    """NF from the input-referred noise density (V/sqrt(Hz)) of a noiseless source.
 
-    The density is the total output noise referred to the source voltage,
-    so it holds the source resistor's own 4kT0R.
+    The density holds the amplifier's noise alone, so F = 1 + e^2 / (4 k T0 R)
+    with the source at 290 K by definition, whatever the circuit's temperature.
     """
-    density = _array(input_noise, "input noise")
+    density = _array(amplifier_noise, "input noise")
     if source_resistance <= 0:
         raise ValueError("source resistance must be positive")
-    if np.any(density <= 0):
-        raise ValueError("input noise density must be positive")
-    factor = density ** 2 / (4 * BOLTZMANN * T0 * source_resistance)
-    if np.any(factor < 1 - 1e-6):
-        raise ValueError("noise factor below 1: the source resistor is not at 290 K or is noiseless")
-    return 10 * np.log10(factor)
+    if np.any(density < 0):
+        raise ValueError("input noise density must not be negative")
+    return 10 * np.log10(1 + density ** 2 / (4 * BOLTZMANN * T0 * source_resistance))
 
 
 # --------------------------------------------------------------------------

@@ -16,6 +16,7 @@ from model import netlist
 
 ROOT       = Path(__file__).resolve().parent.parent
 COILS_FILE = ROOT / "circuits" / "coils.sp"
+TOP_FILE   = ROOT / "circuits" / "trilna.sp"
 MIXER_FILE = ROOT / "benches" / "mixer_load.sp"
 
 
@@ -54,9 +55,18 @@ class Transformer:
         return resistance[None] + 1j * omega[:, None, None] * self.inductance_matrix(names)[None]
 
 
-def read(path=COILS_FILE, subckt="coils"):
-    """Windings and couplings of the coils subcircuit."""
+def read(path=COILS_FILE, subckt="coils", top=TOP_FILE, instance="xcoil"):
+    """Windings and couplings of the coils subcircuit.
+
+    Each winding's ends are named by the nets of the top level that its pins
+    reach through the coil instance, so the load follows the wiring as drawn.
+    """
     _, elements = netlist.read_subckt(path, subckt)
+    pins = netlist.subckt_pins(path, subckt)
+    nets = netlist.instance_nets(top, instance, subckt)
+    if len(pins) != len(nets):
+        raise ValueError(f"{top}: {instance} joins {len(nets)} nets, {subckt} has {len(pins)} pins")
+    outside = dict(zip(pins, nets))
     inductors = {name: (nodes, value) for name, nodes, value in elements if name[0] == "l"}
     resistors = [(name, nodes, value) for name, nodes, value in elements if name[0] == "r"]
     if not inductors:
@@ -71,7 +81,9 @@ def read(path=COILS_FILE, subckt="coils"):
         cold = second if first == inner else first
         if inductance <= 0 or resistance <= 0:
             raise ValueError(f"{path}: {name} has a value that is not positive")
-        windings[name] = Winding(name, hot, cold, inductance, resistance)
+        if hot not in outside or cold not in outside:
+            raise ValueError(f"{path}: {name} does not end on pins of {subckt}")
+        windings[name] = Winding(name, outside[hot], outside[cold], inductance, resistance)
 
     couplings = {}
     for name, (first, second), value in elements:

@@ -17,12 +17,8 @@ import skrf
 WINDINGS   = ("l1", "l2", "l3")
 LOAD_NODES = ("p1", "p2", "p2c", "p3", "p3c")
 
-# winding hot and cold nodes in LOAD_NODES; vdd is the AC ground of l1
-INCIDENCE = np.array([[1,  0,  0],
-                      [0,  1,  0],
-                      [0, -1,  0],
-                      [0,  0,  1],
-                      [0,  0, -1]], dtype=float)
+# nets of the load that are AC ground
+GROUNDS = ("vdd", "vss", "0")
 
 
 # --------------------------------------------------------------------------
@@ -93,11 +89,26 @@ def natural_frequencies(inductance_matrix, capacitance):
 # matrix form, with losses and the ports' admittances
 # --------------------------------------------------------------------------
 
+def incidence(transformer):
+    """Winding ends at LOAD_NODES: +1 at the hot end, -1 at the cold end."""
+    matrix = np.zeros((len(LOAD_NODES), len(WINDINGS)))
+    for column, name in enumerate(WINDINGS):
+        winding = transformer.windings[name]
+        for net, sign in ((winding.hot, 1.0), (winding.cold, -1.0)):
+            if net in GROUNDS:
+                continue
+            if net not in LOAD_NODES:
+                raise ValueError(f"winding {name} ends on {net}, which is not a port of the load")
+            matrix[LOAD_NODES.index(net), column] = sign
+    return matrix
+
+
 def coil_admittance(transformer, frequency):
     """Nodal admittance of the three windings at LOAD_NODES (shape f, 5, 5)."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     branch = np.linalg.inv(transformer.branch_impedance(WINDINGS, omega))
-    return INCIDENCE[None] @ branch @ INCIDENCE.T[None]
+    ends = incidence(transformer)
+    return ends[None] @ branch @ ends.T[None]
 
 
 def load_network(transformer, port_admittance, frequency):

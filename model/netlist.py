@@ -110,3 +110,29 @@ def read_subckt(path, name):
         raise ValueError(f"{path} holds no subcircuit {name}")
     return parameters, [(element, (first, second), evaluate(value, parameters))
                         for element, first, second, value in elements]
+
+
+def subckt_pins(path, name):
+    """Pin names of subcircuit name, in order."""
+    path = Path(path)
+    for line in logical_lines(path.read_text()):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name.lower():
+            pins = [token for token in tokens[2:] if "=" not in token]
+            if not pins:
+                raise ValueError(f"{path}: subcircuit {name} has no pins")
+            return pins
+    raise ValueError(f"{path} holds no subcircuit {name}")
+
+
+def instance_nets(path, instance, subckt):
+    """Nets that instance (of subckt) joins, in pin order."""
+    path = Path(path)
+    for line in logical_lines(path.read_text()):
+        tokens = line.lower().split()
+        if tokens[0] == instance.lower():
+            if tokens[-1] != subckt.lower():
+                raise ValueError(f"{path}: {instance} is not an instance of {subckt}")
+            return tokens[1:-1]
+    raise ValueError(f"{path} holds no instance {instance}")
+

@@ -133,7 +133,7 @@ def winding_noise(transformer, frequency, temperature, impedance, port):
     kelvin = temperature + KELVIN
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     branch = np.linalg.inv(transformer.branch_impedance(load.WINDINGS, omega))
-    transfer = impedance @ load.INCIDENCE[None] @ branch
+    transfer = impedance @ load.incidence(transformer)[None] @ branch
     resistance = np.array([transformer.windings[name].resistance for name in load.WINDINGS])
     return np.sum(np.abs(transfer[:, port, :]) ** 2 * 4 * BOLTZMANN * kelvin * resistance, axis=1)
 

@@ -57,30 +57,26 @@ def test_mu_rejects_bad_input():
 # noise figure
 # --------------------------------------------------------------------------
 
-def test_noise_figure_known_answer():
-    # a noiseless amplifier shows only the source: F = 1; twice the noise power is 3.01 dB
+def test_added_noise_figure_known_answer():
+    # amplifier noise equal to the source's doubles the noise power: 3.01 dB
     source = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50)
-    assert measure.noise_figure_db([source])[0] == pytest.approx(0.0, abs=1e-9)
-    assert measure.noise_figure_db([source * math.sqrt(2)])[0] == pytest.approx(3.0103, abs=1e-4)
-    # density, not power: a factor of 2 in density is 6.02 dB
-    assert measure.noise_figure_db([2 * source])[0] == pytest.approx(6.0206, abs=1e-4)
+    assert measure.added_noise_figure_db([0.0])[0] == pytest.approx(0.0, abs=1e-12)
+    assert measure.added_noise_figure_db([source])[0] == pytest.approx(3.0103, abs=1e-4)
+    # density, not power: twice the density is F = 5
+    assert measure.added_noise_figure_db([2 * source])[0] == pytest.approx(6.9897, abs=1e-4)
+    # the same density against 100 ohm is half the noise power
+    assert measure.added_noise_figure_db([source], 100.0)[0] == pytest.approx(1.7609, abs=1e-4)
 
 
-def test_noise_figure_depends_on_source_resistance():
-    density = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 100)
-    assert measure.noise_figure_db([density], 100.0)[0] == pytest.approx(0.0, abs=1e-9)
-    assert measure.noise_figure_db([density], 50.0)[0] == pytest.approx(3.0103, abs=1e-4)
-
-
-def test_noise_figure_rejects_bad_input():
+def test_added_noise_figure_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.noise_figure_db([])
+        measure.added_noise_figure_db([])
     with pytest.raises(ValueError):
-        measure.noise_figure_db([-1e-9])
+        measure.added_noise_figure_db([-1e-9])
     with pytest.raises(ValueError):
-        measure.noise_figure_db([1e-10])      # below the source's own noise
+        measure.added_noise_figure_db([math.nan])
     with pytest.raises(ValueError):
-        measure.noise_figure_db([math.inf])
+        measure.added_noise_figure_db([1e-9], 0.0)
 
 
 # --------------------------------------------------------------------------

@@ -53,12 +53,29 @@ def test_coils_from_file(tmp_path):
     path.write_text(".subckt coils a b vdd\n.param q=10 f0=1e9\n.param la=1n lb=2n ka=0.5\n"
                     "l1 a x {la}\nr1 x vdd {6.2831853*f0*la/q}\nl2 b y {lb}\n"
                     "+\nr2 y vdd 3\nk1 l1 l2 {ka}\n.ends coils\n")
-    found = coils.read(path)
-    assert found.windings["l1"].hot == "a" and found.windings["l1"].cold == "vdd"
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top n1 n2 vdd\nxcoil n1 n2 vdd coils\n.ends top\n")
+    found = coils.read(path, top=top)
+    assert found.windings["l1"].hot == "n1" and found.windings["l1"].cold == "vdd"
     assert found.windings["l1"].resistance == pytest.approx(6.2831853 * 1e9 * 1e-9 / 10, rel=1e-12)
     assert found.windings["l2"].resistance == 3.0
     mutual = found.inductance_matrix(["l1", "l2"])[0, 1]
     assert mutual == pytest.approx(0.5 * math.sqrt(2) * 1e-9, rel=1e-12, abs=0)
+
+
+def test_coils_follow_the_instance_wiring(tmp_path):
+    # the same windings behind a pin list in the other order reach the other nets
+    path = tmp_path / "coils.sp"
+    body = "l1 a x 1n\nr1 x vdd 1\nl2 b y 2n\nr2 y vdd 2\n.ends coils\n"
+    top = tmp_path / "top.sp"
+    top.write_text("xcoil p2 p3 vdd coils\n")
+    path.write_text(".subckt coils a b vdd\n" + body)
+    assert coils.read(path, top=top).windings["l1"].hot == "p2"
+    path.write_text(".subckt coils b a vdd\n" + body)
+    assert coils.read(path, top=top).windings["l1"].hot == "p3"
+    top.write_text("xcoil p2 vdd coils\n")
+    with pytest.raises(ValueError):
+        coils.read(path, top=top)
 
 
 def test_project_coils_follow_their_q():
