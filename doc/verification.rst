@@ -76,22 +76,22 @@ The figures that the project computes itself are product code with pytest tests 
      - Code
      - Known answers
    * - mu
-     - benches/measure.py
+     - measurement/measure.py
      - a hand-worked two-port, input side against output side, both orders of the worst point
    * - noise figure
-     - benches/measure.py
+     - measurement/measure.py
      - source alone is 0 dB, twice the noise power is 3.01 dB, a factor of 2 in density is 6.02 dB
    * - carrier amplitude and settle error
-     - benches/measure.py
+     - measurement/measure.py
      - a least-squares fit of each cycle read at 14 points a cycle off the peaks, a 6.02 dB step, a late droop and an overshoot after the check time
    * - compression point
-     - benches/measure.py
+     - measurement/measure.py
      - a gain that falls 0.5 dB per dB from a known knee
    * - largest Vce
      - benches/hbt_nets.py
      - two devices in both orders, a grounded emitter, a swapped pair that reads negative, and names below the drawn core
    * - detector error
-     - benches/detector_error.py
+     - measurement/detector_error.py
      - ratio offset, reading, reading law and worst error, swapped pins and signs, the settled value of three windows
 
 Every measurement raises on missing, empty, non-finite, garbled or mismatched input. An amplitude read from fewer than 10 points a carrier cycle also raises.
