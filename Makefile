@@ -10,13 +10,13 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIG      := signoff/trilna.toml
 CONFIGS     := signoff/lna_core.toml signoff/trilna.toml
-BENCHES     := sp noise wake startup power pd p1db det cmp top
+BENCHES     := sp noise wake startup power pd p1db det cmp model logic top
 CROSSED     := corners/crossed.toml
 CORNERS     := typ slow_hot slow_cold fast_cold
 CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
                ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law model-records layout layout-png flow sim logic crossed test signoff pytest clean
+.PHONY: all venv build sizing detector-law model-records layout layout-png figures corner-table flow sim logic crossed test signoff pytest clean
 
 all: build
 
@@ -63,6 +63,17 @@ layout: venv
 # picture of the drawn core for the datasheet
 layout-png: layout
 	$(PY) layout/lna_core.py --png doc/lna_core_layout.png
+
+# datasheet plots and the table of every row at every corner, from the
+# folder of the last whole run of trilna.toml (make signoff)
+RUN    ?= build/signoff/trilna
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+figures: venv
+	$(PY) doc/figures.py $(RUN) --out doc
+
+corner-table: venv
+	$(PY) doc/corner_table.py $(RUN) --commit $(COMMIT)
 
 # sequencer through the stock ORFS flow, timed slow and fast, under build/flow
 flow: venv

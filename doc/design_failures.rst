@@ -89,3 +89,28 @@ The top bench read code 7 at slow_hot and slow_cold. Turning on the tail pulled 
 ===========================================
 
 The following were met while drawing the core with the kit's PCells, each found by signoff's DRC or LVS and fixed in layout/lna_core.py. The LV PMOS PCell repeats its Metal1 strips, so source and drain were taken wrongly and the inverter outputs shorted to vddd; duplicate shapes are now removed. The ntap1's own nBuLay notched the nBuLay that the deck grows under wide wells (NBL.a), so it is dropped. A tap in thick oxide needs 0.62 um of NWell around it (NW.e1), and P+ in an NWell must lie within 20 um of a tie (LU.a), which the twelve-unit mirror rows broke until a tie was placed beside each diode. The deck recognises npn13G2 by its layer-63 texts, which are kept. Via cuts are snapped to the 5 nm grid, touching stubs of one net get one row of cuts, gaps between stubs of one net are filled (M2.b), and wide trunks are spaced by their real widths (M4.b). The rfin TopMetal2 strip ran under the gbase pad and shorted the two until the pads were raised by 3 um. LVS refuses ideal elements, so the estimated wire loads left circuits/lna_core.sp once the core was drawn.
+
+17. Self-test charged by the detector's filter
+==============================================
+
+The top bench kept its 30 GHz tone on for 84 ns, because each reading waited four time constants of det_int's 3.3 kohm and 1 pF (about 5 ns at slow_hot), and one run cost 26 to 31 minutes on the extracted core. The filter capacitor, and its copy on thr inside the comparator, are now 0.6 pF, and the tone windows open 9 ns before each strobe. A first try at 0.4 pF read a comparator offset pegged at the 40 mV search limit, because the cmp bench models det_int's source with its own copy of the load and filter, which had kept 1 pF; with the bench mended, 0.4 pF gave 5.16 mV on one mismatch sample against the 5 mV limit, and 0.6 pF gives 4.22 mV (cmp bench, schematic, 8 samples at typ). One top run at slow_hot then took 14 CPU-minutes with the same gain and code (23.46 dB, code 5).
+
+18. Noise source at the wrong temperature
+=========================================
+
+The noise bench set its 50 ohm source to 290 K with temp=16.85 on the resistor, but in ngspice 45 that put it at 317 K at every circuit temperature (a two-resistor deck at -40, 27 and 85 C), so the noise figure read about 0.2 dB high (2.48 against 2.25 dB at typ and 28 GHz). The source is now noiseless and the post script adds its 4kTR at 290 K, F = 1 + e^2/(4kT0R). The error had been on the safe side.
+
+19. KLU solver and the power-down operating point
+=================================================
+
+ngspice's KLU solver took a fifth off the p1db bench on the extracted core with the same figures, but in the top bench at slow_hot it found a singular matrix at the power-down operating point and gave up after gmin and source stepping, where Sparse 1.3 converges. The benches keep Sparse 1.3.
+
+20. Model's operating points
+============================
+
+The model's first block runs excited the extracted core once a port, and every operating point of the extracted core needed gmin stepping, about 3 s each, so one mode took 28 s. The core is now one multi-port S-parameter run a mode, with one operating point, and the fixtures of that run are removed from the block figures exactly.
+
+21. Flow of the sequencer
+=========================
+
+The platform's routing tracks miss the standard cells' 0.48 by 0.42 um pin grid, so the first flow took 6 CPU-minutes for 114 instances, most of it in routing. Tracks on that grid and a global-routing layer adjustment of 0.3 cut the flow's steps to 128 s. The placer then put the clock pin on Metal3 at the right die edge, 0.4 um from the power ring's via stack, and detailed routing carried one spacing violation for twenty iterations; the pins are now kept off the left and right edges, and routing is clean after four iterations.
