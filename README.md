@@ -54,16 +54,28 @@ The last five rows are the project's own: the largest Vce over the p1db sweep, t
 
 ## Commands
 
-`make test` is the test command: it draws lna_core (`make layout`, build/layout/lna_core.gds), builds the sequencer for co-simulation, runs the pytest tests of the measurements, then `signoff run` on `signoff/lna_core.toml` (DRC, LVS and the drawn core's own row) and on `signoff/trilna.toml` (every row over every corner and mismatch sample, on the extracted core), and prints `signoff/pending`. `make sim` runs every bench once at the typical corner and prints each row's verdict. `make crossed` runs each block's shortest bench at six crossed corners, outside CI. `make layout-png` renews the picture of the core in `doc/`. `make sizing` renews the fT and NFmin table of npn13G2 in `sizing/`, and `make detector-law` renews the detector's reading law in `model/detector_law.json` from the typical schematic.
+`make test` is the test command, and `.ci/run` calls it: it draws lna_core (`make layout`, build/layout/lna_core.gds), builds the sequencer for co-simulation, runs the pytest tests, then `signoff run` on `signoff/lna_core.toml` (DRC, LVS, the drawn core's own row and its planted fault) and on `signoff/trilna.toml` (every row over every corner and mismatch sample on the extracted core, the behavioural model's bench, the sequencer's logic bench and OpenROAD flow, and the planted faults), and prints `signoff/pending`.
 
-The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the kit's PCells), Icarus Verilog 13 and Python 3.11 with gdstk. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met and each part not built yet with its reason.
+| Command | What it does |
+|---|---|
+| `make sim` | every bench of trilna.toml once at the typical corner, with each row's verdict |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners |
+| `make model-records` | the behavioural model's long records (gain and NF from 20 to 35 GHz, detector error from -30 to -5 dBm, self-test margins) into model/records/ |
+| `make crossed` | each block's shortest bench at six crossed corners, outside CI |
+| `make figures`, `make corner-table` | the datasheet's plots and its table of every row at every corner, from the folder of the last whole run (RUN=build/signoff/trilna) |
+| `make layout-png` | the picture of the drawn core in doc/ |
+| `make sizing`, `make detector-law` | the fT and NFmin table of npn13G2, and the detector's reading law from the typical schematic |
+
+The project needs the sign-off command `signoff`, installed on the machine, and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the kit's PCells), Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and gdstk. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met and each part not built yet with its reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
-| benches/ | ngspice decks, their Python post-processing and the measurement code |
+| benches/ | ngspice decks and the command benches, with their Python post-processing |
+| measurement/ | the measurements that the benches and the model share (mu, noise figure, carrier amplitude, settle error, compression, detector reading and error) |
 | rtl/ | the sequencer and its co-simulation build |
 | tb/ | the sequencer's self-checking testbench, its reference models and its reset test, in Icarus |
 | flow/ | the sequencer's ORFS configuration and the script that routes and times it |
@@ -72,5 +84,5 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 | layout/ | the gdstk script that draws lna_core |
 | corners/ | the crossed-corner configuration, run outside CI |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, verification notes and design failures |
+| tests/ | pytest tests of the measurements, model, logic and flow readers, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet with its plots and their generators, design review, verification notes and design failures |
