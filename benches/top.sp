@@ -5,12 +5,13 @@
 .include circuits/trilna.sp
 .include benches/mixer_load.sp
 
-* max_step bounds the step between RF windows only. Inside them the
-* truncation-error control takes about 16 points a carrier cycle, with
-* trtol at 1 as XSPICE sets it in a run with digital devices. xtrtol=2
-* moved the gain by 0.5 dB at slow_hot.
+* max_step bounds the step between RF windows only. In the 30 GHz windows
+* the truncation-error control takes about 16 points a carrier cycle, with
+* trtol at 1 as XSPICE sets it in a run with digital devices. The 28 GHz
+* gain window is held to gain_step by vtick below.
 * continuous=1 keeps the 30 GHz tone on from its first window to the end.
 .param max_step   = 200p
+.param gain_step  = 1.25p
 .param continuous = 0
 .csparam max_step = {max_step}
 
@@ -61,6 +62,17 @@ vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  144n 1  144.05n {continuous}
 bsrc      src     0  v = 5.02m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 +                             + v(gate30) * sin(6.283185307 * 30e9 * time))
 rsrc      src     rfin  50
+
+* step limit in the gain window
+* Every corner of this pulse is a breakpoint, so from 131 to 135 ns no step
+* is longer than gain_step. ngspice restarts each breakpoint with a
+* backward-Euler step a tenth as long, which gives about four points a
+* gain_step and damps the tanks slightly. Halving 1.25 ps moved the gain by
+* 0.06 dB at typ and 0.05 dB at slow_hot. A pulse width of zero would be
+* read as the whole run and leave a single breakpoint.
+vtick     tick    0  pulse(0 1 131n {gain_step} {gain_step} {gain_step} {3*gain_step}
++                          {4n/(3*gain_step)})
+rtick     tick    0  1k
 
 * The threshold is set at 144 ns from the tester's wideband reading, 71 ns
 * ahead of the first strobe, because the comparator filters thr with the
@@ -121,10 +133,6 @@ let vthr_level = ref_wb - k * (vdd_off - ref_wb) - v_thr
 alter vthr dc = $&vthr_level
 resume
 
-* gain at 28 GHz, 98 to 100 ns after en
-meas tran out_pp pp v(rfout) from=133n to=135n
-let gain_db = 20 * log10(out_pp / 2 / 2.51m)
-
 * readings 0.5 ns before each strobe, ahead of the comparator's kick
 meas tran vddd_level find v(vddd) at=1n
 let half = vddd_level / 2
@@ -154,7 +162,6 @@ let selftest_code = (pass0_level gt half) + 2 * (pass1_level gt half) + 4 * (pas
 
 let v_wb_mv = v_wb * 1e3
 let threshold_mv = v_thr * 1e3
-echo "gain_db = $&gain_db"
 echo "selftest_code = $&selftest_code"
 echo "v_wb_mv = $&v_wb_mv"
 echo "threshold_mv = $&threshold_mv"
@@ -164,6 +171,19 @@ echo "reading_hb_mv = $&reading_hb_mv"
 echo "k_ratio = $&k"
 let time_points = length(time)
 echo "time_points = $&time_points"
+
+* output over the gain window, 98 to 100 ns after en, for top_post.py
+* The window is cut out of the run and given its own scale, because
+* wrdata writes the whole run otherwise.
+let first = mean(time lt 133n) * length(time)
+let last  = mean(time le 135n) * length(time) - 1
+let gain_time  = time[first, last]
+let gain_rfout = v(rfout)[first, last]
+settype time gain_time
+setscale gain_time
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt gain_rfout
 .endc
 
 .end
