@@ -50,10 +50,10 @@ rstart    start_drive  start  100
 * step, so the tone is on only where a figure is read: 28 GHz for the
 * gain from 131 to 135 ns, then 30 GHz for the tester's wideband reading
 * up to 144 ns, and 30 GHz again from 9 ns before each strobe to 1 ns
-* after it, once the latch has decided. 9 ns are three time constants of
-* the detector's filter at slow_hot, so a strobed reading is 5 % short of
-* its settled value, 0.2 dB against the threshold's 5 dB. The low-band
-* window is 2 ns shorter, because its reading is far below the threshold.
+* after it, once the latch has decided. At slow_hot a strobed wideband
+* reading then came out 13 % under the tester's reading (11.6 against
+* 13.3 mV), 0.6 dB against the threshold's 5 dB. The low-band window is
+* 2 ns shorter, because its reading is far below the threshold.
 vgate28   gate28  0  pwl(0 0  131n 0  131.05n 1  135n 1  135.05n 0)
 vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  144n 1  144.05n {continuous}
 +                        206n {continuous}  206.05n 1  216n 1  216.05n {continuous}

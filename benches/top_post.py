@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measurement import measure  # noqa: E402
 
 TONE  = 28e9
 START = 133e-9
