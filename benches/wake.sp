@@ -12,7 +12,6 @@
 * bases at their power-down level, so the drivers slew the whole step.
 .param ton=5n awake=0
 .param tone_amp=6.32m
-.param step=2.5p
 
 * supplies
 vdd    vdd    0  {vdd}
@@ -36,13 +35,6 @@ vgate  gate   0  pwl(0 0 {ton+92n} 0 {ton+92.05n} {1-awake} {ton+120n} {1-awake}
 bsrc   src    0  v = {tone_amp} * max(v(gate), {awake}) * sin(6.283185307 * 28e9 * time)
 rsrc   src    rfin  50
 
-* step limit in the RF window
-* Each corner of this pulse is a breakpoint, so the run takes at most one
-* step per corner from the tone's start on and moves fast before it. The
-* awake run is all tone and takes the same limit as a cap.
-vtick  tick   0  pulse(0 1 {(1-awake)*(ton+92n)} {step/2} {step/2} 0 {step})
-rtick  tick   0  1k
-
 xload  rfout  0  mixer_load
 ctdo   det_out 0 100p
 ctdr   det_ref 0 100p
@@ -56,15 +48,17 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 
 * wake from power-down
-* Both runs read the tone with the same 1.25 ps step limit, because the
-* amplitude that a run reads depends on its step.
+* Both runs read the tone under truncation-error control alone, because
+* the amplitude that a run reads depends on how its step is set. A step
+* cap in the wake run alone would cost about four times the points, since
+* ngspice restarts every breakpoint with a short backward-Euler step.
 tran 0.2n 112n
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
 alterparam awake=1
 reset
-tran 10p 4n 0 1.25p
+tran 10p 4n
 wrdata final.txt v(rfout)
 .endc
 
