@@ -78,4 +78,12 @@ xccas  vcas2    vss      cap_cmim  w=36.5u  l=36.5u
 * Qcas and the follower keep their headroom at every corner
 xrl    vdd      outc     vss    rppd  w=14.4u  l=4u
 
+* clamp
+* Holds vdd - outc to about one Vbe when the cells rectify a strong input.
+* Their mean current then rises far above 4.8 mA, and without the clamp
+* outc collapses to Qcas saturation and cuts off the follower. Nx 4 keeps
+* the clamp below 1.2 V at fast_cold while its 0.3 V forward bias costs
+* about 0.4 dB of gain at 28 GHz.
+xqclamp vdd     vdd      outc   vss  npn13G2  Nx=4
+
 .ends gm_stage

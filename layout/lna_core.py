@@ -900,6 +900,7 @@ def gm_stage(n):
         'xsh':   ('nmosHV', 4.0, 0.45, 1),      # xsh1-2
         'pair':  2,                             # xq?a and xq?b, one Nx=10 device a row
         'xqcas': 1,
+        'xqclamp': 4,                           # Nx=1 units, merged by LVS
     }
     switches = Row(hv=True)
     switches.add(tap('ptap1'), {'t': n('vss')})
@@ -933,6 +934,8 @@ def gm_stage(n):
                          'vcas2': ('top',), 'outc': ('top',)}, one_side=('cc',)),
               {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
     stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
+    for unit in range(sizes['xqclamp']):
+        stack.add(npn(), {'c': n('vdd'), 'b': n('vdd'), 'e': n('outc')}, gap=2.0 if unit == 0 else 1.0)
 
     parts = {'switches': switches, 'stack': stack, 'refs_main': refs[0], 'refs_low': refs[1],
              'refs_high': refs[2]}
@@ -951,8 +954,10 @@ def gm_stage(n):
 def output_buffer(n):
     # instance  (kind, w, l, ng)
     xmref = ('nmosHV', 3.75, 0.45, 1)
-    xmsink = ('nmosHV', 150, 0.45, 20)
+    xmsink = ('nmosHV', 165, 0.45, 22)
     xrb = ('rppd', 6, 0.7)
+    xrc = ('rppd', 24, 4.95)
+    xcbp = 36.5
     xcout = 18.3
 
     sink = Row(hv=True)
@@ -963,10 +968,13 @@ def output_buffer(n):
     follower = Row()
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
     follower.add(npn_stack([(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
-                 {'c': n('vdd'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
+                 {'c': n('efc'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
+    follower.add(resistor(*xrc), {'a': n('vdd'), 'b': n('efc')}, gap=1.0)
+    bypass = Row()
+    bypass.add(capacitor(xcbp, 3), {'t': n('efc'), 'b': n('vss')})
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
-    return {'sink': sink, 'follower': follower, 'xcout': coupling}
+    return {'sink': sink, 'follower': follower, 'xcbp': bypass, 'xcout': coupling}
 
 
 # --------------------------------------------------------------------------
@@ -1128,7 +1136,7 @@ def bias(n):
 
 # track widths, um; RF nets wide, supplies wider still on their trunks
 RF_NETS = ['rfin', 'gin', 'gbase', 'emit', 'p1', 'p2', 'p3', 'xin_q1c', 'xgm_gmb', 'xgm_cc',
-           'outc', 'xbuf_efb', 'xbuf_efe', 'rfout']
+           'outc', 'xbuf_efb', 'xbuf_efc', 'xbuf_efe', 'rfout']
 WIDTHS = dict({net: 1.0 for net in RF_NETS},
               vdd=1.0, vss=1.0, vddd=0.6)
 BLOCKS = {'level_shifter': level_shifter, 'output_buffer': output_buffer,
@@ -1215,7 +1223,8 @@ def core():
         [bi['core'], ins['xccas']],
         [ins['bias'], gm['refs_low'], gm['xcdl'], gm['xc2'], gm['xc3'], gm['xcdh'], gm['refs_high']],
         [ins['stack'], gm['stack'], gm['xccas']],
-        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['sink'], buf['xcout']],
+        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['xcbp'], buf['sink'],
+         buf['xcout']],
     ]
     for parts in plan:
         row = Row()
