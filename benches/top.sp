@@ -64,14 +64,14 @@ bsrc      src     0  v = 5.02m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 rsrc      src     rfin  50
 
 * step limit in the gain window
-* Every corner of this pulse is a breakpoint, so from 131 to 135 ns no step
+* Every corner of this pulse is a breakpoint, so from 132.5 to 135 ns no step
 * is longer than gain_step. ngspice restarts each breakpoint with a
 * backward-Euler step a tenth as long, which gives about four points a
 * gain_step and damps the tanks slightly. Halving 1.25 ps moved the gain by
 * 0.06 dB at typ and 0.05 dB at slow_hot. A pulse width of zero would be
 * read as the whole run and leave a single breakpoint.
-vtick     tick    0  pulse(0 1 131n {gain_step} {gain_step} {gain_step} {3*gain_step}
-+                          {4n/(3*gain_step)})
+vtick     tick    0  pulse(0 1 132.5n {gain_step} {gain_step} {gain_step} {3*gain_step}
++                          {2.5n/(3*gain_step)})
 rtick     tick    0  1k
 
 * The threshold is set at 144 ns from the tester's wideband reading, 71 ns
