@@ -48,17 +48,20 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 
 * wake from power-down
-* Both runs read the tone under truncation-error control alone, because
-* the amplitude that a run reads depends on how its step is set. A step
-* cap in the wake run alone would cost about four times the points, since
-* ngspice restarts every breakpoint with a short backward-Euler step.
+* The wake run reads the tone under truncation-error control alone, about
+* 16 points a cycle. The awake run starts with the tone on and would take
+* only 7 points a cycle that way, so it is capped at 1.25 ps. The two are
+* not stepped alike, and the settle error moved from 0.38 to 0.60 dB at
+* slow_hot when the awake cap was 3.5 ps; a cap on the wake run's tone
+* window costs about four times its points, because ngspice restarts every
+* breakpoint with a short backward-Euler step.
 tran 0.2n 112n
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
 alterparam awake=1
 reset
-tran 10p 4n
+tran 10p 4n 0 1.25p
 wrdata final.txt v(rfout)
 .endc
 

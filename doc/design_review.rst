@@ -89,7 +89,7 @@ Before design work the plan was checked against the specification by reading alo
      - A start together with en_in skips the wake wait, so pass[0] can latch before the amplifier settles.
      - serious
      - The sequencer always waits WAKE cycles after start, whatever en_in is.
-     - top bench, where en_in rises 160 ns before start; the case of start with en_in is listed for the logic bench, which is not built yet
+     - top bench, where en_in rises 160 ns before start; logic bench, case of start and en_in rising together
 
 2. Findings on the first whole circuit
 ======================================
@@ -133,17 +133,17 @@ The first whole circuit on transistors was checked against the specification by 
    * - D6
      - A follower's Vce follows its output, and a gm cell biased from a stiff base rectifies under a strong tone, so outc falls.
      - serious
-     - None yet. The p1db bench prints the largest Vce over its sweep, and the first attempt (10 kohm base feeds) did not lower it, because Cc and the secondaries' decoupling hold the bases over the 1 ns steps.
-     - p1db bench, p1db_vce row of the project's own, open
+     - The follower's collector is fed through a bypassed 55 ohm rppd, so its Vce is no longer the whole of vdd less its emitter, and an Nx 4 HBT diode from vdd to outc holds vdd - outc to about one Vbe when the gm cells rectify; the follower's sink is 10 % larger. The first attempt (10 kohm base feeds) did not lower it, because Cc and the secondaries' decoupling hold the bases over the 1 ns steps.
+     - p1db bench, p1db_vce row of the project's own at every corner
    * - D7
      - A transient amplitude moved from 74.4 to 87.9 mV with the step cap, and the wake bench read its two runs at different caps.
      - serious
-     - Both wake runs read the tone at the same step limit; the per-cycle amplitude is a least-squares fit; the verification notes give each transient figure's move when the step is halved.
+     - Both wake runs read the tone under the same step control; the per-cycle amplitude is a least-squares fit; the top bench reads its gain by that fit under a 1.25 ps limit; the verification notes give each transient figure's move when the step is halved. The top bench's 30 GHz readings moved by up to 0.76 dB under a 1.25 ps limit, which the self-test's margins absorb.
      - wake, p1db, det and top benches
    * - D8
      - CI took about 250 CPU-minutes, which would pass the 120-minute limit on a 2-core machine.
      - serious
-     - The det bench drives the detector from the gm stage and output buffer alone, the top bench keeps the tone on only before each strobe, the wake bench limits its step only in the RF window.
+     - The det bench drives the detector from the gm stage and output buffer alone, and the detector's filter is 0.6 pF, so the top bench keeps its tone on for 9 ns before each strobe and the det bench's steps are 4.5 ns.
      - CPU times in the verification notes
    * - D9
      - ``make sim`` stopped at the first missed row and hid the verdicts; a stray configuration pointed outside the project.
