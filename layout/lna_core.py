@@ -265,19 +265,21 @@ def npn():
     return macro
 
 
-def npn_stack(groups, pins, one_side=()):
-    """Rows of npn13G2 Nx=10, one device a row. Each group of rows has its own
+def npn_stack(groups, pins, one_side=(), nx=10):
+    """Rows of npn13G2 Nx=nx, one device a row. Each group of rows has its own
     collector, base and emitter labels, groups given bottom first. Every label has
     Metal3 straps: emitters at both sides (at the right alone for those in
     one_side), bases at the left, collectors at the right. Pins leave at the top
     or bottom edge, from the right-hand strap alone if asked."""
     key = 'qs_' + re.sub(r'[^A-Za-z0-9]+', '_', repr((groups, sorted(pins.items()), sorted(one_side))))
+    if nx != 10:
+        key += f'_nx{nx}'
     if key in CELLS:
         return CELLS[key]
-    device = pcell('npn13G2', Nx=10)
+    device = pcell('npn13G2', Nx=nx)
     macro = Macro(unique(key))
     cell = macro.cell
-    xs = [0.0, 16.65]      # outer emitter fingers
+    xs = [0.0, 1.85 * (nx - 1)]      # outer emitter fingers
     rows = [(c, b, e) for count, c, b, e in groups for _ in range(count)]
     left, right = [], []
     for c, b, e in rows:
@@ -900,7 +902,7 @@ def gm_stage(n):
         'xsh':   ('nmosHV', 4.0, 0.45, 1),      # xsh1-2
         'pair':  2,                             # xq?a and xq?b, one Nx=10 device a row
         'xqcas': 1,
-        'xqclamp': 4,                           # Nx=1 units, merged by LVS
+        'xqclamp': 4,                           # Nx
     }
     switches = Row(hv=True)
     switches.add(tap('ptap1'), {'t': n('vss')})
@@ -933,9 +935,11 @@ def gm_stage(n):
                         {'p3': ('bottom',), 'p2': ('bottom',), 'gmb': ('bottom',), 'vss': ('bottom',),
                          'vcas2': ('top',), 'outc': ('top',)}, one_side=('cc',)),
               {name: n(name) for name in ('p3', 'p2', 'gmb', 'vss', 'vcas2', 'outc')})
-    stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=2.0)
-    for unit in range(sizes['xqclamp']):
-        stack.add(npn(), {'c': n('vdd'), 'b': n('vdd'), 'e': n('outc')}, gap=2.0 if unit == 0 else 1.0)
+    # the clamp between Qcas and RL keeps the outc track short
+    stack.add(npn_stack([(1, 'c', 'b', 'e')], {'c': ('bottom',), 'b': ('bottom',), 'e': ('top', 'right')},
+                        nx=sizes['xqclamp']),
+              {'c': n('vdd'), 'b': n('vdd'), 'e': n('outc')}, gap=1.0)
+    stack.add(resistor(*sizes['xrl']), {'a': n('vdd'), 'b': n('outc')}, gap=1.0)
 
     parts = {'switches': switches, 'stack': stack, 'refs_main': refs[0], 'refs_low': refs[1],
              'refs_high': refs[2]}
@@ -969,12 +973,13 @@ def output_buffer(n):
     follower.add(resistor(*xrb), {'a': n('outc'), 'b': n('efb')})
     follower.add(npn_stack([(1, 'c', 'b', 'e')], {'c': ('top',), 'b': ('top',), 'e': ('top', 'right')}),
                  {'c': n('efc'), 'b': n('efb'), 'e': n('efe')}, gap=1.0)
-    follower.add(resistor(*xrc), {'a': n('vdd'), 'b': n('efc')}, gap=1.0)
-    bypass = Row()
-    bypass.add(capacitor(xcbp, 3), {'t': n('efc'), 'b': n('vss')})
+    # collector feed, a row below, so that it does not lengthen the efe track
+    feed = Row()
+    feed.add(resistor(*xrc), {'a': n('vdd'), 'b': n('efc')})
+    feed.add(capacitor(xcbp, 3), {'t': n('efc'), 'b': n('vss')}, gap=2.0)
     coupling = Row()
     coupling.add(capacitor(xcout), {'t': n('efe'), 'b': n('rfout')})
-    return {'sink': sink, 'follower': follower, 'xcbp': bypass, 'xcout': coupling}
+    return {'sink': sink, 'follower': follower, 'feed': feed, 'xcout': coupling}
 
 
 # --------------------------------------------------------------------------
@@ -1222,9 +1227,8 @@ def core():
         [bi['mirror_c'], ls['nmos']],
         [bi['core'], ins['xccas']],
         [ins['bias'], gm['refs_low'], gm['xcdl'], gm['xc2'], gm['xc3'], gm['xcdh'], gm['refs_high']],
-        [ins['stack'], gm['stack'], gm['xccas']],
-        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['xcbp'], buf['sink'],
-         buf['xcout']],
+        [ins['stack'], gm['stack'], gm['xccas'], buf['feed']],
+        [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['sink'], buf['xcout']],
     ]
     for parts in plan:
         row = Row()
