@@ -106,7 +106,9 @@ For the self-test the tester applies a 30 GHz tone and sets vthr = det_ref - k (
 5. Sizing
 =========
 
-Devices are sized from the fT and NFmin table of one npn13G2 against collector current density in ``sizing/`` (``make sizing``, typical model, Vce 1.0 V, 27 C). NFmin at 28 GHz is lowest, about 1.2 dB, near 3 to 4 mA/um2, where fT is about 170 GHz. Q1 is three Nx 10 devices at 7.2 mA (3.8 mA/um2), whose noise resistance of about 8 ohm makes the 50 ohm source cost under 0.1 dB against NFmin. Each gm cell is two Nx 10 devices at 4.8 mA into 75 ohm, and Qcas and the follower are one Nx 10 device each, at 4.8 mA and 8 mA. The follower's sink is an sg13_hv NMOS mirror at 8 mA, and Cout is 0.5 pF.
+Devices are sized from the fT and NFmin table of one npn13G2 against collector current density in ``sizing/`` (``make sizing``, typical model, Vce 1.0 V, 27 C). NFmin at 28 GHz is lowest, about 1.2 dB, near 3 to 4 mA/um2, where fT is about 170 GHz. Q1 is three Nx 10 devices at 7.2 mA (3.8 mA/um2), whose noise resistance of about 8 ohm makes the 50 ohm source cost under 0.1 dB against NFmin. Each gm cell is two Nx 10 devices at 4.8 mA into 75 ohm, and Qcas and the follower are one Nx 10 device each, at 4.8 mA and 8.8 mA. The follower's sink is an sg13_hv NMOS mirror at 8.8 mA, and Cout is 0.5 pF.
+
+Under a strong input the gm cells rectify, their mean current rises far above 4.8 mA and outc falls, and the follower's emitter follows it down. Two parts keep every HBT under 1.6 V over the whole p1db sweep. An Nx 4 HBT diode from vdd to outc holds vdd - outc to about one Vbe, and the follower's collector is fed through a 55 ohm rppd bypassed by a 2 pF MIM capacitor, so its collector sits 0.3 to 0.5 V below vdd at any drive, because the sink fixes its mean current.
 
 .. figure:: ../sizing/npn13g2_ft_nfmin.png
 
@@ -130,12 +132,12 @@ Port 1 carries about 300 fF of device and wiring capacitance on the drawn core, 
 
 .. figure:: lna_core_layout.png
 
-   Figure 2. The drawn core lna_core, 239 by 338 um, from ``make layout-png``. The PTAT array and the bias mirrors are in common centroid with dummies; the coil ports leave on TopMetal2 at the edges.
+   Figure 2. The drawn core lna_core, from ``make layout-png``. The PTAT array and the bias mirrors are in common centroid with dummies; the coil ports leave on TopMetal2 at the edges.
 
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 8119664, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit a1ec315, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
@@ -150,136 +152,136 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 81196
      - Status
    * - Gain into the mixer load, 24 to 30 GHz
      - at least 10
-     - 21.165
+     - 19.578
      - dB
      - slow_hot
-     - 21.165
-     - 27.02
+     - 19.578
+     - 26.003
      - met on the schematic
    * - Noise figure from .noise, 24 to 30 GHz
      - at most 5
-     - 3.6686
+     - 3.5062
      - dB
      - slow_hot
-     - 1.7446
-     - 3.6686
+     - 1.4642
+     - 3.5062
      - met on the schematic
    * - S11, 24 to 30 GHz
      - at most -7
-     - -10.431
+     - -10.518
      - dB
      - fast_cold
-     - -11.243
-     - -10.431
+     - -11.323
+     - -10.518
      - met on the schematic
    * - Gain at 30 GHz, wideband mode less low-band mode
      - at least 10
-     - 11.584
+     - 11.458
      - dB
      - slow_hot
-     - 11.584
-     - 20.658
+     - 11.458
+     - 19.994
      - met on the schematic
    * - Least mu from 1 to 60 GHz, wideband mode
      - at least 1
-     - 1.0079
-     -  
+     - 1.0078
+     - 
      - fast_cold
-     - 1.0079
-     - 1.014
+     - 1.0078
+     - 1.0141
      - met on the schematic
    * - Least mu from 1 to 60 GHz, low-band mode
      - at least 1
      - 1.0079
-     -  
+     - 
      - fast_cold
      - 1.0079
-     - 1.014
+     - 1.0141
      - met on the schematic
    * - Least mu from 1 to 60 GHz, high-band mode
      - at least 1
      - 1.0079
-     -  
+     - 
      - fast_cold
      - 1.0079
-     - 1.014
+     - 1.0141
      - met on the schematic
    * - Output amplitude against its final value, from 100 ns after enable
      - at most 1
-     - 0.351
+     - 0.3516
      - dB
      - slow_hot
-     - 0.0417
-     - 0.351
+     - 0.0166
+     - 0.3516
      - met on the schematic
    * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
      - at most 1.6
-     - 1.4981
+     - 1.5154
      - V
      - slow_cold
-     - 1.3152
-     - 1.4981
+     - 1.3051
+     - 1.5154
      - met on the schematic
    * - Supply power in operation
      - at most 60
-     - 40.638
+     - 42.007
      - mW
      - typ
-     - 40.638
-     - 40.638
+     - 42.007
+     - 42.007
      - met on the schematic
    * - Bias reference current 100 ns after enable from power-down, over its final value
      - at least 0.9, at most 1.1
-     - 0.99635
-     -  
-     - fast_cold
-     - 0.99635
-     - 1.0013
+     - 1.0006
+     - 
+     - typ
+     - 0.99998
+     - 1.0006
      - met on the schematic
    * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
      - at most 2
-     - 0.2629
+     - 0.2505
      - dB
-     - slow_cold
-     - 0.0188
-     - 0.2629
+     - slow_hot
+     - 0.006
+     - 0.2505
      - met
    * - Output 1 dB compression point at 28 GHz
      - at least -5
-     - -8.6253
+     - -8.3125
      - dBm
      - slow_cold
-     - -8.6253
-     - -5.4245
+     - -8.3125
+     - -5.2998
      - missed on the schematic (stretch)
    * - Supply current in power-down at 85 C
      - at most 10
-     - 4.4075
+     - 4.4134
      - uA
      - fast_cold temp=85
-     - 2.3416
-     - 4.4075
+     - 2.3423
+     - 4.4134
      - met on the schematic (stretch)
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 28.766
+     - 27.155
      - dB
      - typ
-     - 28.766
-     - 28.766
+     - 27.155
+     - 27.155
      - met on the schematic
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 23.451
+     - 22.159
      - dB
      - slow_hot
-     - 23.451
-     - 32.069
+     - 22.159
+     - 30.229
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
      - 5
-     -  
+     - 
      - typ
      - 5
      - 5
@@ -287,123 +289,208 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 81196
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
      - 5
-     -  
+     - 
      - typ
      - 5
      - 5
      - met on the schematic
    * - Gain into the mixer load, 24 to 30 GHz, mismatch samples
      - at least 10
-     - 23.426
+     - 21.684
      - dB
-     - typ sample 3
-     - 23.426
-     - 25.636
+     - typ sample 1
+     - 21.684
+     - 26.413
      - met on the schematic
    * - Detector reading error at both ends of temperature after the 27 C offset, mismatch samples
      - at most 2
-     - 0.3985
+     - 0.444
      - dB
-     - typ temp=-40 sample 4
-     - 0.0458
-     - 0.3985
+     - typ temp=-40 sample 6
+     - 0.0878
+     - 0.444
      - met
    * - Behavioural model against transistors, gain at 28 GHz, worst of the three modes
      - at most 1
-     -  
+     - 0.0638
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - slow_hot
+     - 0.0312
+     - 0.0638
+     - met on the schematic
    * - Errors of the self-checking sequencer bench
      - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - 0
+     - 
+     - typ
+     - 0
+     - 0
+     - met
    * - Sequencer outputs unknown after reset, in Icarus
      - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - 0
+     - 
+     - typ
+     - 0
+     - 0
+     - met
    * - Worst setup or hold slack of the routed sequencer, slow corner
      - at least 0
-     -  
+     - 0.2933
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - typ
+     - 0.2933
+     - 0.2933
+     - met
    * - Worst setup or hold slack of the routed sequencer, fast corner
      - at least 0
-     -  
+     - 0.1239
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - typ
+     - 0.1239
+     - 0.1239
+     - met
    * - Routing and antenna violations of the routed sequencer
      - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - 0
+     - 
+     - typ
+     - 0
+     - 0
+     - met
    * - Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz
      - at most 1.6
-     - 2.1081
+     - 1.5016
      - V
      - fast_cold
-     - 1.662
-     - 2.1081
-     - missed on the schematic
+     - 1.1643
+     - 1.5016
+     - met on the schematic
    * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
      - at most 3
-     - 18.578
+     - 18.293
      - dB
      - typ
-     - 17.688
-     - 18.578
+     - 17.495
+     - 18.293
      - missed on the schematic
    * - Gain at 24 GHz, wideband mode less high-band mode
      - at least 10
-     - 4.5094
+     - 4.4385
      - dB
      - slow_hot
-     - 4.5094
-     - 5.3289
+     - 4.4385
+     - 5.2937
      - missed on the schematic
+   * - Gain at 30 GHz, wideband mode less low-band mode, behavioural model
+     - at least 10
+     - 11.381
+     - dB
+     - slow_hot
+     - 11.381
+     - 19.948
+     - met on the schematic
    * - Comparator input offset from the detector's source impedance, worst of both search directions
      - at most 5
-     - 0.78125
+     - 1.4062
      - mV
      - fast_cold
-     - 0.46875
      - 0.78125
+     - 1.4062
      - met on the schematic
    * - Comparator input offset from the detector's source impedance, mismatch samples
      - at most 5
-     - 3.5938
+     - 4.2188
      - mV
      - typ sample 2
      - 0.15625
-     - 3.5938
+     - 4.2188
      - met on the schematic
+
+Table 5 gives every row at every corner from the same run, with the source of each figure. Extracted core means lna_core from its extracted layout with the coils, detector and comparator on their schematics. The worst sample is given where a row has mismatch samples.
+
+.. include:: corner_table.rst
 
 The crossed corners of the verification notes, section 4, meet every row that they run.
 
-7. Open items and parts not yet built
-=====================================
+7. Behavioural model
+====================
 
-The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary sits far below the band, because the best load that the coil search found with the low band held within 6 dB of wideband kept only 10.9 dB of least wideband gain at slow_hot, against 20.9 dB, in the search's linear-network model of the extracted core. The self-test does not depend on either, because it reads at 30 GHz.
+The model in ``model/`` is a cascade of block networks on numpy and scikit-rf, with its parameters taken from block simulations at each corner by the model bench. The input stage is a Norton source with its input match, read from the extracted core as a multi-port S-parameter run in each mode with the coils removed. The load is the three-winding transformer of ``circuits/coils.sp``, wired as the top level instantiates it, loaded by the ports' admittances. Its Z11 in closed form has three poles and two zeros (the three-winding transformer paper, Section II). The gm paths, the shared cascode, RL and the follower into the mixer load follow, and the noise figure comes from the input stage's noise parameters and the following stages by Friis. The detector is the fixed reading law with the tester's ratio offset, with its tap and compression set from the detector schematic at two tone levels.
 
-Under a strong tone the gm cells rectify and outc falls, so the emitter follower's collector-emitter voltage reaches 1.66 to 2.11 V over the p1db sweep, above the 1.6 V limit (row p1db_vce of the project's own). The stretch compression point is -5.4 to -8.6 dBm against -5 dBm.
+The model bench also simulates the whole amplifier at 28 GHz in the three modes and prints the worst gain difference (row model_gain, Table 5). The records that are too long for CI are made by ``make model-records`` from the same block simulations and are committed in ``model/records/``: gain and noise figure from 20 to 35 GHz in the three modes at every corner, the poles and zeros of Z11, the detector error from -30 to -5 dBm, and the self-test margin of each pass bit. Figure 3 shows the first two.
 
-The behavioural model, the sequencer's self-checking bench, reset test and OpenROAD flow, and two of the four planted faults (the low-band cell wired to port 3, the pass bit stored in the wrong place) are not built yet. Each stands in ``signoff/pending``, and every row of the specification that depends on them is open.
+.. figure:: ../model/records/gain_nf.png
+
+   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from ``make model-records``.
+
+8. Sequencer
+============
+
+The sequencer (``rtl/sequencer.sv``) runs on the 100 MHz vddd clock. Table 6 lists its ports.
+
+.. list-table:: Table 6. Sequencer ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 100 MHz clock
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released through a two-stage synchroniser
+   * - start
+     - in
+     - a rising edge starts a self-test; an edge while busy is ignored
+   * - en_in, mode_in[1:0]
+     - in
+     - enable and band mode of normal operation, passed through when idle
+   * - cmp
+     - in
+     - comparator output
+   * - en, mode[1:0]
+     - out
+     - enable and band mode to the amplifier
+   * - cmp_clk
+     - out
+     - comparator strobe, one cycle high
+   * - pass[2:0]
+     - out
+     - wideband, low-band and high-band pass bits, held until the next start or reset
+   * - done, busy
+     - out
+     - test finished, test running
+
+Its self-checking testbench runs eleven cases around an independent reference model and a behavioural comparator in Icarus, and its reset test drives every input unknown and then 200 random states; both make the logic bench (rows logic_bench and logic_reset). The flow bench takes the sequencer through the kit's stock OpenROAD flow for ihp-sg13g2 with one script (``flow/sequencer_flow.py``) and times the routed design at the slow and fast Liberty corners with a 5 % derate, with 2 ns input and output delays, a sg13g2_buf_1 driver and a 10 fF load on every port (rows flow_slack_slow, flow_slack_fast and flow_violations).
+
+9. Figures
+==========
+
+Figures 4 to 7 are drawn by ``make figures`` from the run folders of the run of section 6.
+
+.. figure:: s21_modes.png
+
+   Figure 4. S21 into the mixer load in the three modes at the four corners, extracted core (sp bench).
+
+.. figure:: nf_s11.png
+
+   Figure 5. Noise figure and S11 in wideband mode at the four corners, extracted core (noise and sp benches).
+
+.. figure:: wake.png
+
+   Figure 6. Output amplitude against its final value after enable, -40 dBm at 28 GHz, extracted core (wake bench).
+
+.. figure:: detector_error.png
+
+   Figure 7. Detector reading error against output power at 28 GHz, schematic blocks (det bench).
+
+10. Open items
+==============
+
+The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). Three recorded attempts on a linear-network model of the extracted core found no load that meets them with the locked rows held (design review, D1): a secondary read by an HBT gm cell is loaded to a Q of about 4 at most, while the targets need 7 to 10. The self-test does not depend on either, because it reads at 30 GHz. Both rows stand in ``signoff/pending`` as out of reach, with their best figures.
+
+The stretch compression point is -5.3 to -8.3 dBm against -5 dBm (p1db bench, extracted core). It gates nothing and stands in ``signoff/pending`` under a key of the project's own, because signoff fails a pending row of its own keys under which nothing fails.
+
+The top bench's 30 GHz readings and the wake bench's settle error are not shown to be independent of the time step within 0.1 dB (verification notes, section 3), and the whole of CI costs more than the 150 CPU-minutes aimed at (verification notes, section 6). The amplifier benches were not run again at the crossed corners after the follower's collector feed and the clamp on outc were added.

@@ -114,3 +114,18 @@ The model's first block runs excited the extracted core once a port, and every o
 =========================
 
 The platform's routing tracks miss the standard cells' 0.48 by 0.42 um pin grid, so the first flow took 6 CPU-minutes for 114 instances, most of it in routing. Tracks on that grid and a global-routing layer adjustment of 0.3 cut the flow's steps to 128 s. The placer then put the clock pin on Metal3 at the right die edge, 0.4 um from the power ring's via stack, and detailed routing carried one spacing violation for twenty iterations; the pins are now kept off the left and right edges, and routing is clean after four iterations.
+
+22. Follower stress in deep compression
+=======================================
+
+Over the p1db sweep the emitter follower's Vce reached 2.11 V at fast_cold on the extracted core. Under hard drive the follower acts as a peak detector: its emitter falls by the whole output swing while its base returns to about vdd. At the top of the sweep the gm cells' rectified current also exceeded what RL can carry, outc fell to about 0.6 V, the follower turned off and the sink pulled its emitter to 0 V. 10 kohm base feeds for the gm cells did not help, because Cc and the secondaries' decoupling hold the bases over 1 ns steps, and a 75 ohm collector feed alone still let the output collapse in a sweep extended to -14 dBm. The follower's collector is now fed through 55 ohm with a 2 pF bypass, an Nx 4 HBT diode from vdd to outc holds vdd - outc to about 1.2 V, and the sink is 10 % larger to hold the compression point at typ. Emitter degeneration of the gm cells held Vce too but cost 3 dB of compression point at fast_cold.
+
+23. Wiring of the new output devices
+====================================
+
+The clamp was first drawn as four Nx 1 units after RL and the collector feed between the follower and its sink. That added 24 fF of wiring on outc and 9 fF on efe, and the least gain at slow_hot fell to 18.55 dB on the extracted core. The clamp is now one Nx 4 device between Qcas and RL, the feed sits in the stack row, and the least gain at slow_hot is 19.6 dB.
+
+24. A step limit that set no limit
+==================================
+
+The wake bench limited its step in the tone window with a pulse source of zero width, whose corners were meant to be breakpoints every 1.25 ps. ngspice 45 reads a width of zero as the whole run, so the pulse gave one breakpoint, and the wake run read the tone under truncation-error control while the awake run was capped at 1.25 ps. The top bench now limits its gain window with a pulse of equal rise, width and fall. The same form in the wake bench would cost about four times its points, because ngspice restarts every breakpoint with a short backward-Euler step, so the wake bench keeps the two kinds of step and the settle error is given with that caveat in the verification notes.

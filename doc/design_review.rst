@@ -108,8 +108,8 @@ The first whole circuit on transistors was checked against the specification by 
    * - D1
      - The wideband response was centred below the band: 22.2 dB at 20 GHz and 13.3 dB at 30 GHz at slow_hot, NF 4.15 dB at 30 GHz (sp and noise benches, schematic).
      - serious
-     - Stage currents raised (Q1 7.2 mA, gm cells 4.8 mA with RL 75 ohm) and Cout 0.5 pF. The coils were searched again at all four corners on the extracted core; the primary is now tuned by 100 pH with port 1's own capacitance, and the high secondary near 30 GHz (design failure 12). The low-band mode stays weak below 26 GHz.
-     - sp and noise benches at every corner, extracted core; lb_mode and hb_mode rows of the project's own
+     - Stage currents raised (Q1 7.2 mA, gm cells 4.8 mA with RL 75 ohm) and Cout 0.5 pF. The coils were searched again at all four corners on the extracted core; the primary is now tuned by 100 pH with port 1's own capacitance, and the high secondary near 30 GHz (design failure 12). The low-band mode stays weak below 26 GHz and the high band too strong at 24 GHz, after three recorded attempts on a linear-network model of the extracted core with the ports' admittances from ngspice: (1) the highest least gain with low band within 6 dB left low band 5.9 to 9.0 dB under wideband with 10.5 dB of least gain at slow_hot; (2) every mode target as a bound, coils 60 to 1500 pH and k 0.15 to 0.7, left low band 4.1 dB under, high band 9.2 dB under at 24 GHz and low-band rejection 8.6 dB at fast_cold; (3) coils 40 to 2500 pH and k 0.1 to 0.85 left low band 4.7 dB under, high band 9.7 dB under, low-band rejection 8.1 dB and 5.1 dB of least gain. A secondary read by an HBT gm cell is loaded to a Q of about 4 at most, while the targets need 7 to 10.
+     - sp and noise benches at every corner, extracted core; lb_mode and hb_mode rows of the project's own, out of reach
    * - D2
      - The detector's xqsense and xqbias reached 1.70 V at fast_cold at wake (wake bench, schematic).
      - serious

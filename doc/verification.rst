@@ -11,7 +11,7 @@ trilna verification
 
 Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds, with the lumped coils of circuits/coils.sp attached at the core's labelled ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
 
-Table 1 lists the benches, with the run time of one run in the clean-clone run of section 5, which includes waiting for a shared core.
+Table 1 lists the benches, with the run time of one run in the clean-clone run of section 6, which includes waiting for a shared core.
 
 .. list-table:: Table 1. Benches
    :header-rows: 1
@@ -22,45 +22,57 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
      - Figures
      - Time per run
    * - sp
-     - .sp 1 to 60 GHz in the three modes, mixer's 40 fF beside port 2
+     - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 12 to 19 s
+     - 13 to 22 s
    * - noise
-     - .noise 24 to 30 GHz, 50 ohm source at 290 K, noiseless mixer load
+     - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 4 to 7 s
+     - 4 to 6 s
    * - wake
-     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns with the step limited to 1.25 ps from there on; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
+     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns under truncation-error control; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
      - settle_error_db, vce_max_v
-     - 5.2 to 7.4 min
+     - 270 to 401 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 20 to 25 s
+     - 21 to 26 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 57 s
+     - 60 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 66 to 73 s
+     - 74 to 87 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 4.1 to 6.8 min
+     - 271 to 490 s
    * - det
-     - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 7 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 2 ns windows
+     - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 54 to 82 s
+     - 37 to 64 s
    * - cmp
-     - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; the flip is searched from below and from above by halving a 80 mV bracket eight times
+     - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 78 to 91 s
+     - 77 to 90 s
    * - top
-     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain, the tester's threshold, self-test at 30 GHz, -42 dBm tone only where a figure is read
+     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit under a 1.25 ps step limit, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 26 to 31 min
+     - 1303 to 1579 s
+   * - model
+     - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
+     - gain_error_db, model_lb_rejection_db, the model's gains and margins
+     - 39 to 53 s
+   * - logic
+     - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
+     - bench_errors, reset_unknown
+     - 0 s
+   * - flow
+     - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
+     - slack_slow_ns, slack_fast_ns, violations
+     - 168 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -80,10 +92,13 @@ The figures that the project computes itself are product code with pytest tests 
      - a hand-worked two-port, input side against output side, both orders of the worst point
    * - noise figure
      - measurement/measure.py
-     - source alone is 0 dB, twice the noise power is 3.01 dB, a factor of 2 in density is 6.02 dB
+     - amplifier noise equal to the source's is 3.01 dB, twice that density 6.99 dB, the same density against 100 ohm 1.76 dB
    * - carrier amplitude and settle error
      - measurement/measure.py
      - a least-squares fit of each cycle read at 14 points a cycle off the peaks, a 6.02 dB step, a late droop and an overshoot after the check time
+   * - top bench gain
+     - benches/top_post.py
+     - 20.00 and 26.02 dB from uneven steps with an offset and a harmonic, only the window read
    * - compression point
      - measurement/measure.py
      - a gain that falls 0.5 dB per dB from a known knee
@@ -93,13 +108,22 @@ The figures that the project computes itself are product code with pytest tests 
    * - detector error
      - measurement/detector_error.py
      - ratio offset, reading, reading law and worst error, swapped pins and signs, the settled value of three windows
+   * - behavioural model
+     - model/
+     - a single tank's Z11 at resonance, the poles of two coupled tanks against the closed form, Friis for two stages, the reading law on a known square law, the closed form against the matrix form, the coils following the instance's wiring
+   * - logic bench figures
+     - benches/logic.py
+     - known counts, a missing count or end line, garbled and repeated lines, no checks
+   * - flow figures
+     - flow/sequencer_flow.py
+     - setup and hold unequal in both orders, infinite or missing slack, empty, two-entry and garbled DRC reports, antenna counts
 
 Every measurement raises on missing, empty, non-finite, garbled or mismatched input. An amplitude read from fewer than 10 points a carrier cycle also raises.
 
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read twice, the second time with the step limit halved. Table 3 gives how far it moved. The wake and final runs of the wake bench take the same limit, because the amplitude that a run reads depends on its step.
+Each transient figure was read again with its step limit halved. Table 3 gives how far it moved.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
@@ -108,18 +132,22 @@ Each transient figure was read twice, the second time with the step limit halved
      - Run
      - Limits
      - Move
+   * - top.gain_db
+     - typ, extracted core
+     - 2.5, 1.25 and 0.625 ps in the gain window
+     - 0.079 dB, then 0.057 dB (28.763, 28.842, 28.898 dB)
+   * - top.gain_db
+     - slow_hot, extracted core
+     - as above
+     - 0.103 dB, then 0.048 dB (23.750, 23.853, 23.900 dB)
+   * - top readings at the strobes
+     - typ, extracted core
+     - truncation-error control against 1.25 ps in every window
+     - wideband +19 %, high band +11 %, low band +1.7 %, code 5 in both
    * - wake.settle_error_db
-     - slow_cold, extracted core
-     - 1.25 ps and 0.625 ps in the RF window and the awake run
-     - 0.053 dB (0.201 to 0.253 dB)
-   * - wake.final_amplitude_mv
-     - slow_cold, extracted core
-     - as above
-     - 0.05 dB
-   * - wake.vce_max_v
-     - slow_cold, extracted core
-     - as above
-     - under 1 mV
+     - slow_hot, extracted core
+     - awake run at 1.25 ps and at 3.5 ps, wake run under truncation-error control
+     - 0.38 dB against 0.60 dB
    * - p1db.op1db_dbm
      - slow_cold, schematic core
      - 10 ps, 5 ps and 2.5 ps cap
@@ -128,19 +156,17 @@ Each transient figure was read twice, the second time with the step limit halved
      - slow_hot, schematic blocks
      - 3.2 ps and 1.6 ps cap
      - 0.022 dB
-   * - top.gain_db and the readings
+   * - top figures between the windows
      - typ, schematic core
      - 200 ps and 100 ps cap between the tone windows
      - 0.003 dB (gain), 0.001 to 0.01 dB (readings)
 
-Inside its tone windows the top bench's step is set by truncation-error control, which XSPICE holds at trtol 1; loosening it (xtrtol 2) moved the gain by 0.54 dB at slow_hot, so the top figures are not shown to converge within 0.1 dB inside the windows. The self-test code does not depend on that, because each reading is two to three times its threshold or under a third of it.
-
-The first wake bench took a 10 ps cap in its wake run and 1.5 ps in its awake run, and its settle error read 0.30 dB at slow_cold against 0.035 dB with both at 2.5 ps (design failure 13).
+The top bench's gain is converged within 0.1 dB at its 1.25 ps limit. Its 30 GHz readings and the wake bench's settle error are not. The readings moved by up to 0.76 dB in power with a 1.25 ps limit in every window, which the self-test's margins absorb, because the threshold follows the wideband reading and the code stayed 5. A 1.25 ps limit in every window cost 42.5 CPU-minutes a top run at typ. The wake run reads its tone under truncation-error control, about 16 points a cycle, while the awake run, which starts with the tone on and would take 7 points a cycle, is capped at 1.25 ps; the settle error therefore holds a numerical part of up to a few tenths of a dB. A limit on the wake run's tone window by breakpoints would cost about four times its points, because ngspice restarts every breakpoint with a short backward-Euler step, and a pulse of zero width sets no breakpoints at all in ngspice 45 (design failure 24).
 
 4. Crossed corners
 ==================
 
-Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, with ``make crossed`` on corners/crossed.toml. Table 4 gives the figures, from the extracted core with the detector, comparator and coils on their schematics.
+Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, with ``make crossed`` on corners/crossed.toml. Table 4 gives the figures, from the extracted core with the detector, comparator and coils on their schematics. The detector and comparator columns are from runs with the 0.6 pF detector filter. The amplifier columns (gain, S11, low-band rejection, NF, start-up, settle error and Vce) are from the core before the follower's collector feed and the clamp on outc were added (design failure 22), and were not run again on the final core.
 
 .. list-table:: Table 4. Crossed corners
    :header-rows: 1
@@ -161,8 +187,8 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 17.26
      - 2.07
      - 1.002
-     - 0.21
-     - 0.47
+     - 0.20
+     - 1.09
      - 0.12
      - 1.45
    * - ff, 1.9 V, 85 C, typical passives
@@ -172,7 +198,7 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 3.02
      - 0.999
      - 0.14
-     - 0.47
+     - 1.09
      - 0.04
      - 1.35
    * - tt, 2.0 V, 27 C, wcs passives and HBT
@@ -181,8 +207,8 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 12.56
      - 3.08
      - 1.000
-     - 0.03
-     - 0.47
+     - 0.04
+     - 1.09
      - 0.30
      - 1.34
    * - tt, 2.0 V, 27 C, bcs passives and HBT
@@ -192,7 +218,7 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 2.16
      - 1.000
      - 0.12
-     - 0.47
+     - 1.09
      - 0.32
      - 1.38
    * - ss, 1.9 V, 85 C, bcs passives and HBT
@@ -201,8 +227,8 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 22.77
      - 2.56
      - 1.000
-     - 0.26
-     - 0.47
+     - 0.27
+     - 1.09
      - 0.31
      - 1.41
    * - ff, 2.1 V, -40 C, wcs passives and HBT
@@ -212,18 +238,49 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - 2.46
      - 0.995
      - 0.35
-     - 0.47
+     - 1.41
      - 0.22
      - 1.54
 
 Every row held at every crossed corner, so no crossed corner is added to the project's configuration. The largest Vce, 1.54 V at ff with wcs passives, is on xqmult of the bias cell's vcas2 reference (collector stack2) at wake; it is under the specification's 1.6 V but above the 1.5 V design target. The same device reaches 1.498 V at the locked slow_cold corner. The low-band rejection is least with wcs passives at typical devices (12.6 dB).
 
-5. CPU time
+5. Planted faults
+=================
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one. Table 5 lists them with the item each fails and the result of the clean-clone run of section 6.
+
+.. list-table:: Table 5. Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Fails
+     - Caught
+   * - a unit of a bias mirror left unwired in the layout
+     - mirror_unit_unwired.patch
+     - lvs of lna_core.toml
+     - yes
+   * - the start-up device's drain left unwired in the layout
+     - startup_disconnected.patch
+     - spec:startup
+     - yes
+   * - the coil file's secondaries listed in the wrong order, so the low-band cell reads port 3
+     - lb_port3.patch
+     - spec:lb_rejection (entry lb_port3) and spec:model_lb_rejection (entry lb_port3_model)
+     - yes, both entries
+   * - the low-band pass bit stored into pass[2]
+     - pass_bit_swapped.patch
+     - spec:logic_bench
+     - yes
+
+Under the port fault the model follows the coils as the top level wires them, so its own low-band gain at 28 GHz moved from 9.28 to 26.27 dB and its low-band rejection fell to 1.71 dB at typ, with the transistor circuit's 1.71 dB beside it (model bench in a scratch copy with the patch applied, before the follower's collector feed was added). Under the pass-bit fault the logic bench counted 36 errors, in the good part at 24 GHz, the strong low band and the start while busy.
+
+6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit 3607a9a took 1966 s on the 8 cores of this machine and 186 CPU-minutes (11145 s user, 58 s system, from ``/usr/bin/time`` around the whole script); a second one at 8119664 took 2047 s and 195 CPU-minutes. Table 5 gives each bench's share in the first, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 214 minutes, is therefore above the CPU time.
+The clean-clone run of ``.ci/run`` at commit a1ec315 took 1841 s on the 8 cores of this machine and 181 CPU-minutes (10770 s user, 90 s system, from ``/usr/bin/time`` around the whole script). Table 6 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 200 minutes, is therefore above the CPU time.
 
-.. list-table:: Table 5. Run time of each bench in the clean-clone run
+.. list-table:: Table 6. Run time of each bench in the clean-clone run
    :header-rows: 1
 
    * - Bench
@@ -232,50 +289,62 @@ The clean-clone run of ``.ci/run`` at commit 3607a9a took 1966 s on the 8 cores 
      - Total, min
    * - top
      - 4
-     - 1543 to 1838
-     - 115.7
+     - 1303 to 1579
+     - 97.6
    * - wake
      - 4
-     - 312 to 444
-     - 26.7
+     - 270 to 401
+     - 22.8
    * - det
      - 20
-     - 54 to 82
-     - 22.0
+     - 37 to 64
+     - 18.6
    * - p1db
      - 4
-     - 247 to 408
-     - 21.4
+     - 271 to 490
+     - 26.0
    * - cmp
      - 12
-     - 78 to 91
+     - 77 to 90
      - 16.6
    * - pd
      - 4
-     - 66 to 73
-     - 4.7
+     - 74 to 87
+     - 5.5
    * - sp
      - 14
-     - 12 to 19
-     - 3.7
+     - 13 to 22
+     - 4.3
+   * - model
+     - 4
+     - 39 to 53
+     - 3.2
    * - startup
      - 4
-     - 20 to 25
-     - 1.5
+     - 21 to 26
+     - 1.6
+   * - flow
+     - 1
+     - 168
+     - 2.8
    * - power
      - 1
-     - 57
-     - 0.9
+     - 60
+     - 1.0
    * - noise
      - 4
-     - 4 to 7
+     - 4 to 6
      - 0.3
+   * - logic
+     - 1
+     - 0
+     - 0.0
 
-The 186 CPU-minutes are over the aim of 150, and on a machine with 2 cores the run would take about 95 minutes of simulation alone, close to CI's limit of 120 minutes. The top bench is more than half of it: on the extracted core one run costs 18 to 24 CPU-minutes against 7 to 10 on the schematic core, because every time point in its 84 ns of tone solves the core's 1,500 wiring capacitors. Shorter tone windows (three filter time constants instead of four) and a coarser tone step outside the strobes' last nanoseconds are the next steps; this is open.
+The 181 CPU-minutes are over the aim of 150, and the run took 31 minutes against the aim of 30, so on a machine with 2 cores it would take about 90 minutes, under CI's limit of 120 minutes but without the margin aimed at. The top bench is half of it: one run costs 22 to 26 minutes of a loaded core on the extracted core, of which the 1.25 ps limit in the gain window is about a quarter. The previous clean-clone run, at commit 8119664, took 195 CPU-minutes without the model, logic and flow benches and with the longer tone windows of a 1 pF detector filter. Shorter tone windows need a faster detector filter, which the comparator's offset over mismatch limits (design failure 17).
 
-6. Simulation settings and their limits
+7. Simulation settings and their limits
 =======================================
 
-The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The wake run takes large steps until its tone starts and is held to one step per 1.25 ps from there on by the breakpoints of a pulse source, so the bias wake is read with truncation-error control alone.
+The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The top bench limits its step to 1.25 ps in the 28 GHz gain window by the breakpoints of a pulse source and leaves its 30 GHz windows to truncation-error control. The benches use ngspice's Sparse 1.3 solver, because KLU failed the top bench's power-down operating point at slow_hot (design failure 19).
 
-The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports.
+The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports. The p1db and wake benches name the HBT nets as the extracted netlist does, so their Vce figures need the extracted core; with ``--schematic`` their post scripts stop.
