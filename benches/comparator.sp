@@ -49,8 +49,8 @@ option reltol=1e-4 method=gear
 save cmp
 
 * Each trial is one run of two strobes, the first at the prior level and the
-* second, 40 ns later, at the trial level. The prior level is 40 mV off, as
-* far as det_int moves between two strobes of the self-test. The search
+* second, 40 ns later, at the trial level. The prior level is 40 mV off,
+* of the order that det_int moves between two strobes of the self-test. The search
 * brackets the flip between -10 and +10 mV, twice the offset limit, then
 * halves the bracket six times, to 0.3 mV.
 let vddd_level = @vddd[dc]

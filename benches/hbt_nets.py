@@ -13,6 +13,9 @@ import sys
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measurement.spice import logical_lines  # noqa: E402
+
 CIRCUITS = ROOT / "circuits"
 SAVE     = ROOT / "benches" / "vce_save.inc"
 DEVICE   = "npn13g2"
@@ -21,21 +24,6 @@ GROUNDS  = {"0", "vss"}
 # drawn blocks, simulated from their flat extracted netlists, where a net
 # x1/n is named x1_n
 DRAWN    = {"lna_core"}
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def parse(folder=CIRCUITS):

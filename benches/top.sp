@@ -51,8 +51,8 @@ rstart    start_drive  start  100
 * gain from 131 to 135 ns, then 30 GHz for the tester's wideband reading
 * up to 144 ns, and 30 GHz again from 9 ns before each strobe to 1 ns
 * after it, once the latch has decided. At slow_hot a strobed wideband
-* reading then came out 13 % under the tester's reading (11.6 against
-* 13.3 mV), 0.6 dB against the threshold's 5 dB. The low-band window is
+* reading then came out 12 % under the tester's reading (8.1 against
+* 9.2 mV), 0.6 dB against the threshold's 5 dB. The low-band window is
 * 2 ns shorter, because its reading is far below the threshold.
 vgate28   gate28  0  pwl(0 0  131n 0  131.05n 1  135n 1  135.05n 0)
 vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  144n 1  144.05n {continuous}
@@ -67,8 +67,8 @@ rsrc      src     rfin  50
 * Every corner of this pulse is a breakpoint, so from 132.5 to 135 ns no step
 * is longer than gain_step. ngspice restarts each breakpoint with a
 * backward-Euler step a tenth as long, which gives about four points a
-* gain_step and damps the tanks slightly. Halving 1.25 ps moved the gain by
-* 0.06 dB at typ and 0.05 dB at slow_hot. A pulse width of zero would be
+* gain_step and damps the tanks slightly. With the limit from 131 ns,
+* halving 1.25 ps moved the gain by 0.06 dB at typ and 0.05 dB at slow_hot. A pulse width of zero would be
 * read as the whole run and leave a single breakpoint.
 vtick     tick    0  pulse(0 1 132.5n {gain_step} {gain_step} {gain_step} {3*gain_step}
 +                          {2.5n/(3*gain_step)})

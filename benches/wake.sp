@@ -52,7 +52,7 @@ option reltol=1e-3 trtol=1
 * 16 points a cycle. The awake run starts with the tone on and would take
 * only 7 points a cycle that way, so it is capped at 1.25 ps. The two are
 * not stepped alike, and the settle error moved from 0.38 to 0.60 dB at
-* slow_hot when the awake cap was 3.5 ps; a cap on the wake run's tone
+* slow_hot when the awake cap was 3.5 ps (one run each); a cap on the wake run's tone
 * window costs about four times its points, because ngspice restarts every
 * breakpoint with a short backward-Euler step.
 tran 0.2n 112n

@@ -13,6 +13,8 @@ import operator
 import re
 from pathlib import Path
 
+from measurement.spice import logical_lines  # noqa: F401
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -59,21 +61,6 @@ def evaluate(text, parameters):
     if not math.isfinite(value):
         raise ValueError(f"{text} is not finite")
     return value
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def read_subckt(path, name):
