@@ -24,47 +24,47 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 13 to 22 s
+     - 13 to 20 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 4 to 6 s
+     - 5 to 8 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns under truncation-error control; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
      - settle_error_db, vce_max_v
-     - 270 to 401 s
+     - 259 to 372 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 21 to 26 s
+     - 19 to 24 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 60 s
+     - 62 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 74 to 87 s
+     - 63 to 82 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 271 to 490 s
+     - 263 to 418 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 37 to 64 s
+     - 41 to 58 s
    * - cmp
      - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 77 to 90 s
+     - 52 to 86 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit under a 1.25 ps step limit, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 1303 to 1579 s
+     - 1157 to 1349 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 39 to 53 s
+     - 40 to 59 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
@@ -72,7 +72,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 168 s
+     - 159 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -278,7 +278,7 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit a1ec315 took 1841 s on the 8 cores of this machine and 181 CPU-minutes (10770 s user, 90 s system, from ``/usr/bin/time`` around the whole script). Table 6 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 200 minutes, is therefore above the CPU time.
+The clean-clone run of ``.ci/run`` at commit c4fa372 took 1530 s on the 8 cores of this machine and 155 CPU-minutes (9244 s user, 79 s system, from ``/usr/bin/time`` around the whole script). Table 6 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 176 minutes, is therefore above the CPU time.
 
 .. list-table:: Table 6. Run time of each bench in the clean-clone run
    :header-rows: 1
@@ -289,58 +289,58 @@ The clean-clone run of ``.ci/run`` at commit a1ec315 took 1841 s on the 8 cores 
      - Total, min
    * - top
      - 4
-     - 1303 to 1579
-     - 97.6
+     - 1157 to 1349
+     - 83.5
    * - wake
      - 4
-     - 270 to 401
-     - 22.8
+     - 259 to 372
+     - 21.6
    * - det
      - 20
-     - 37 to 64
-     - 18.6
+     - 41 to 58
+     - 16.6
    * - p1db
      - 4
-     - 271 to 490
-     - 26.0
+     - 263 to 418
+     - 23.2
    * - cmp
      - 12
-     - 77 to 90
-     - 16.6
+     - 52 to 86
+     - 13.3
    * - pd
      - 4
-     - 74 to 87
-     - 5.5
+     - 63 to 82
+     - 4.8
    * - sp
      - 14
-     - 13 to 22
-     - 4.3
+     - 13 to 20
+     - 3.8
    * - model
      - 4
-     - 39 to 53
-     - 3.2
+     - 40 to 59
+     - 3.3
    * - startup
      - 4
-     - 21 to 26
-     - 1.6
+     - 19 to 24
+     - 1.4
    * - flow
      - 1
-     - 168
-     - 2.8
+     - 159
+     - 2.7
    * - power
      - 1
-     - 60
+     - 62
      - 1.0
    * - noise
      - 4
-     - 4 to 6
-     - 0.3
+     - 5 to 8
+     - 0.4
    * - logic
      - 1
      - 0
      - 0.0
 
-The 181 CPU-minutes are over the aim of 150, and the run took 31 minutes against the aim of 30, so on a machine with 2 cores it would take about 90 minutes, under CI's limit of 120 minutes but without the margin aimed at. The top bench is half of it: one run costs 22 to 26 minutes of a loaded core on the extracted core, of which the 1.25 ps limit in the gain window is about a quarter. The previous clean-clone run, at commit 8119664, took 195 CPU-minutes without the model, logic and flow benches and with the longer tone windows of a 1 pF detector filter. Shorter tone windows need a faster detector filter, which the comparator's offset over mismatch limits (design failure 17).
+The 155 CPU-minutes are over the aim of 150, while the run took 26 minutes against the aim of 30; on a machine with 2 cores it would take about 78 minutes, under CI's limit of 120 minutes. An earlier clean-clone run of the same design at a1ec315 took 181 CPU-minutes and 31 minutes on the same machine, so the figure moves by a sixth with the machine's load. The top bench is more than half of it: one run costs 19 to 23 minutes of a loaded core on the extracted core, of which the 1.25 ps limit in the gain window is about a quarter. The previous clean-clone run, at commit 8119664, took 195 CPU-minutes without the model, logic and flow benches and with the longer tone windows of a 1 pF detector filter. Shorter tone windows need a faster detector filter, which the comparator's offset over mismatch limits (design failure 17).
 
 7. Simulation settings and their limits
 =======================================

@@ -14,7 +14,7 @@ trilna is a 24 to 30 GHz low-noise amplifier for the receive channel of a 5G mil
 
 ## Results
 
-The core lna_core is drawn (layout/lna_core.py) and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit a1ec315, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which are out of reach, and its four planted faults caught. lna_core is simulated from its extracted layout with the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (doc/datasheet.rst, Table 5) gives every row at every corner.
+The core lna_core is drawn (layout/lna_core.py) and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit c4fa372, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which are out of reach, and its four planted faults caught. lna_core is simulated from its extracted layout with the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (doc/datasheet.rst, Table 5) gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
