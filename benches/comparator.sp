@@ -45,7 +45,6 @@ xdut     inp thr clk_h cmp vdd vddd 0 comparator
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
 save cmp
 
 * Each trial is one run of two strobes, the first at the prior level and the

@@ -160,10 +160,10 @@ xwdi   det_int  0  cparasitic  c=10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 trtol=1
 save {saved}
 
-* Every reset reloads the header's .temp, so the temperature is set after it.
+* Every reset reloads the header's .temp and drops what the option command
+* set, so the temperature is set after it.
 
 * tester's offset, 27 C, tone off
 reset

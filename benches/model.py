@@ -422,15 +422,14 @@ def report(figures, transistor):
     gains = corner.gains(figures, transformer)
     constants = detector.law_constants()
     result = {}
-    errors = []
+    chains, models = {}, {}
     for mode in amplifier.MODES:
         frequency, gain, _ = transistor[mode]
-        chain = float(measure.at(frequency, gain, TONE))
-        model = float(measure.at(figures.frequency, gains[mode], TONE))
-        result[f"gain_{mode}_db"] = chain
-        result[f"model_gain_{mode}_db"] = model
-        errors.append(abs(model - chain))
-    result["gain_error_db"] = max(errors)
+        chains[mode] = float(measure.at(frequency, gain, TONE))
+        models[mode] = float(measure.at(figures.frequency, gains[mode], TONE))
+        result[f"gain_{mode}_db"] = chains[mode]
+        result[f"model_gain_{mode}_db"] = models[mode]
+    result["gain_error_db"] = measure.largest_difference(models, chains)
 
     wb_frequency, wb_gain, wb_match = transistor["wb"]
     lb_frequency, lb_gain, _ = transistor["lb"]

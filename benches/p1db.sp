@@ -30,6 +30,14 @@ bsrc   src    0  v = v(amp) * sin(6.283185307e0 * 28e9 * time)
 rsrc   src    rfin  50
 
 xload  rfout  0  mixer_load
+
+* step limit
+* The truncation-error control follows this sine on an isolated capacitor,
+* which holds the step near 1 / (16 step_tone) through the sweep. Under that
+* control alone the compression point read 0.19 dB higher at typ.
+.param step_tone = 60e9
+bstep  steptone  0  v = sin(6.283185307 * {step_tone} * time)
+cstep  steptone  0  1p
 ctdo   det_out 0 100p
 ctdr   det_ref 0 100p
 

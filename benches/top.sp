@@ -8,10 +8,10 @@
 * max_step bounds the step between RF windows only. In the 30 GHz windows
 * the truncation-error control takes about 16 points a carrier cycle, with
 * trtol at 1 as XSPICE sets it in a run with digital devices. The 28 GHz
-* gain window is held to gain_step by vtick below.
+* gain window is held near 1 / (16 gain_tone) by the sine on steptone below.
 * continuous=1 keeps the 30 GHz tone on from its first window to the end.
 .param max_step   = 200p
-.param gain_step  = 1.25p
+.param gain_tone  = 120e9
 .param continuous = 0
 .csparam max_step = {max_step}
 
@@ -64,15 +64,12 @@ bsrc      src     0  v = 5.02m * (v(gate28) * sin(6.283185307 * 28e9 * time)
 rsrc      src     rfin  50
 
 * step limit in the gain window
-* Every corner of this pulse is a breakpoint, so from 132.5 to 135 ns no step
-* is longer than gain_step. ngspice restarts each breakpoint with a
-* backward-Euler step a tenth as long, which gives about four points a
-* gain_step and damps the tanks slightly. With the limit from 131 ns,
-* halving 1.25 ps moved the gain by 0.06 dB at typ and 0.05 dB at slow_hot. A pulse width of zero would be
-* read as the whole run and leave a single breakpoint.
-vtick     tick    0  pulse(0 1 132.5n {gain_step} {gain_step} {gain_step} {3*gain_step}
-+                          {2.5n/(3*gain_step)})
-rtick     tick    0  1k
+* The truncation-error control follows this sine on an isolated capacitor,
+* so from 132.5 to 135 ns the step stays near 1 / (16 gain_tone) without
+* the backward-Euler restarts that breakpoints bring.
+vstepgate stepgate 0  pwl(0 0  132.5n 0  132.55n 1  135n 1  135.05n 0)
+bstep     steptone 0  v = v(stepgate) * sin(6.283185307 * {gain_tone} * time)
+cstep     steptone 0  1p
 
 * The threshold is set at 144 ns from the tester's wideband reading, 71 ns
 * ahead of the first strobe, because the comparator filters thr with the

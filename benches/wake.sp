@@ -28,12 +28,20 @@ vthr   vthr   0  1.4
 * 28 GHz tone, -40 dBm available. With the sp bench's gains the output
 * is -16 dBm at slow_hot and -8 dBm at fast_cold, 10 and 1.5 dB under the
 * p1db bench's compression points.
-* It starts 8 ns before the check window, because the run is charged by the
+* It starts 3 ns before the check window, because the run is charged by the
 * RF time step; in the awake run the output settled to the tone within
 * about 1 ns. The bias wake was not simulated with the tone on throughout.
-vgate  gate   0  pwl(0 0 {ton+92n} 0 {ton+92.05n} {1-awake} {ton+120n} {1-awake}) 
+vgate  gate   0  pwl(0 0 {ton+97n} 0 {ton+97.05n} {1-awake} {ton+120n} {1-awake})
 bsrc   src    0  v = {tone_amp} * max(v(gate), {awake}) * sin(6.283185307 * 28e9 * time)
 rsrc   src    rfin  50
+
+* step limit while the tone is on
+* The truncation-error control follows this sine on an isolated capacitor,
+* which holds the step near 1 / (16 step_tone) in both runs alike without
+* the backward-Euler restarts of breakpoints.
+.param step_tone = 60e9
+bstep  steptone  0  v = max(v(gate), {awake}) * sin(6.283185307 * {step_tone} * time)
+cstep  steptone  0  1p
 
 xload  rfout  0  mixer_load
 ctdo   det_out 0 100p
@@ -48,20 +56,15 @@ set wr_vecnames
 option reltol=1e-3 trtol=1
 
 * wake from power-down
-* The wake run reads the tone under truncation-error control alone, about
-* 16 points a cycle. The awake run starts with the tone on and would take
-* only 7 points a cycle that way, so it is capped at 1.25 ps. The two are
-* not stepped alike, and the settle error moved from 0.38 to 0.60 dB at
-* slow_hot when the awake cap was 3.5 ps (one run each); a cap on the wake run's tone
-* window costs about four times its points, because ngspice restarts every
-* breakpoint with a short backward-Euler step.
 tran 0.2n 112n
 wrdata wake.txt all
 
 * final amplitude, from the awake operating point
+* reset drops the options set above, so they are set again.
 alterparam awake=1
 reset
-tran 10p 4n 0 1.25p
+option reltol=1e-3 trtol=1
+tran 10p 4n
 wrdata final.txt v(rfout)
 .endc
 

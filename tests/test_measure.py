@@ -194,3 +194,33 @@ def test_cycle_amplitude_does_not_depend_on_sampling():
     voltage = 0.2 + 0.08 * np.sin(2 * np.pi * 28e9 * time + 0.11)
     _, amplitudes = measure.cycle_amplitude(time, voltage, 28e9)
     assert np.allclose(amplitudes, 0.08, rtol=1e-6)
+
+
+# --------------------------------------------------------------------------
+# model against transistors
+# --------------------------------------------------------------------------
+
+def test_largest_difference_known_answer():
+    model = {"wb": 26.0, "lb": 17.2, "hb": 21.4}
+    reference = {"wb": 25.9, "lb": 17.5, "hb": 21.4}
+    assert measure.largest_difference(model, reference) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_largest_difference_whichever_order_and_sign():
+    small = {"wb": 20.0, "lb": 10.0}
+    large = {"wb": 20.4, "lb": 8.0}
+    assert measure.largest_difference(small, large) == pytest.approx(2.0, abs=1e-12)
+    assert measure.largest_difference(large, small) == pytest.approx(2.0, abs=1e-12)
+    assert measure.largest_difference({"lb": 8.0, "wb": 20.4},
+                                      {"wb": 20.0, "lb": 10.0}) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_largest_difference_rejects_missing_or_garbled():
+    with pytest.raises(ValueError):
+        measure.largest_difference({"wb": 20.0}, {"wb": 20.0, "lb": 10.0})
+    with pytest.raises(ValueError):
+        measure.largest_difference({}, {})
+    with pytest.raises(ValueError):
+        measure.largest_difference({"wb": float("nan")}, {"wb": 20.0})
+    with pytest.raises(ValueError):
+        measure.largest_difference({"wb": "garbled"}, {"wb": 20.0})
