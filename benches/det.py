@@ -29,8 +29,6 @@ one exponential and settling each step fully would double the run.
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,7 +36,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measurement import detector_error, measure  # noqa: E402
+from measurement import detector_error, measure, spice  # noqa: E402
 
 LAW_FILE   = ROOT / "model" / "detector_law.json"
 BLOCKS     = ["bias", "gm_stage", "output_buffer", "detector"]
@@ -189,18 +187,12 @@ wrdata steps.txt v(rfout) {readings} v(amp)
 """
 
 
-def window_mean(table, name, stop):
-    """Time-weighted mean of a column over the WINDOW that ends at stop."""
-    inside = (table["time"] >= stop - WINDOW) & (table["time"] <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"too few points of {name} before {stop:g} s")
-    time = table["time"][inside]
-    return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
+def window_means(table, stop):
+    return [measure.window_mean(table, COLUMNS[pin], stop, WINDOW) for pin in ("det_ref", "det_out", "vdd")]
 
 
 def window_reading(table, stop, k):
-    return detector_error.reading(*(window_mean(table, COLUMNS[pin], stop)
-                                    for pin in ("det_ref", "det_out", "vdd")), k)
+    return detector_error.reading(*window_means(table, stop), k)
 
 
 def analyse(folder, constants):
@@ -209,8 +201,7 @@ def analyse(folder, constants):
     names = ["time"] + list(COLUMNS.values())
     calibration = measure.read_table(folder / "calibration.txt", names)
     stop = calibration["time"][-1]
-    k = detector_error.ratio_offset(*(window_mean(calibration, COLUMNS[pin], stop)
-                                      for pin in ("det_ref", "det_out", "vdd")))
+    k = detector_error.ratio_offset(*window_means(calibration, stop))
 
     steps = measure.read_table(folder / "steps.txt", names + ["v(rfout)"])
     if steps["time"][-1] < len(TARGET_DBM) * STEP * (1 - 1e-6):
@@ -234,27 +225,11 @@ def analyse(folder, constants):
     return result
 
 
-def check_temperatures(log, temperature):
-    """The offset must run at 27 C, and the gain and steps at the corner's temperature."""
-    used = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
-    if len(used) != 3 or abs(used[0] - 27) > 0.01 or any(abs(value - temperature) > 0.01 for value in used[1:]):
-        raise ValueError(f"the analyses ran at {used} C, not 27 C and then {temperature:g} C")
-
-
 def run(folder):
+    """The offset runs at 27 C, and the gain and steps at the corner's temperature."""
     header = os.environ["SIGNOFF_HEADER"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    path = Path(folder) / "det.sp"
-    path.write_text(deck(header, temperature))
-    spiceinit = Path(folder) / ".spiceinit"
-    if not spiceinit.exists():
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        spiceinit.write_text("".join(f"osdi {file}\n" for file in sorted(osdi.glob("*.osdi"))))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "det.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
-        raise RuntimeError(f"ngspice failed, see {folder}/det.log")
-    check_temperatures(result.stdout + result.stderr, temperature)
+    spice.run_ngspice(folder, "det", deck(header, temperature), [27.0, temperature, temperature])
 
 
 def main():

@@ -13,8 +13,6 @@ block figures there for model/records.py.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # package and not this file.
 sys.path[0] = str(ROOT)
 
-from measurement import detector_error, measure   # noqa: E402
+from measurement import detector_error, measure, spice  # noqa: E402
 from model import amplifier, blocks, coils, corner, detector, load, noise  # noqa: E402
 
 TONE            = 28e9
@@ -58,6 +56,26 @@ vclk   cmp_clk 0  0
 """
 
 
+def core_lines(bias):
+    return f"""xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h {bias}
++      vdd vddd 0 lna_core
+
+* input coils; the windings hang on nodes of their own, and the model
+* adds them from circuits/coils.sp
+xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
+rw2c   w2c  0  1g
+rw3c   w3c  0  1g
+"""
+
+
+def feed_lines():
+    return f"""* DC feeds of the load nodes, open at RF
+lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
+lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
+lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
+"""
+
+
 def mode_steps(mode):
     first, second = MODE_CONTROL[mode]
     return f"alterparam m1={first}\nalterparam m0={second}\nreset\n"
@@ -80,24 +98,12 @@ def core_deck(header, netlist, sweep):
 .param m1=0 m0=0
 
 {control_lines()}
-xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_core
-+      vdd vddd 0 lna_core
-
-* input coils; the windings hang on nodes of their own, and the model
-* adds them from circuits/coils.sp
-xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
-rw2c   w2c  0  1g
-rw3c   w3c  0  1g
-
+{core_lines("ib_core")}
 * detector, for the core's bias current into it; its tap is grounded
 vibdet ib_core ib_det dc 0
 xdet   0 det_out det_ref det_int ib_det vdd 0 detector
 
-* DC feeds of the load nodes, open at RF
-lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
-lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
-lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
-
+{feed_lines()}
 * ports
 {chr(10).join(ports)}
 
@@ -212,19 +218,13 @@ def noise_core(header, netlist, mixer, mode):
 .param m1={first} m0={second}
 
 {control_lines()}
-xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_det
-+      vdd vddd 0 lna_core
-xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
-rw2c   w2c  0  1g
-rw3c   w3c  0  1g
+{core_lines("ib_det")}
+* detector and mixer on rfout
 xdet   rfout det_out det_ref det_int ib_det vdd 0 detector
 rmix   rfout 0  {mixer[0]:g}  noisy=0
 cmix   rfout 0  {mixer[1]:g}
 
-lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
-lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
-lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
-"""
+{feed_lines()}"""
 
 
 def noise_runs(source, output, sweep, prefix):
@@ -302,33 +302,10 @@ set wr_vecnames
 # runs
 # --------------------------------------------------------------------------
 
-def spiceinit(folder):
-    path = Path(folder) / ".spiceinit"
-    if not path.exists():
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        path.write_text("".join(f"osdi {file}\n" for file in sorted(osdi.glob("*.osdi"))))
-
-
-def run(folder, name, text, temperatures):
-    """One ngspice run; its analyses must have run at the given temperatures."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.M):
-        raise RuntimeError(f"ngspice failed, see {folder}/{name}.log")
-    used = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
-    if len(used) != len(temperatures) or any(abs(a - b) > 0.01 for a, b in zip(used, temperatures)):
-        raise RuntimeError(f"{name} ran at {used} C, not at {temperatures} C")
-
-
-def window_mean(table, name, stop):
-    inside = (table["time"] >= stop - DETECTOR_WINDOW) & (table["time"] <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"too few points of {name} before {stop:g} s")
-    time = table["time"][inside]
-    return float(np.trapezoid(table[name][inside], time) / (time[-1] - time[0]))
+def window_reading(steps, stop, k):
+    means = (measure.window_mean(steps, pin, stop, DETECTOR_WINDOW)
+             for pin in ("v(xdet.reference_out)", "v(det_int)", "v(vdd)"))
+    return detector_error.reading(*means, k)
 
 
 def detector_block(folder, temperature):
@@ -340,9 +317,7 @@ def detector_block(folder, temperature):
     readings = []
     for index in range(len(DETECTOR_LEVELS)):
         end = (index + 1) * DETECTOR_STEP
-        means = [detector_error.reading(*(window_mean(steps, pin, end - shift * DETECTOR_WINDOW)
-                                          for pin in ("v(xdet.reference_out)", "v(det_int)", "v(vdd)")), k)
-                 for shift in (2, 1, 0)]
+        means = [window_reading(steps, end - shift * DETECTOR_WINDOW, k) for shift in (2, 1, 0)]
         readings.append(detector_error.settled_reading(means))
     return detector.characterise(DETECTOR_LEVELS, readings, idle["v(vdd)"],
                                  idle["v(vdd)"] - idle["v(det_int)"],
@@ -365,17 +340,16 @@ def simulate(folder, records):
     temperature = float(os.environ["SIGNOFF_TEMP"])
     name = os.environ.get("SIGNOFF_CORNER", "")
     sweep = RECORD_SWEEP if records else BENCH_SWEEP
-    spiceinit(folder)
 
-    run(folder, "core", core_deck(header, netlist, sweep), [temperature] * 4)
+    spice.run_ngspice(folder, "core", core_deck(header, netlist, sweep), [temperature] * 4)
     bias = blocks.read_values(folder / "core_op.txt", ["i(vibdet)"])["i(vibdet)"]
     admittance = {}
     for mode in amplifier.MODES:
         frequency, scattering = blocks.read_s_matrix(folder / f"core_{mode}.txt", len(amplifier.PORTS))
         admittance[mode] = blocks.core_admittance(frequency, scattering)
 
-    run(folder, "detector", detector_deck(header, netlist, bias, temperature, sweep),
-        [27.0] + [temperature] * 3)
+    spice.run_ngspice(folder, "detector", detector_deck(header, netlist, bias, temperature, sweep),
+                      [27.0] + [temperature] * 3)
     tap = measure.read_table(folder / "tap.txt", ["frequency", "v(xdet.base_signal)",
                                                   "v(xdet.base_signal)_imag", "i(vac)", "i(vac)_imag"])
     if not np.allclose(tap["frequency"], frequency, rtol=1e-9):
@@ -383,10 +357,10 @@ def simulate(folder, records):
 
     first_noise, second_noise = None, {}
     if records:
-        run(folder, "noise_input", input_noise_deck(header, netlist, coils.mixer_load(), sweep),
-            [temperature] * len(noise.SOURCE_SET))
-        run(folder, "noise_ports", port_noise_deck(header, netlist, coils.mixer_load(), sweep),
-            [temperature] * len(noise.SOURCE_SET) * len(amplifier.MODES))
+        spice.run_ngspice(folder, "noise_input", input_noise_deck(header, netlist, coils.mixer_load(), sweep),
+                          [temperature] * len(noise.SOURCE_SET))
+        spice.run_ngspice(folder, "noise_ports", port_noise_deck(header, netlist, coils.mixer_load(), sweep),
+                          [temperature] * len(noise.SOURCE_SET) * len(amplifier.MODES))
         first_noise = noise_block(folder, frequency, "noise_input")
         second_noise = {mode: noise_block(folder, frequency, f"noise_{mode}") for mode in amplifier.MODES}
 
@@ -403,7 +377,7 @@ def transistor_gain(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     _, capacitance = coils.mixer_load()
-    run(folder, "chain", chain_deck(header, netlist, capacitance), [temperature] * 3)
+    spice.run_ngspice(folder, "chain", chain_deck(header, netlist, capacitance), [temperature] * 3)
     result = {}
     for mode in amplifier.MODES:
         table = measure.read_table(Path(folder) / f"chain_{mode}.txt",

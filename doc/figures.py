@@ -43,8 +43,30 @@ def corner_folder(run, bench, corner):
     return folder
 
 
-def shade_band(axis):
-    axis.axvspan(24, 30, color="0.92", zorder=0)
+def plot_corner(axis, x, y, corner, **style):
+    axis.plot(x, y, STYLES[corner], color="k", label=corner, **style)
+
+
+def s_parameter_db(run, corner, mode, name):
+    """One S-parameter of a mode, dB, over 15 to 40 GHz."""
+    frequency, parameters = sp_post.load(corner_folder(run, "sp", corner) / f"sp_{mode}.txt")
+    inside = (frequency >= 15e9) & (frequency <= 40e9)
+    return frequency[inside] / 1e9, measure.db20(parameters[name])[inside]
+
+
+def frequency_axes(axes):
+    for axis in axes:
+        axis.axvspan(24, 30, color="0.92", zorder=0)
+        axis.set_xlabel("frequency, GHz")
+
+
+def save(figure, legend_axis, path):
+    for axis in figure.axes:
+        axis.grid(True, alpha=0.3)
+    legend_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
 
 
 # --------------------------------------------------------------------------
@@ -55,19 +77,11 @@ def s21_modes(run, out):
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), sharey=True)
     for axis, (mode, title) in zip(axes, MODES.items()):
         for corner in CORNERS:
-            frequency, parameters = sp_post.load(corner_folder(run, "sp", corner) / f"sp_{mode}.txt")
-            inside = (frequency >= 15e9) & (frequency <= 40e9)
-            axis.plot(frequency[inside] / 1e9, measure.db20(parameters["s_2_1"])[inside],
-                      STYLES[corner], color="k", label=corner)
-        shade_band(axis)
+            plot_corner(axis, *s_parameter_db(run, corner, mode, "s_2_1"), corner)
         axis.set_title(title)
-        axis.set_xlabel("frequency, GHz")
-        axis.grid(True, alpha=0.3)
+    frequency_axes(axes)
     axes[0].set_ylabel("S21, dB")
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "s21_modes.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, axes[0], out / "s21_modes.png")
 
 
 def nf_s11(run, out):
@@ -75,23 +89,13 @@ def nf_s11(run, out):
     for corner in CORNERS:
         table = measure.read_table(corner_folder(run, "noise", corner) / "noise.txt",
                                    ["frequency", "inoise_spectrum"])
-        left.plot(table["frequency"] / 1e9,
-                  measure.added_noise_figure_db(table["inoise_spectrum"], noise_post.SOURCE_RESISTANCE),
-                  STYLES[corner], color="k", label=corner)
-        frequency, parameters = sp_post.load(corner_folder(run, "sp", corner) / "sp_wb.txt")
-        inside = (frequency >= 15e9) & (frequency <= 40e9)
-        right.plot(frequency[inside] / 1e9, measure.db20(parameters["s_1_1"])[inside],
-                   STYLES[corner], color="k", label=corner)
+        plot_corner(left, table["frequency"] / 1e9,
+                    measure.added_noise_figure_db(table["inoise_spectrum"], noise_post.SOURCE_RESISTANCE), corner)
+        plot_corner(right, *s_parameter_db(run, corner, "wb", "s_1_1"), corner)
+    frequency_axes((left, right))
     left.set_ylabel("NF, dB")
     right.set_ylabel("S11, dB")
-    for axis in (left, right):
-        shade_band(axis)
-        axis.set_xlabel("frequency, GHz")
-        axis.grid(True, alpha=0.3)
-    left.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "nf_s11.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, left, out / "nf_s11.png")
 
 
 # --------------------------------------------------------------------------
@@ -109,18 +113,14 @@ def wake_envelope(run, out):
         # the tone starts 92 ns after en, so the first nanosecond of it is left out
         start = wake["time"] >= wake_post.ENABLE + 93e-9
         centres, envelope = measure.cycle_amplitude(wake["time"][start], wake["rfout"][start], wake_post.TONE)
-        axis.plot((centres - wake_post.ENABLE) * 1e9, measure.db20(envelope / np.median(amplitudes)),
-                  STYLES[corner], color="k", label=corner)
+        plot_corner(axis, (centres - wake_post.ENABLE) * 1e9, measure.db20(envelope / np.median(amplitudes)),
+                    corner)
     axis.axvline(100, color="0.5", lw=0.8)
     axis.axhspan(-1, 1, color="0.92", zorder=0)
     axis.set_ylim(-2, 2)
     axis.set_xlabel("time after en, ns")
     axis.set_ylabel("output against final, dB")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "wake.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, axis, out / "wake.png")
 
 
 def detector_error(run, out):
@@ -129,16 +129,11 @@ def detector_error(run, out):
     for corner in CORNERS:
         result = det.analyse(corner_folder(run, "det", corner), constants)
         estimate = det.detector_error.law_dbm(result["readings"], constants)
-        axis.plot(result["power"], estimate - result["power"], STYLES[corner], marker="o",
-                  color="k", label=corner)
+        plot_corner(axis, result["power"], estimate - result["power"], corner, marker="o")
     axis.axhspan(-2, 2, color="0.92", zorder=0)
     axis.set_xlabel("output power, dBm")
     axis.set_ylabel("reading error, dB")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "detector_error.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, axis, out / "detector_error.png")
 
 
 def main():

@@ -96,6 +96,9 @@ The figures that the project computes itself are product code with pytest tests 
    * - carrier amplitude and settle error
      - measurement/measure.py
      - a least-squares fit of each cycle read at 14 points a cycle off the peaks, a 6.02 dB step, a late droop and an overshoot after the check time
+   * - window mean
+     - measurement/measure.py
+     - a ramp's mean over 1 and 2 ns windows equal to its value at their centres, with uneven steps weighted by time
    * - top bench gain
      - benches/top_post.py
      - 20.00 and 26.02 dB from uneven steps with an offset and a harmonic, only the window read

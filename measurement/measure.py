@@ -199,6 +199,23 @@ def settle_error_db(time, voltage, frequency, from_time, final_amplitude):
     return float(np.max(np.abs(20 * np.log10(amplitudes / final_amplitude))))
 
 
+def window_mean(table, name, stop, width):
+    """Time-weighted mean of a table's column over the window of this width that ends at stop."""
+    if not width > 0:
+        raise ValueError("window width must be positive")
+    for column in ("time", name):
+        if column not in table:
+            raise ValueError(f"no column {column}")
+    time = _array(table["time"], "time")
+    values = _array(table[name], name)
+    _same_length(time=time, values=values)
+    inside = (time >= stop - width) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"too few points of {name} before {stop:g} s")
+    time = time[inside]
+    return float(np.trapezoid(values[inside], time) / (time[-1] - time[0]))
+
+
 # --------------------------------------------------------------------------
 # compression
 # --------------------------------------------------------------------------

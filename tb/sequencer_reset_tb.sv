@@ -41,20 +41,7 @@ module sequencer_reset_tb;
     logic       done;
     logic       busy;
 
-    sequencer dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .en_in   (en_in),
-        .mode_in (mode_in),
-        .cmp     (cmp),
-        .en      (en),
-        .mode    (mode),
-        .cmp_clk (cmp_clk),
-        .pass    (pass),
-        .done    (done),
-        .busy    (busy)
-    );
+    sequencer dut (.*);
 
     // ----------------------------------------------------------------------
     // Checking

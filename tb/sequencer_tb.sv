@@ -62,20 +62,7 @@ module sequencer_tb;
 
     always #5 clk = ~clk;
 
-    sequencer #(.WAKE(WAKE), .SETTLE(SETTLE)) dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .en_in   (en_in),
-        .mode_in (mode_in),
-        .cmp     (cmp),
-        .en      (en),
-        .mode    (mode),
-        .cmp_clk (cmp_clk),
-        .pass    (pass),
-        .done    (done),
-        .busy    (busy)
-    );
+    sequencer #(.WAKE(WAKE), .SETTLE(SETTLE)) dut (.*);
 
     comparator_model comparator (
         .en            (en),
@@ -192,10 +179,14 @@ module sequencer_tb;
         total_errors = total_errors + case_errors;
     endtask
 
-    task automatic run_test(logic [2:0] known);
+    task automatic pulse_start();
         start = 1'b1;
         cycles(1);
         start = 1'b0;
+    endtask
+
+    task automatic run_test(logic [2:0] known);
+        pulse_start();
         cycles(TEST_CYCLES);
         expect_code(known);
     endtask
@@ -279,9 +270,7 @@ module sequencer_tb;
 
         // reset during low-band settling, then a whole test
         begin_case("reset_mid_test", GOOD_30);
-        start = 1'b1;
-        cycles(1);
-        start = 1'b0;
+        pulse_start();
         cycles(STROBE_WIDE + 3);
         rst_n = 1'b0;
         cycles(3);
@@ -292,9 +281,7 @@ module sequencer_tb;
 
         // en_in and mode_in moving while busy are ignored
         begin_case("inputs_while_busy", GOOD_30);
-        start = 1'b1;
-        cycles(1);
-        start = 1'b0;
+        pulse_start();
         for (int step = 1; step <= TEST_CYCLES; step++) begin
             en_in   = step[0];
             mode_in = step[2:1];

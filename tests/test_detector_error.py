@@ -418,17 +418,6 @@ def test_bench_swapped_pins_fail(tmp_path):
         det.analyse(tmp_path, BENCH_LAW)
 
 
-def test_bench_window_mean(tmp_path):
-    # a ramp from 0 to 1 over 10 ns, uneven steps, averaged over the last window
-    time = np.sort(np.concatenate([np.linspace(0.0, 10e-9, 1001), [9.3e-9, 9.31e-9, 9.33e-9]]))
-    table = {"time": time, "x": time / 10e-9}
-    start = 10e-9 - det.WINDOW
-    inside = time[time >= start]
-    expected = (inside[0] + inside[-1]) / 2 / 10e-9
-    assert det.window_mean(table, "x", 10e-9) == pytest.approx(expected, abs=1e-12)
-    assert det.window_mean(table, "x", 10e-9) == pytest.approx(1 - det.WINDOW / 20e-9, abs=1e-3)
-
-
 @pytest.mark.parametrize("damage", ["no steps", "no calibration", "garbled", "short", "column"])
 def test_bench_rejects(tmp_path, damage):
     bench_files(tmp_path)
@@ -448,25 +437,3 @@ def test_bench_rejects(tmp_path, damage):
         steps.write_text(steps.read_text().replace("v(xdet.reference_out)", "v(det_ref)", 1))
     with pytest.raises(ValueError):
         det.analyse(tmp_path, BENCH_LAW)
-
-
-def analysis_log(*temperatures):
-    return "".join(f"Circuit: * det run\nDoing analysis at TEMP = {value:f} and TNOM = 27.000000\n"
-                   for value in temperatures)
-
-
-def test_bench_temperatures():
-    det.check_temperatures(analysis_log(27, 85, 85), 85)
-    det.check_temperatures(analysis_log(27, -40, -40), -40)
-
-
-@pytest.mark.parametrize("log", [
-    analysis_log(-40, -40, -40),
-    analysis_log(27, 27, 27),
-    analysis_log(85, 27, 27),
-    analysis_log(27, -40),
-    "",
-])
-def test_bench_temperatures_reject(log):
-    with pytest.raises(ValueError):
-        det.check_temperatures(log, -40)

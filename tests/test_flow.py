@@ -19,15 +19,19 @@ def case(name):
 
 
 # --------------------------------------------------------------------------
-# Worst slack
+# Known answers
 # --------------------------------------------------------------------------
 
-def test_slack_setup_worse():
-    assert flow.worst_slack(case("flow_timing_setup_worse.log")) == pytest.approx(-0.1234)
-
-
-def test_slack_hold_worse():
-    assert flow.worst_slack(case("flow_timing_hold_worse.log")) == pytest.approx(-0.0237)
+@pytest.mark.parametrize("count, report, expected", [
+    (flow.worst_slack,     "flow_timing_setup_worse.log", pytest.approx(-0.1234)),
+    (flow.worst_slack,     "flow_timing_hold_worse.log",  pytest.approx(-0.0237)),
+    (flow.route_drc_count, "flow_drc_two.rpt",            2),
+    (flow.route_drc_count, "flow_drc_clean.rpt",          0),
+    (flow.antenna_count,   "flow_antennas.log",           3),
+    (flow.antenna_count,   "flow_antennas_clean.log",     0),
+])
+def test_report_known_answer(count, report, expected):
+    assert count(case(report)) == expected
 
 
 def test_slack_either_order():
@@ -36,58 +40,28 @@ def test_slack_either_order():
         assert flow.worst_slack(text) == 0.25
 
 
-def test_slack_infinite_fails():
-    with pytest.raises(flow.FlowError):
-        flow.worst_slack(case("flow_timing_garbled.log"))
-
-
-def test_slack_missing_check_fails():
-    with pytest.raises(flow.FlowError):
-        flow.worst_slack("worst slack max 1.0\n")
-
-
-def test_slack_repeated_check_fails():
-    with pytest.raises(flow.FlowError):
-        flow.worst_slack("worst slack max 1.0\nworst slack max 2.0\nworst slack min 0.5\n")
-
-
 # --------------------------------------------------------------------------
-# Routing DRC
+# Garbled and incomplete reports
 # --------------------------------------------------------------------------
 
-def test_drc_two_entries():
-    assert flow.route_drc_count(case("flow_drc_two.rpt")) == 2
-
-
-def test_drc_empty_report_is_clean():
-    assert flow.route_drc_count(case("flow_drc_clean.rpt")) == 0
-
-
-def test_drc_entry_without_box_fails():
+@pytest.mark.parametrize("count, report", [
+    (flow.worst_slack,     "flow_timing_garbled.log"),      # infinite slack
+    (flow.route_drc_count, "flow_drc_garbled.rpt"),         # entry without a box
+])
+def test_garbled_report_fails(count, report):
     with pytest.raises(flow.FlowError):
-        flow.route_drc_count(case("flow_drc_garbled.rpt"))
+        count(case(report))
 
 
-def test_drc_stray_text_fails():
+@pytest.mark.parametrize("count, text", [
+    (flow.worst_slack,     "worst slack max 1.0\n"),                                            # no hold
+    (flow.worst_slack,     "worst slack max 1.0\nworst slack max 2.0\nworst slack min 0.5\n"),  # setup twice
+    (flow.route_drc_count, "Number of violations = 0\n"),                                       # stray text
+    (flow.antenna_count,   "[INFO ANT-0002] Found 0 net violations.\n"),                        # no pin count
+])
+def test_incomplete_text_fails(count, text):
     with pytest.raises(flow.FlowError):
-        flow.route_drc_count("Number of violations = 0\n")
-
-
-# --------------------------------------------------------------------------
-# Antennas
-# --------------------------------------------------------------------------
-
-def test_antenna_pins_counted():
-    assert flow.antenna_count(case("flow_antennas.log")) == 3
-
-
-def test_antenna_clean():
-    assert flow.antenna_count(case("flow_antennas_clean.log")) == 0
-
-
-def test_antenna_missing_count_fails():
-    with pytest.raises(flow.FlowError):
-        flow.antenna_count("[INFO ANT-0002] Found 0 net violations.\n")
+        count(text)
 
 
 # --------------------------------------------------------------------------

@@ -133,6 +133,51 @@ def test_settle_error_rejects_bad_input():
 
 
 # --------------------------------------------------------------------------
+# window mean
+# --------------------------------------------------------------------------
+
+def ramp_table():
+    # 0 to 1 over 10 ns, on uneven steps
+    time = np.sort(np.concatenate([np.linspace(0.0, 10e-9, 1001), [9.3e-9, 9.31e-9, 9.33e-9]]))
+    return {"time": time, "x": time / 10e-9}
+
+
+def test_window_mean_known_answer():
+    # a ramp's mean over a window is its value at the window's centre
+    table = ramp_table()
+    assert measure.window_mean(table, "x", 10e-9, 1e-9) == pytest.approx(0.95, abs=1e-3)
+    assert measure.window_mean(table, "x", 10e-9, 2e-9) == pytest.approx(0.90, abs=1e-3)
+    assert measure.window_mean(table, "x", 5e-9, 2e-9) == pytest.approx(0.40, abs=1e-3)
+
+
+def test_window_mean_weights_by_time():
+    # the extra points near 9.3 ns must not pull the mean towards them
+    table = ramp_table()
+    time = table["time"][table["time"] >= 9e-9 - 1e-15]
+    expected = (time[0] + time[-1]) / 2 / 10e-9
+    assert measure.window_mean(table, "x", 10e-9, 1e-9) == pytest.approx(expected, abs=1e-12)
+
+
+def test_window_mean_rejects_bad_input():
+    table = ramp_table()
+    with pytest.raises(ValueError):
+        measure.window_mean(table, "x", 10e-9, 1e-11)                   # two points
+    with pytest.raises(ValueError):
+        measure.window_mean(table, "x", 30e-9, 1e-9)                    # after the record
+    with pytest.raises(ValueError):
+        measure.window_mean(table, "y", 10e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean({"x": table["x"]}, "x", 10e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(table, "x", 10e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.window_mean({"time": table["time"], "x": table["x"][:-3]}, "x", 10e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean({"time": table["time"], "x": np.where(table["x"] > 0.99, np.nan, table["x"])},
+                            "x", 10e-9, 1e-9)
+
+
+# --------------------------------------------------------------------------
 # wrdata files
 # --------------------------------------------------------------------------
 

@@ -76,7 +76,7 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks and the command benches, with their Python post-processing |
-| measurement/ | the measurements that the benches and the model share (mu, noise figure, carrier amplitude, settle error, compression, detector reading and error) |
+| measurement/ | the measurements that the benches and the model share (mu, noise figure, carrier amplitude, settle error, compression, window mean, detector reading and error), the SPICE line reader and the batch ngspice run |
 | rtl/ | the sequencer and its co-simulation build |
 | tb/ | the sequencer's self-checking testbench, its reference models and its reset test, in Icarus |
 | flow/ | the sequencer's ORFS configuration and the script that routes and times it |
