@@ -99,7 +99,7 @@ logic: venv
 crossed: build
 	@status=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in sp noise startup wake det cmp; do \
+	  for bench in sp noise startup wake det cmp p1db; do \
 	    signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
 	done; \

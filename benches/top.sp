@@ -160,6 +160,9 @@ let selftest_code = (pass0_level gt half) + 2 * (pass1_level gt half) + 4 * (pas
 let v_wb_mv = v_wb * 1e3
 let threshold_mv = v_thr * 1e3
 echo "selftest_code = $&selftest_code"
+* The readings are diagnostics. Under truncation-error control at 30 GHz
+* they read 0.5 to 1.1 dB low in power at slow_hot (trilna verification,
+* section 3); the code did not move.
 echo "v_wb_mv = $&v_wb_mv"
 echo "threshold_mv = $&threshold_mv"
 echo "reading_wb_mv = $&reading_wb_mv"

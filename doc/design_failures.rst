@@ -129,3 +129,13 @@ The clamp was first drawn as four Nx 1 units after RL and the collector feed bet
 ==================================
 
 The wake bench limited its step in the tone window with a pulse source of zero width, whose corners were meant to be breakpoints every 1.25 ps. ngspice 45 reads a width of zero as the whole run, so the pulse gave one breakpoint, and the wake run read the tone under truncation-error control while the awake run was capped at 1.25 ps. The top bench now limits its gain window with a pulse of equal rise, width and fall. The same form in the wake bench would cost about four times its points, because ngspice restarts every breakpoint with a short backward-Euler step, so the wake bench keeps the two kinds of step and the settle error is given with that caveat in the verification notes.
+
+25. Options dropped by reset
+============================
+
+ngspice's reset reads the deck again and drops whatever the option command set in the control block. The wake bench's awake run therefore ran at trtol 7 while its wake run ran at trtol 1, and under the same step limit it took steps twice as long (median 2.2 against 1.1 ps at slow_hot). The comparator bench's gear integration and reltol of 1e-4 never took effect, because every trial starts with reset, and the det bench's trtol line was dead in the same way. The wake bench now sets its options again after reset, and the two dead lines are gone. With gear and reltol 1e-4 set after every reset, the comparator's offset at typ was the same 1.09 mV as without them.
+
+26. Trapezoidal steps at the band edge
+======================================
+
+Trapezoidal integration reads a tone of angular frequency w with a step h as if it were higher by (w h)^2 / 12, and at 30 GHz the gain falls steeply with frequency. In a 12 ns run of the awake amplifier in wideband mode at typ, the gain at 30 GHz read 25.28 dB under truncation-error control alone (about 16 points a cycle), 25.87 dB with a 1 ps limit and 25.96 dB with 0.5 ps, and the detector reading 42.4, 47.8 and 50.0 mV. The p1db bench read its compression point 0.19 dB high at typ in the same way. A limit by breakpoints costs about four points an interval, because ngspice restarts each breakpoint with a short backward-Euler step. The wake and p1db benches and the top bench's gain window now hold their step with a sine on an isolated capacitor, which the truncation-error control follows without breakpoints. The top bench's 30 GHz readings are still taken under truncation-error control alone (section 3 of the verification notes).

@@ -126,45 +126,73 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read again with its step limit halved. Table 3 gives how far it moved.
+Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1. Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
 
    * - Figure
-     - Run
+     - Corner
      - Limits
+     - Figures
      - Move
    * - top.gain_db
-     - typ, extracted core
-     - 2.5, 1.25 and 0.625 ps in the gain window
-     - 0.079 dB, then 0.057 dB (28.763, 28.842, 28.898 dB)
-   * - top.gain_db
-     - slow_hot, extracted core
-     - as above
-     - 0.103 dB, then 0.048 dB (23.750, 23.853, 23.900 dB)
-   * - top readings at the strobes
-     - typ, extracted core
-     - truncation-error control against 1.25 ps in every window
-     - wideband +19 %, high band +11 %, low band +1.7 %, code 5 in both
+     - typ
+     - gain_tone 120 and 240 GHz
+     - 27.211, 27.220 dB
+     - 0.009 dB
+   * - top.selftest_code
+     - slow_hot
+     - 30 GHz windows under truncation-error control, then with a 120 GHz sine
+     - 5, 5
+     - none
    * - wake.settle_error_db
-     - slow_hot, extracted core
-     - awake run at 1.25 ps and at 3.5 ps, wake run under truncation-error control
-     - 0.38 dB against 0.60 dB
+     - slow_hot
+     - step_tone 60 and 120 GHz in both runs
+     - 0.031, 0.013 dB
+     - 0.018 dB
+   * - wake.vce_max_v
+     - slow_hot
+     - as above
+     - 1.3151, 1.3151 V
+     - none
    * - p1db.op1db_dbm
-     - slow_cold, schematic core
-     - 10 ps, 5 ps and 2.5 ps cap
-     - 0.015 dB
+     - typ
+     - step_tone 60 and 120 GHz
+     - -5.489, -5.466 dBm
+     - 0.023 dB
+   * - p1db.vce_max_v
+     - typ
+     - as above
+     - 1.2855, 1.2844 V
+     - 1 mV
    * - det.error_max_db
-     - slow_hot, schematic blocks
-     - 3.2 ps and 1.6 ps cap
-     - 0.022 dB
-   * - top figures between the windows
-     - typ, schematic core
-     - 200 ps and 100 ps cap between the tone windows
-     - 0.003 dB (gain), 0.001 to 0.01 dB (readings)
+     - slow_hot
+     - 3.2 and 1.6 ps
+     - 0.2505, 0.268 dB
+     - 0.018 dB
+   * - startup.ref_ratio
+     - typ
+     - 0.5 and 0.25 ns
+     - 1.0006, 0.9998
+     - 0.0008
+   * - cmp.offset_abs_mv
+     - typ
+     - 20 and 10 ps
+     - 1.09, 1.09 mV
+     - none at the search's 0.3 mV resolution
+   * - power.power_mw
+     - typ
+     - 10 and 5 ps
+     - 42.007, 42.006 mW
+     - 0.001 mW
+   * - pd.current_ua
+     - typ, 85 C
+     - 100 ps and 2 ns
+     - 3.1032, 3.1032 uA
+     - none
 
-The top bench's gain is converged within 0.1 dB at its 1.25 ps limit. Its 30 GHz readings and the wake bench's settle error are not. The readings moved by up to 0.76 dB in power with a 1.25 ps limit in every window, which the self-test's margins absorb, because the threshold follows the wideband reading and the code stayed 5. A 1.25 ps limit in every window cost 42.5 CPU-minutes a top run at typ. The wake run reads its tone under truncation-error control, about 16 points a cycle, while the awake run, which starts with the tone on and would take 7 points a cycle, is capped at 1.25 ps; the settle error therefore holds a numerical part of up to a few tenths of a dB. A limit on the wake run's tone window by breakpoints would cost about four times its points, because ngspice restarts every breakpoint with a short backward-Euler step, and a pulse of zero width sets no breakpoints at all in ngspice 45 (design failure 24).
+Every figure of a row moves by less than 0.1 dB, or its equivalent, when its limit is halved. The top bench's 30 GHz readings do not. They are read under truncation-error control alone, about 16 points a cycle, where trapezoidal integration reads the tone as if it were 1 to 2 % higher in frequency (design failure 26). With a 120 GHz sine in every 30 GHz window at slow_hot, the tester's wideband reading rose from 9.30 to 11.02 mV and the strobed readings by 0.55 to 1.07 dB, while the readings against the threshold moved by 0.08 dB (wideband), 0.20 dB (high band) and 0.33 dB (low band) and the code stayed 5. That run took 1275 s against about 430 s, because it holds 72,000 points against 25,500, so the bench keeps its 30 GHz windows under truncation-error control and prints the readings as diagnostics, not as figures of a row. The step checks above were single runs at one corner each; the other corners were not checked.
 
 4. Crossed corners
 ==================
@@ -348,6 +376,6 @@ The 155 CPU-minutes are over the aim of 150, while the run took 26 minutes again
 7. Simulation settings and their limits
 =======================================
 
-The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The top bench limits its step to 1.25 ps in the 28 GHz gain window by the breakpoints of a pulse source and leaves its 30 GHz windows to truncation-error control. The benches use ngspice's Sparse 1.3 solver, because KLU failed the top bench's power-down operating point at slow_hot (design failure 19).
+The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The wake and p1db benches and the top bench's 28 GHz gain window hold their step with a sine on an isolated capacitor (section 3), and the top bench leaves its 30 GHz windows to truncation-error control. ngspice's reset drops what the option command set, so a bench that resets sets its options again (design failure 25). The benches use ngspice's Sparse 1.3 solver, because KLU failed the top bench's power-down operating point at slow_hot (design failure 19).
 
 The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports. The p1db and wake benches name the HBT nets as the extracted netlist does, so their Vce figures need the extracted core; with ``--schematic`` their post scripts stop.
