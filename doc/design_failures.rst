@@ -139,3 +139,14 @@ ngspice's reset reads the deck again and drops whatever the option command set i
 ======================================
 
 Trapezoidal integration reads a tone of angular frequency w with a step h as if it were higher by (w h)^2 / 12, and at 30 GHz the gain falls steeply with frequency. In a 12 ns run of the awake amplifier in wideband mode at typ, the gain at 30 GHz read 25.28 dB under truncation-error control alone (about 16 points a cycle), 25.87 dB with a 1 ps limit and 25.96 dB with 0.5 ps, and the detector reading 42.4, 47.8 and 50.0 mV. The p1db bench read its compression point 0.19 dB high at typ in the same way. A limit by breakpoints costs about four points an interval, because ngspice restarts each breakpoint with a short backward-Euler step. The wake and p1db benches and the top bench's gain window now hold their step with a sine on an isolated capacitor, which the truncation-error control follows without breakpoints. The top bench's 30 GHz readings are still taken under truncation-error control alone (section 3 of the verification notes).
+
+27. Compression point held by the core current and the detector
+===============================================================
+
+The stretch compression point stays at -5.30 dBm at typ, -6.29 at slow_hot, -8.31 at slow_cold and -6.09 at fast_cold (p1db bench, extracted core, unchanged design). At slow_cold the output's negative half clips near -0.12 V while the positive half keeps growing, because the follower's sink carries only 4.8 mA there, against 7.7 mA at typ and 8.1 mA at slow_hot (operating points of the extracted core). An AC probe of the extracted core at typ puts 34.6 mS on the follower's emitter at 28 GHz, of which the sink's own drain is about 11 mS, and the HV sink gives 8 to 14 % less current at 0.4 V than at 0.7 V, which doubling its width improves by only 2 to 5 %.
+
+More quiescent sink current does not fit. The core current is 21.57 mA at slow_hot against its 22 mA limit (core_current bench, extracted core), and every bias current follows the rppd corner, so fast_cold carries 1.3 times the sink current of slow_cold. A boost of ib_buf below about 60 C, a Vbe/R current less four PTAT units, gave an estimated 8.1 mA at slow_cold but took the core current to 22.67 mA at fast_cold and 21.95 mA at typ (core_current bench, schematic), so it was not drawn.
+
+Two drawn attempts boosted the sink from the output swing instead, which leaves the quiescent current as it is. An npn13G2 biased at 5 uA behind a 96 fF tap on rfout rectifies the output, and its collector current is mirrored into ib_buf through an NMOS cascode on vcas2. With a gain of 1.5 from the rectified current to ib_buf, Cout at 0.75 pF, the collector feed at 41 ohm and the clamp's base on a 2 kohm resistor, the p1db bench gave -3.28 dBm at typ, -5.56 at slow_hot, -5.12 at slow_cold and -0.21 at fast_cold (runs y1_typ, y1_sh, y1_sc and y1_fc, extracted core), with the core current at 21.89 mA at slow_hot. At fast_cold the detector's reference cascode then reached 1.76 V over the sweep, against the 1.6 V of the p1db_vce row. Its signal branch rectifies the larger output and draws base current from cascode_bias, which pulls the reference cascode's emitter down. This happens whenever the output's fundamental passes about 0.29 V at fast_cold. With a gain of 0.75 and the clamp's base back on vdd, fast_cold gave -3.75 dBm and still 1.74 V, and slow_cold fell to -7.26 dBm (runs y3_fc and y3_sc).
+
+Scaled from the clip levels of the unchanged design, the detector allows about 8 mA of sink current at fast_cold at full drive, which the rppd tracking turns into about 6.2 mA at slow_cold, while -5 dBm there needs about 7 mA. At slow_hot the clamp on outc costs about 1.1 dB of gain (23.2 dB with its emitter taken off outc in run x3_sh, against 22.1 dB with it in runs x1_sh and x2_sh), and the gm cells compress by about 1 dB at the drive where the output reaches its compression point. The row therefore stays open. The detector's reference cascode needs a bias of its own, apart from the signal branch, before the sink can be sized for -5 dBm at every corner, and slow_hot needs room in the core current or a clamp that does not load outc. These runs used the p1db bench before its step limit (design failure 26), which read the compression point about 0.2 dB high at typ; they were not repeated.
