@@ -44,7 +44,10 @@ ctdr        det_ref     0           100p
 set num_threads=1
 option reltol=1e-3
 save i(vmeter) i(vdd)
-tran 0.1n 405n 0 0.5n
+
+* With a 0.5 ns limit the run stopped on a step too small in the detector's
+* mirror 11 ns after enable, at ss, 1.9 V, 85 C with bcs passives.
+tran 0.1n 405n 0 0.25n
 
 * power-down state, before the edge
 let ref_pd = 1

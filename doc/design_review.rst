@@ -128,7 +128,7 @@ The first whole circuit on transistors was checked against the specification by 
    * - D5
      - The locked corners do not cross process, supply, temperature and passives.
      - minor
-     - Each block's shortest bench was run at six crossed corners outside CI (corners/crossed.toml, ``make crossed``); the verification notes give the table.
+     - Each block's shortest bench, the p1db bench among them, was run at six crossed corners outside CI on the final core (corners/crossed.toml, ``make crossed``); the verification notes give the table. The start-up bench stopped on a numerical step failure at ss with bcs passives and now runs at a 0.25 ns limit; every other row held.
      - make crossed
    * - D6
      - A follower's Vce follows its output, and a gm cell biased from a stiff base rectifies under a strong tone, so outc falls.

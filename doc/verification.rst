@@ -126,7 +126,7 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1. Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
+Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 (the start-up bench with its 0.25 ns limit of the commit after b438020). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
@@ -173,9 +173,9 @@ Each transient figure was read again with its step limit halved, at one corner, 
      - 0.018 dB
    * - startup.ref_ratio
      - typ
-     - 0.5 and 0.25 ns
-     - 1.0006, 0.9998
-     - 0.0008
+     - 0.25 and 0.125 ns
+     - 0.9998, 1.0002
+     - 0.0004
    * - cmp.offset_abs_mv
      - typ
      - 20 and 10 ps
@@ -197,7 +197,7 @@ Every figure of a row moves by less than 0.1 dB, or its equivalent, when its lim
 4. Crossed corners
 ==================
 
-Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, with ``make crossed`` on corners/crossed.toml. Table 4 gives the figures, from the extracted core with the detector, comparator and coils on their schematics. The detector and comparator columns are from runs with the 0.6 pF detector filter. The amplifier columns (gain, S11, low-band rejection, NF, start-up, settle error and Vce) are from the core before the follower's collector feed and the clamp on outc were added (design failure 22), and were not run again on the final core.
+Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, on corners/crossed.toml (``make crossed`` runs them one after another; these runs were made seven at a time). Table 4 gives the figures of the benches at commit b438020, from the extracted core with the detector, comparator and coils on their schematics. The start-up figure at ss with bcs passives is from the rerun with the 0.25 ns limit described below.
 
 .. list-table:: Table 4. Crossed corners
    :header-rows: 1
@@ -211,69 +211,83 @@ Each block's shortest bench was run once, outside CI, at six corners that cross 
      - Detector, dB
      - Cmp offset, mV
      - Settle, dB
-     - Vce max, V
+     - Vce wake, V
+     - Vce p1db, V
+     - OP1dB, dBm
    * - ss, 1.9 V, -40 C, typical passives
-     - 24.87
-     - -10.98
-     - 17.26
-     - 2.07
-     - 1.002
-     - 0.20
+     - 23.65
+     - -11.06
+     - 16.88
+     - 1.82
+     - 1.000
+     - 0.19
      - 1.09
-     - 0.12
-     - 1.45
+     - 0.05
+     - 1.46
+     - 1.42
+     - -7.75
    * - ff, 1.9 V, 85 C, typical passives
-     - 24.51
-     - -11.30
-     - 16.04
-     - 3.02
-     - 0.999
-     - 0.14
+     - 23.11
+     - -11.38
+     - 15.76
+     - 2.82
+     - 1.000
+     - 0.15
      - 1.09
-     - 0.04
-     - 1.35
+     - 0.02
+     - 1.30
+     - 1.19
+     - -5.90
    * - tt, 2.0 V, 27 C, wcs passives and HBT
-     - 22.76
-     - -10.90
-     - 12.56
-     - 3.08
+     - 21.22
+     - -10.95
+     - 12.41
+     - 2.89
      - 1.000
      - 0.04
      - 1.09
-     - 0.30
-     - 1.34
+     - 0.03
+     - 1.36
+     - 1.25
+     - -6.70
    * - tt, 2.0 V, 27 C, bcs passives and HBT
-     - 26.43
-     - -10.79
-     - 20.25
-     - 2.16
+     - 25.34
+     - -10.88
+     - 19.65
+     - 1.91
      - 1.000
-     - 0.12
+     - 0.13
      - 1.09
-     - 0.32
-     - 1.38
+     - 0.01
+     - 1.28
+     - 1.34
+     - -4.33
    * - ss, 1.9 V, 85 C, bcs passives and HBT
-     - 25.70
-     - -11.01
-     - 22.77
-     - 2.56
+     - 24.53
+     - -11.10
+     - 22.11
+     - 2.33
      - 1.000
-     - 0.27
+     - 0.28
      - 1.09
-     - 0.31
+     - 0.03
      - 1.41
+     - 1.24
+     - -5.00
    * - ff, 2.1 V, -40 C, wcs passives and HBT
-     - 24.16
-     - -10.89
-     - 13.33
-     - 2.46
-     - 0.995
-     - 0.35
+     - 22.64
+     - -10.95
+     - 13.13
+     - 2.23
+     - 0.998
+     - 0.33
      - 1.41
-     - 0.22
-     - 1.54
+     - 0.04
+     - 1.56
+     - 1.46
+     - -8.08
 
-Every row held at every crossed corner, so no crossed corner is added to the project's configuration. The largest Vce, 1.54 V at ff with wcs passives, is on xqmult of the bias cell's vcas2 reference (collector stack2) at wake; it is under the specification's 1.6 V but above the 1.5 V design target. The same device reaches 1.498 V at the locked slow_cold corner. The low-band rejection is least with wcs passives at typical devices (12.6 dB).
+The start-up bench stopped at ss, 1.9 V, 85 C with bcs passives: ngspice found its step too small in the detector's current mirror 11 ns after enable, with the 0.5 ns limit of the bench. With gear integration, with reltol 1e-4 or with a 0.25 ns limit the same run went through and read 0.999 to 1.0003, so the failure is numerical. The bench now runs at 0.25 ns at every corner (Table 3), and the case stays a row of corners/crossed.toml. Every other row held at every crossed corner. The largest Vce, 1.56 V at ff with wcs passives at wake, is under the specification's 1.6 V. The low-band rejection is least with wcs passives at typical devices (12.4 dB). The stretch compression point is met only at typical devices with bcs passives, as at the locked corners (design failure 27).
 
 5. Planted faults
 =================
