@@ -137,7 +137,7 @@ Port 1 carries about 300 fF of device and wiring capacitance on the drawn core, 
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa372, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc4369c, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
@@ -208,11 +208,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa3
      - met on the schematic
    * - Output amplitude against its final value, from 100 ns after enable
      - at most 1
-     - 0.3516
+     - 0.0454
      - dB
-     - slow_hot
-     - 0.0166
-     - 0.3516
+     - slow_cold
+     - 0.02
+     - 0.0454
      - met on the schematic
    * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
      - at most 1.6
@@ -234,8 +234,8 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa3
      - at least 0.9, at most 1.1
      - 1.0006
      - 
-     - typ
-     - 0.99998
+     - fast_cold
+     - 0.99976
      - 1.0006
      - met on the schematic
    * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
@@ -248,11 +248,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa3
      - met
    * - Output 1 dB compression point at 28 GHz
      - at least -5
-     - -8.3125
+     - -8.7867
      - dBm
      - slow_cold
-     - -8.3125
-     - -5.2998
+     - -8.7867
+     - -5.4669
      - missed on the schematic (stretch)
    * - Supply current in power-down at 85 C
      - at most 10
@@ -264,19 +264,19 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa3
      - met on the schematic (stretch)
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 27.155
+     - 27.211
      - dB
      - typ
-     - 27.155
-     - 27.155
+     - 27.211
+     - 27.211
      - met on the schematic
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 22.159
+     - 22.208
      - dB
      - slow_hot
-     - 22.159
-     - 30.229
+     - 22.208
+     - 30.275
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
@@ -360,11 +360,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit c4fa3
      - met
    * - Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz
      - at most 1.6
-     - 1.5016
+     - 1.5008
      - V
      - fast_cold
-     - 1.1643
-     - 1.5016
+     - 1.1633
+     - 1.5008
      - met on the schematic
    * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
      - at most 3
@@ -411,7 +411,7 @@ Table 5 gives every row at every corner from the same run, with the source of ea
 
 .. include:: corner_table.rst
 
-The crossed corners of the verification notes, section 4, meet every row that they run.
+The crossed corners of the verification notes, section 4, meet every row that they run, once the start-up bench's step limit was halved after a numerical failure at one of them.
 
 7. Behavioural model
 ====================
@@ -491,6 +491,6 @@ Figures 4 to 7 are drawn by ``make figures`` from the run folders of the run of 
 
 The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). Three recorded attempts on a linear-network model of the extracted core found no load that meets them with the locked rows held (design review, D1): a secondary read by an HBT gm cell is loaded to a Q of about 4 at most, while the targets need 7 to 10. The self-test does not depend on either, because it reads at 30 GHz. Both rows stand in ``signoff/pending`` as out of reach, with their best figures.
 
-The stretch compression point is -5.3 to -8.3 dBm against -5 dBm (p1db bench, extracted core). It gates nothing and stands in ``signoff/pending`` under a key of the project's own, because signoff fails a pending row of its own keys under which nothing fails.
+The stretch compression point is -5.47 dBm at typ and -8.79 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifts fast_cold's output far enough that the detector's reference cascode passes 1.6 V. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
 
-The top bench's 30 GHz readings and the wake bench's settle error are not shown to be independent of the time step within 0.1 dB (verification notes, section 3), and the whole of CI costs more than the 150 CPU-minutes aimed at (verification notes, section 6). The amplifier benches were not run again at the crossed corners after the follower's collector feed and the clamp on outc were added.
+Every figure of a row is read with a time step that it no longer depends on within 0.1 dB (verification notes, section 3). The top bench's 30 GHz detector readings, which are printed as diagnostics, are not: a limit that holds them would triple the bench, and with one the code stayed 5.

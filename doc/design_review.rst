@@ -143,7 +143,7 @@ The first whole circuit on transistors was checked against the specification by 
    * - D8
      - CI took about 250 CPU-minutes, which would pass the 120-minute limit on a 2-core machine.
      - serious
-     - The det bench drives the detector from the gm stage and output buffer alone, and the detector's filter is 0.6 pF, so the top bench keeps its tone on for 9 ns before each strobe and the det bench's steps are 4.5 ns.
+     - The det bench drives the detector from the gm stage and output buffer alone, and the detector's filter is 0.6 pF, so the top bench keeps its tone on for 9 ns before each strobe and the det bench's steps are 4.5 ns. The top bench's gain window is limited by a sine instead of breakpoints, and the power-down run takes 2 ns steps. The clean-clone run of ``.ci/run`` at cc4369c took 101.5 CPU-minutes and 953 s on 8 cores.
      - CPU times in the verification notes
    * - D9
      - ``make sim`` stopped at the first missed row and hid the verdicts; a stray configuration pointed outside the project.

@@ -110,8 +110,8 @@ def wake_envelope(run, out):
         final = measure.read_table(folder / "final.txt", ["time", "v(rfout)"])
         tail = final["time"] >= final["time"][-1] - wake_post.FINAL_SPAN
         _, amplitudes = measure.cycle_amplitude(final["time"][tail], final["v(rfout)"][tail], wake_post.TONE)
-        # the tone starts 92 ns after en, so the first nanosecond of it is left out
-        start = wake["time"] >= wake_post.ENABLE + 93e-9
+        # the tone starts 97 ns after en, so its first half nanosecond is left out
+        start = wake["time"] >= wake_post.ENABLE + 97.5e-9
         centres, envelope = measure.cycle_amplitude(wake["time"][start], wake["rfout"][start], wake_post.TONE)
         plot_corner(axis, (centres - wake_post.ENABLE) * 1e9, measure.db20(envelope / np.median(amplitudes)),
                     corner)

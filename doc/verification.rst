@@ -126,7 +126,7 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 (the start-up bench with its 0.25 ns limit of the commit after b438020). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
+Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 (the start-up bench with its 0.25 ns limit of commit 8ce96fd). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
@@ -323,9 +323,9 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit c4fa372 took 1530 s on the 8 cores of this machine and 155 CPU-minutes (9244 s user, 79 s system, from ``/usr/bin/time`` around the whole script). Table 6 gives each bench's share, as the time between the first and last file of each run folder, which includes waiting for a shared core; its sum, 176 minutes, is therefore above the CPU time.
+The clean-clone run of ``.ci/run`` at commit cc4369c took 953 s on the 8 cores of this machine and 101.5 CPU-minutes (6050 s user, 41 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at b438020, which differs only in the start-up bench's step limit and the pending list, took 821 s and 87 CPU-minutes. Table 6 gives each bench's share of the run at cc4369c, as the time between the first and last file of each run folder, which includes any wait for a core; its sum, 101 minutes, is close to the measured CPU time. Spread evenly over 2 cores the whole would take about 51 minutes.
 
-.. list-table:: Table 6. Run time of each bench in the clean-clone run
+.. list-table:: Table 6. Run time of each bench in the clean-clone run at cc4369c
    :header-rows: 1
 
    * - Bench
@@ -334,58 +334,74 @@ The clean-clone run of ``.ci/run`` at commit c4fa372 took 1530 s on the 8 cores 
      - Total, min
    * - top
      - 4
-     - 1157 to 1349
-     - 83.5
-   * - wake
-     - 4
-     - 259 to 372
-     - 21.6
-   * - det
-     - 20
-     - 41 to 58
-     - 16.6
+     - 421 to 560
+     - 33.2
    * - p1db
      - 4
-     - 263 to 418
-     - 23.2
+     - 260 to 406
+     - 21.2
+   * - wake
+     - 4
+     - 221 to 283
+     - 16.3
+   * - det
+     - 20
+     - 23 to 32
+     - 8.5
    * - cmp
      - 12
-     - 52 to 86
-     - 13.3
-   * - pd
-     - 4
-     - 63 to 82
-     - 4.8
+     - 37 to 43
+     - 7.8
+   * - fault lb_port3_model
+     - 5
+     - 20 to 62
+     - 2.8
    * - sp
      - 14
-     - 13 to 20
-     - 3.8
+     - 6 to 16
+     - 2.5
    * - model
      - 4
-     - 40 to 59
-     - 3.3
-   * - startup
-     - 4
-     - 19 to 24
-     - 1.4
+     - 26 to 31
+     - 1.9
+   * - fault startup_disconnected
+     - 5
+     - 16 to 41
+     - 1.9
    * - flow
      - 1
-     - 159
-     - 2.7
+     - 88
+     - 1.5
+   * - startup
+     - 4
+     - 16 to 22
+     - 1.2
+   * - fault lb_port3
+     - 5
+     - 7 to 25
+     - 1.1
+   * - pd
+     - 4
+     - 7 to 9
+     - 0.5
    * - power
      - 1
-     - 62
-     - 1.0
+     - 29
+     - 0.5
    * - noise
      - 4
-     - 5 to 8
-     - 0.4
+     - 2 to 3
+     - 0.2
+   * - fault pass_bit_swapped
+     - 2
+     - 0 to 1
+     - 0.0
    * - logic
      - 1
      - 0
      - 0.0
 
-The 155 CPU-minutes are over the aim of 150, while the run took 26 minutes against the aim of 30; on a machine with 2 cores it would take about 78 minutes, under CI's limit of 120 minutes. An earlier clean-clone run of the same design at a1ec315 took 181 CPU-minutes and 31 minutes on the same machine, so the figure moves by a sixth with the machine's load. The top bench is more than half of it: one run costs 19 to 23 minutes of a loaded core on the extracted core, of which the 1.25 ps limit in the gain window is about a quarter. The previous clean-clone run, at commit 8119664, took 195 CPU-minutes without the model, logic and flow benches and with the longer tone windows of a 1 pF detector filter. Shorter tone windows need a faster detector filter, which the comparator's offset over mismatch limits (design failure 17).
+The top bench is a third of the whole. Its 28 GHz gain window now holds its step with a 120 GHz sine in place of the breakpoints of a pulse, which took 30,000 points a run against 25,500. The p1db bench costs about half as much again as under truncation-error control alone, because its 60 GHz sine halves its step, and the power-down run takes a 2 ns step, since nothing moves in power-down. The earlier clean-clone runs at c4fa372 and a1ec315, of the same design, took 155 and 181 CPU-minutes on the machine of that session, where a top run took 19 to 23 minutes; on this machine the same top deck took 7 minutes at typ outside CI, so the two machines' figures are not comparable.
 
 7. Simulation settings and their limits
 =======================================
