@@ -145,7 +145,7 @@ Trapezoidal integration reads a tone of angular frequency w with a step h as if 
 
 The stretch compression point stays at -5.30 dBm at typ, -6.29 at slow_hot, -8.31 at slow_cold and -6.09 at fast_cold (p1db bench, extracted core, unchanged design). At slow_cold the output's negative half clips near -0.12 V while the positive half keeps growing, because the follower's sink carries only 4.8 mA there, against 7.7 mA at typ and 8.1 mA at slow_hot (operating points of the extracted core). An AC probe of the extracted core at typ puts 34.6 mS on the follower's emitter at 28 GHz, of which the sink's own drain is about 11 mS, and the HV sink gives 8 to 14 % less current at 0.4 V than at 0.7 V, which doubling its width improves by only 2 to 5 %.
 
-More quiescent sink current does not fit. The core current is 21.57 mA at slow_hot against its 22 mA limit (core_current bench, extracted core), and every bias current follows the rppd corner, so fast_cold carries 1.3 times the sink current of slow_cold. A boost of ib_buf below about 60 C, a Vbe/R current less four PTAT units, gave an estimated 8.1 mA at slow_cold but took the core current to 22.67 mA at fast_cold and 21.95 mA at typ (core_current bench, schematic), so it was not drawn.
+More quiescent sink current does not fit. The core current is 21.57 mA at slow_hot against its 22 mA limit (core_current bench, extracted core), and every bias current follows the rppd corner, so fast_cold carries 1.3 times the sink current of slow_cold. A static sink 1.17 times larger, with Cout at 0.75 pF, gave -5.68 dBm at slow_hot, and 1.7 times larger gave -4.56 dBm at slow_cold (runs x2_sh and x2_sc, extracted core); no single size holds both corners within the core current. A boost of ib_buf below about 60 C, a Vbe/R current less four PTAT units, gave an estimated 8.1 mA at slow_cold but took the core current to 22.67 mA at fast_cold and 21.95 mA at typ (core_current bench, schematic), so it was not drawn.
 
 Two drawn attempts boosted the sink from the output swing instead, which leaves the quiescent current as it is. An npn13G2 biased at 5 uA behind a 96 fF tap on rfout rectifies the output, and its collector current is mirrored into ib_buf through an NMOS cascode on vcas2. With a gain of 1.5 from the rectified current to ib_buf, Cout at 0.75 pF, the collector feed at 41 ohm and the clamp's base on a 2 kohm resistor, the p1db bench gave -3.28 dBm at typ, -5.56 at slow_hot, -5.12 at slow_cold and -0.21 at fast_cold (runs y1_typ, y1_sh, y1_sc and y1_fc, extracted core), with the core current at 21.89 mA at slow_hot. At fast_cold the detector's reference cascode then reached 1.76 V over the sweep, against the 1.6 V of the p1db_vce row. Its signal branch rectifies the larger output and draws base current from cascode_bias, which pulls the reference cascode's emitter down. This happens whenever the output's fundamental passes about 0.29 V at fast_cold. With a gain of 0.75 and the clamp's base back on vdd, fast_cold gave -3.75 dBm and still 1.74 V, and slow_cold fell to -7.26 dBm (runs y3_fc and y3_sc).
 
