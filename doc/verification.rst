@@ -11,7 +11,7 @@ trilna verification
 
 Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds, with the lumped coils of circuits/coils.sp attached at the core's labelled ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
 
-Table 1 lists the benches, with the run time of one run in the clean-clone run of section 6, which includes waiting for a shared core.
+Table 1 lists the benches, with the run time of one run in the clean-clone run of section 6.
 
 .. list-table:: Table 1. Benches
    :header-rows: 1
@@ -24,47 +24,47 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 13 to 20 s
+     - 6 to 16 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 5 to 8 s
+     - 2 to 3 s
    * - wake
-     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 97 ns under truncation-error control; a second tran from the awake operating point, capped at 1.25 ps, gives the final amplitude
+     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on
      - settle_error_db, vce_max_v
-     - 259 to 372 s
+     - 221 to 283 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 19 to 24 s
+     - 16 to 22 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 62 s
+     - 29 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 63 to 82 s
+     - 7 to 9 s
    * - p1db
-     - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps; Vce of every HBT over the sweep
+     - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps, step held by a 60 GHz sine; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 263 to 418 s
+     - 260 to 406 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 41 to 58 s
+     - 23 to 32 s
    * - cmp
      - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 52 to 86 s
+     - 37 to 43 s
    * - top
-     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit under a 1.25 ps step limit, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
+     - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 1157 to 1349 s
+     - 421 to 560 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 40 to 59 s
+     - 26 to 31 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
@@ -72,7 +72,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 159 s
+     - 88 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
