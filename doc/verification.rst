@@ -323,7 +323,7 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit cc4369c took 953 s on the 8 cores of this machine and 101.5 CPU-minutes (6050 s user, 41 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at b438020, which differs only in the start-up bench's step limit and the pending list, took 821 s and 87 CPU-minutes. Table 6 gives each bench's share of the run at cc4369c, as the time between the first and last file of each run folder, which includes any wait for a core; its sum, 101 minutes, is close to the measured CPU time. Spread evenly over 2 cores the whole would take about 51 minutes.
+The clean-clone run of ``.ci/run`` at commit cc4369c took 953 s on the 8 cores of this machine and 101.5 CPU-minutes (6050 s user, 41 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at b438020, which differs only in the start-up bench's step limit and the pending list, took 821 s and 87 CPU-minutes. The run after it, at 0dc1588, which differs only in docs and in the reasons of the pending list, took 883 s and 97 CPU-minutes and gave the same table of rows. Table 6 gives each bench's share of the run at cc4369c, as the time between the first and last file of each run folder, which includes any wait for a core; its sum, 101 minutes, is close to the measured CPU time. Spread evenly over 2 cores the whole would take about 51 minutes.
 
 .. list-table:: Table 6. Run time of each bench in the clean-clone run at cc4369c
    :header-rows: 1
