@@ -38,6 +38,7 @@ xload  rfout  0  mixer_load
 .param step_tone = 60e9
 bstep  steptone  0  v = sin(6.283185307 * {step_tone} * time)
 cstep  steptone  0  1p
+
 ctdo   det_out 0 100p
 ctdr   det_ref 0 100p
 

@@ -28,7 +28,7 @@ set num_threads=1
 option reltol=1e-3
 
 * Nothing switches in power-down, so a 2 ns step reads the same current
-* as 100 ps did (3.1032 uA at typ and 85 C) in a fifth of the time.
+* as 100 ps did (3.1032 uA at typ and 85 C) in a quarter of the time.
 tran 2n 400n
 meas tran ia avg i(vdd)  from=200n to=400n
 meas tran ib avg i(vddd) from=200n to=400n

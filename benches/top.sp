@@ -51,8 +51,8 @@ rstart    start_drive  start  100
 * gain from 131 to 135 ns, then 30 GHz for the tester's wideband reading
 * up to 144 ns, and 30 GHz again from 9 ns before each strobe to 1 ns
 * after it, once the latch has decided. At slow_hot a strobed wideband
-* reading then came out 12 % under the tester's reading (8.1 against
-* 9.2 mV), 0.6 dB against the threshold's 5 dB. The low-band window is
+* reading then came out 13 % under the tester's reading (8.1 against
+* 9.3 mV), 0.6 dB against the threshold's 5 dB. The low-band window is
 * 2 ns shorter, because its reading is far below the threshold.
 vgate28   gate28  0  pwl(0 0  131n 0  131.05n 1  135n 1  135.05n 0)
 vgate30   gate30  0  pwl(0 0  135n 0  135.05n 1  144n 1  144.05n {continuous}

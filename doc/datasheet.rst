@@ -422,7 +422,7 @@ The model bench also simulates the whole amplifier at 28 GHz in the three modes 
 
 .. figure:: ../model/records/gain_nf.png
 
-   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from ``make model-records``.
+   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from ``make model-records`` at commit a49ffb2 (model, from block simulations of the extracted core; the circuits and layout have not changed since).
 
 8. Sequencer
 ============
@@ -493,4 +493,4 @@ The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the
 
 The stretch compression point is -5.47 dBm at typ and -8.79 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifts fast_cold's output far enough that the detector's reference cascode passes 1.6 V. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
 
-Every figure of a row is read with a time step that it no longer depends on within 0.1 dB (verification notes, section 3). The top bench's 30 GHz detector readings, which are printed as diagnostics, are not: a limit that holds them would triple the bench, and with one the code stayed 5.
+Every figure of a row moved by less than 0.1 dB when its time step was halved, in one check at one corner for each figure (verification notes, section 3); the other corners were not checked. The top bench's 30 GHz detector readings, which are printed as diagnostics, are not: a limit that holds them would triple the bench, and with one the code stayed 5.

@@ -138,7 +138,7 @@ The first whole circuit on transistors was checked against the specification by 
    * - D7
      - A transient amplitude moved from 74.4 to 87.9 mV with the step cap, and the wake bench read its two runs at different caps.
      - serious
-     - Both wake runs, the p1db sweep and the top bench's gain window hold their step with a sine on an isolated capacitor, which the truncation-error control follows without breakpoints, and the wake bench sets its options again after reset. Every figure of a row moves by less than 0.1 dB when its limit is halved (verification notes, section 3). The top bench's 30 GHz readings, which are diagnostics, are not converged: they rose by 0.5 to 1.1 dB with a limit in every window, which would triple the bench, and the code stayed 5.
+     - Both wake runs, the p1db sweep and the top bench's gain window hold their step with a sine on an isolated capacitor, which the truncation-error control follows without breakpoints, and the wake bench sets its options again after reset. Every figure of a row moved by less than 0.1 dB when its limit was halved, in one run at one corner each (verification notes, section 3). The top bench's 30 GHz readings, which are diagnostics, are not converged: they rose by 0.5 to 1.1 dB with a limit in every window, which would triple the bench, and the code stayed 5.
      - wake, p1db, det and top benches
    * - D8
      - CI took about 250 CPU-minutes, which would pass the 120-minute limit on a 2-core machine.

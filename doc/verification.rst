@@ -192,7 +192,7 @@ Each transient figure was read again with its step limit halved, at one corner, 
      - 3.1032, 3.1032 uA
      - none
 
-Every figure of a row moves by less than 0.1 dB, or its equivalent, when its limit is halved. The top bench's 30 GHz readings do not. They are read under truncation-error control alone, about 16 points a cycle, where trapezoidal integration reads the tone as if it were 1 to 2 % higher in frequency (design failure 26). With a 120 GHz sine in every 30 GHz window at slow_hot, the tester's wideband reading rose from 9.30 to 11.02 mV and the strobed readings by 0.55 to 1.07 dB, while the readings against the threshold moved by 0.08 dB (wideband), 0.20 dB (high band) and 0.33 dB (low band) and the code stayed 5. That run took 1275 s against about 430 s, because it holds 72,000 points against 25,500, so the bench keeps its 30 GHz windows under truncation-error control and prints the readings as diagnostics, not as figures of a row. The step checks above were single runs at one corner each; the other corners were not checked.
+In these checks every figure of a row moved by less than 0.1 dB, or its equivalent, when its limit was halved. The top bench's 30 GHz readings do not. They are read under truncation-error control alone, about 16 points a cycle, where trapezoidal integration reads the tone as if it were 1 to 2 % higher in frequency (design failure 26). With a 120 GHz sine in every 30 GHz window at slow_hot, the tester's wideband reading rose from 9.30 to 11.02 mV and the strobed readings by 0.55 to 1.07 dB, while the readings against the threshold moved by 0.08 dB (wideband), 0.20 dB (high band) and 0.33 dB (low band) and the code stayed 5. That run took 1275 s against about 430 s, because it holds 72,000 points against 25,500, so the bench keeps its 30 GHz windows under truncation-error control and prints the readings as diagnostics, not as figures of a row. The step checks above were single runs at one corner each; the other corners were not checked.
 
 4. Crossed corners
 ==================

@@ -264,7 +264,6 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
     raise ValueError("gain never fell by the drop within the swept range")
 
 
-
 def largest_difference(model, reference):
     """Largest absolute difference between two figures of the same names."""
     if not model or set(model) != set(reference):
@@ -273,6 +272,7 @@ def largest_difference(model, reference):
     first = _array([model[name] for name in names], "model figures")
     second = _array([reference[name] for name in names], "reference figures")
     return float(np.max(np.abs(first - second)))
+
 
 # --------------------------------------------------------------------------
 # post-processing entry
