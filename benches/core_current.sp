@@ -16,7 +16,7 @@ vclk   cmp_clk 0 0
 * 1 ohm in place of each winding keeps the bias paths of the coils
 rlg    gin    gbase  1
 rle    emit   0      1
-rl1    p1     vdd    1
+rl1    p1     p1c    1
 rl2    p2     p2c    1
 rl3    p3     p3c    1
 
@@ -26,7 +26,7 @@ rload  rfout  0      50
 vdet   ib_det 0      1.0
 cclk   clk_h  0      10f
 
-xdut   rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_det
+xdut   rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h ib_det
 +      vdd vddd 0 lna_core
 
 .control

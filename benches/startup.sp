@@ -25,9 +25,11 @@ vthr        vthr        0           1.4
 * Core, coils and the detector as the reference's load
 * --------------------------------------------------------------------------
 
-xcore       rfin rfout gin gbase emit p1 p2 p2c p3 p3c
+xcore       rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c
 +           en mode1 mode0 cmp_clk clk_h ib_det vdd vddd 0  lna_core
-xcoil       gin gbase emit p1 p2 p2c p3 p3c vdd 0  coils
+xlead       gin gbase emit p1 p1c p2 p2c p3 p3c
++           lgin lgbase lemit lp1 lp1c lp2 lp2c lp3 lp3c  core_leads
+xcoil       lgin lgbase lemit lp1 lp1c lp2 lp2c lp3 lp3c 0  coils
 
 * ib_det is the one bias output that leaves the core, so it stands for the
 * reference; the meter sits between the core and the detector's mirror

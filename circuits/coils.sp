@@ -7,7 +7,7 @@
 * k23 = 0, which places three poles and two zeros in Z11 (the three-winding
 * transformer paper, Section II, equations (3) and (4)).
 
-.subckt coils gin gbase emit p1 p2 p2c p3 p3c vdd vss
+.subckt coils gin gbase emit p1 p1c p2 p2c p3 p3c vss
 
 * l1, l2, l3, k12 and k13 come from a search at all four corners on the
 * extracted core, with the ports' admittances taken from the transistor
@@ -29,9 +29,9 @@ rlg   lgr    gbase  {6.2831853*f0*lg/q}
 le    emit   ler    {le}
 rle   ler    vss    {6.2831853*f0*le/q}
 
-* primary, cold end on vdd
+* primary, cold end on the core's decoupled p1c
 l1    p1     l1r    {l1}
-rl1   l1r    vdd    {6.2831853*f0*l1/q}
+rl1   l1r    p1c    {6.2831853*f0*l1/q}
 
 * secondaries, cold ends carry the gm_low and gm_high bias
 l2    p2     l2r    {l2}

@@ -2,7 +2,7 @@
 * lna_core.sp  drawn core of trilna, amplifier and bias
 * ==========================================================================
 
-.subckt lna_core rfin rfout gin gbase emit p1 p2 p2c p3 p3c
+.subckt lna_core rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c
 + en mode1 mode0 cmp_clk clk_h ib_det vdd vddd vss
 
 * amplifier
@@ -17,8 +17,13 @@ xbias  en_h  enb_h  vcas1  vcas2  ib_in  ib_main  ib_low  ib_high  ib_buf  ib_de
 xls    en  mode1  mode0  cmp_clk  en_h  enb_h  m1_h  m1b_h  m0_h  m0b_h  clk_h
 +      vdd  vddd  vss  level_shifter
 
+* primary's cold end
+* its own decoupler at the pin is the AC ground of the first stage's tank;
+* rsil ties it to vdd with about 1 ohm, 8 mV at the first stage's current
+xrp1c  vdd   p1c  vss  rsil  w=10u  l=0.5u
+xcp1c  p1c   vss  cap_cmim  w=36.5u  l=36.5u
+
 * supply decoupling
-* 10 pF on vdd is the AC ground of the primary's cold end
 xcd1   vdd   vss  cap_cmim  w=40.8u  l=40.8u
 xcd2   vdd   vss  cap_cmim  w=40.8u  l=40.8u
 xcd3   vdd   vss  cap_cmim  w=40.8u  l=40.8u

@@ -5,9 +5,13 @@
 .subckt trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref
 + vdd vddd vss
 
-xcore  rfin  rfout  gin  gbase  emit  p1  p2  p2c  p3  p3c
+xcore  rfin  rfout  gin  gbase  emit  p1  p1c  p2  p2c  p3  p3c
 +      en  mode1  mode0  cmp_clk  clk_h  ib_det  vdd  vddd  vss  lna_core
-xcoil  gin  gbase  emit  p1  p2  p2c  p3  p3c  vdd  vss  coils
+
+* drawn leads from the core's pins to the coils' reference plane
+xlead  gin  gbase  emit  p1  p1c  p2  p2c  p3  p3c
++      lgin  lgbase  lemit  lp1  lp1c  lp2  lp2c  lp3  lp3c  core_leads
+xcoil  lgin  lgbase  lemit  lp1  lp1c  lp2  lp2c  lp3  lp3c  vss  coils
 
 * self-test
 xdet   rfout  det_out  det_ref  det_int  ib_det  vdd  vss  detector

@@ -9,6 +9,8 @@ import sys
 
 import gdstk
 
+import leads
+
 from devices import (ACTIV, BUILD, CELLS, CUT, GATPOLY, LIBRARY, METAL, MIM, NWELL, ROOT, TGO, VIA, Row,  # noqa: F401
                      capacitor, cuts, label, mos, npn, npn_stack, pcell, ptat_array, rect, resistor,
                      snap, tap, via)
@@ -673,7 +675,7 @@ def write(cell, path):
 # --------------------------------------------------------------------------
 
 CORE_PORTS = {
-    'gin': ('top', 7), 'gbase': ('top', 7), 'emit': ('top', 7), 'p1': ('top', 7),
+    'gin': ('top', 7), 'gbase': ('top', 7), 'emit': ('top', 7), 'p1': ('top', 7), 'p1c': ('top', 7),
     'p2': ('top', 7), 'p2c': ('top', 7), 'p3': ('top', 7), 'p3c': ('top', 7),
     'rfin': ('left', 7), 'rfout': ('right', 7),
     'en': ('bottom', 4), 'mode1': ('bottom', 4), 'mode0': ('bottom', 4), 'cmp_clk': ('bottom', 4),
@@ -727,6 +729,9 @@ def core():
 
     # rows bottom to top, parts left to right; the RF rows are at the top, next
     # to the coil ports, under them the bias rows with the decoupling block over them
+    cold = Row()
+    cold.add(resistor('rsil', 10, 0.5), {'a': 'vdd', 'b': 'p1c'})
+    cold.add(capacitor(36.5, 3), {'t': 'p1c', 'b': 'vss'}, gap=2.0)
     plan = [
         [bi['nmos'], gm['switches'], bi['followers']],
         [bi['mirror_a'], bi['drivers'], ls['lv']],
@@ -734,7 +739,7 @@ def core():
         [bi['mirror_c'], ls['nmos']],
         [bi['core'], ins['xccas']],
         [ins['bias'], gm['refs_low'], gm['xcdl'], gm['xc2'], gm['xc3'], gm['xcdh'], gm['refs_high']],
-        [ins['stack'], gm['stack'], gm['xccas'], buf['feed']],
+        [ins['stack'], gm['stack'], gm['xccas'], buf['feed'], cold],
         [ins['coupling'], gm['refs_main'], gm['xcc'], gm['xc1'], buf['follower'], buf['sink'], buf['xcout']],
     ]
     for parts in plan:
@@ -803,6 +808,10 @@ def main():
         return
     chip = core()
     write(chip.cell, os.path.join(BUILD, 'lna_core.gds'))
+    # interim: the channel-routed core's leads as estimated by reading the layout
+    estimate = {'p1': 150, 'emit': 100, 'gbase': 100}
+    drawn = {pin: leads.Lead(pin).wire(3, estimate.get(pin, 60), 1.0) for pin in leads.PINS}
+    leads.netlist(drawn, os.path.join(BUILD, 'lna_core_leads.sp'))
 
 
 if __name__ == '__main__':
