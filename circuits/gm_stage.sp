@@ -4,7 +4,6 @@
 
 .subckt gm_stage p1 p2 p2c p3 p3c vcas2 ib_main ib_low ib_high
 + m1_h m1b_h m0_h m0b_h outc vdd vss
-.param c1w=5.2u c2w=4.1u c3w=2u
 
 * ------------------------------------------------------------------------
 * gm_main, reads port 1 through Cc
@@ -56,14 +55,6 @@ xqhb   cc       p3       vss    vss  npn13G2  Nx=10
 * off unless high band (mode 10)
 xsh1   ib_high  m1b_h    vss    vss  sg13_hv_nmos  w=4u  l=0.45u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsh2   ib_high  m0_h     vss    vss  sg13_hv_nmos  w=4u  l=0.45u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* ------------------------------------------------------------------------
-* tank capacitors
-* ------------------------------------------------------------------------
-
-xc1    p1       vss      cap_cmim  w={c1w}  l={c1w}
-xc2    p2       vss      cap_cmim  w={c2w}  l={c2w}
-xc3    p3       vss      cap_cmim  w={c3w}  l={c3w}
 
 * ------------------------------------------------------------------------
 * shared cascode and load

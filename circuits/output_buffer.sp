@@ -19,7 +19,7 @@ xqef   efc    efb    efe    vss   npn13G2  Nx=10
 * Vce passes 1.6 V. The sink fixes the mean current, so the drop holds at
 * any drive, and xcbp keeps the collector quiet at RF.
 xrc    vdd    efc    vss    rppd  w=24u  l=4.95u
-xcbp   efc    vss    cap_cmim  w=36.5u  l=36.5u
+xcbp   efc    vss    cap_cmim  w=30u    l=30u
 
 * sink, 44:1 from 200 uA
 * sg13_hv NMOS because it sees about 1.8 V in power-down, where an npn
