@@ -56,7 +56,7 @@ def namer():
 # --------------------------------------------------------------------------
 
 def oriented(macro, turn):
-    """Box, pins and well of a macro as placed: turn is None, 'flip' (mirrored
+    """Box, pins and well of a macro as placed, with turn None, 'flip' (mirrored
     about the x axis) or 'half' (rotated by 180 degrees)."""
     box, pins, well = macro.box(), list(macro.pins), macro.well
     if turn is None:
@@ -240,7 +240,7 @@ def driver_line():
         label = name if name == 'xmpulldiode' else f'pull2a_{i}'
         line.add(label, sized_mos(name), {'d': d, 'g': 'pull_gate', 's': 'vdd'}, well='vdd')
     # The enables close the line, so that the vdd rail runs unbroken up to their
-    # tie; both lie within 20 um of it (LU.a).
+    # tie. Both lie within 20 um of it (LU.a).
     line.add('tap_enable', tap('ntap1'), {'t': 'vdd'}, well='vdd')
     line.add('xmenable1', sized_mos('xmenable1'), {'d': 'replica1', 'g': 'enb_h', 's': 'level1'}, well='vdd')
     line.add('xmenable2', sized_mos('xmenable1'), {'d': 'replica2', 'g': 'enb_h', 's': 'level2'}, well='vdd')
@@ -351,7 +351,7 @@ class Wiring:
     # placement
 
     def place(self, rows, x0, channels):
-        """rows: bottom to top, each a list of (line, gap before it)."""
+        """Rows bottom to top, each a list of (line, gap before it)."""
         self.rows, self.channels, self.channel_y = [], channels, []
         y = 0.0
         for c in range(len(rows) + 1):
@@ -413,8 +413,7 @@ class Wiring:
                                      x_reflection=item['turn'] == 'flip')
             self.cell.add(placed)
 
-            # Metal2 and Metal3 of the device, for the check; shapes that touch
-            # a pin, or a shape that does, are on the pin's net
+            # Metal2 and Metal3 of the device for the check, on the net of the pin they touch
             for metal in (2, 3):
                 found = [[a, b, c, d, None] for (a, b), (c, d) in
                          (p.bounding_box() for p in placed.get_polygons(layer=METAL[metal][0],
@@ -444,18 +443,19 @@ class Wiring:
                         group = None
                     if well:
                         placed = self.items[item['name']]
-                        w = item['own_well']
-                        b = (placed['X'] + w[0], placed['Y'] + w[1], placed['X'] + w[2], placed['Y'] + w[3])
+                        own = item['own_well']
+                        box = (placed['X'] + own[0], placed['Y'] + own[1], placed['X'] + own[2], placed['Y'] + own[3])
                         if group:
-                            g = group[1]
-                            group[1] = (min(g[0], b[0]), min(g[1], b[1]), max(g[2], b[2]), max(g[3], b[3]))
+                            merged = group[1]
+                            group[1] = (min(merged[0], box[0]), min(merged[1], box[1]),
+                                        max(merged[2], box[2]), max(merged[3], box[3]))
                         else:
-                            group = [well, b]
+                            group = [well, box]
 
     # Metal1 rails along the bottom edge of a row
 
     def rails(self, rails, straps, taps):
-        """A rail joins the sources and ties of a run of devices; a supply rail
+        """A rail joins the sources and ties of a run of devices. A supply rail
         takes a via stack under every strap of its net."""
         self.railed = set()
         for net, first, last in rails:
@@ -485,7 +485,7 @@ class Wiring:
     # pins
 
     def stub(self, row, net, x, y, side, width, metal):
-        """A pad on Metal2 at a pin; its stub to the track is drawn with the track."""
+        """A pad on Metal2 at a pin. Its stub is drawn with the track that it reaches."""
         channel = row + 1 if side == 'top' else row
         net = self.full(net)
         width = max(width or 0.3, 0.3)
@@ -496,7 +496,7 @@ class Wiring:
         self.landings.setdefault((channel, net), []).append((x, y, width))
 
     def wire_pins(self):
-        """Every pin but the sources and ties on a rail; a tie's top pin is left free."""
+        """Every pin but the sources and ties on a rail and the top pin of each tie."""
         for name, item in self.items.items():
             is_tap = 't' in item['nets']
             for pin, x, y, metal, side, width in item['pins']:
@@ -669,12 +669,12 @@ RAILS = [
 RAIL_TAPS = [('vddd', 'tap_inv_p'), ('replica1', 'tap_replica1'), ('vcas1', 'tap_vcas1_b'),
              ('replica2', 'tap_replica2'), ('vcas2', 'tap_vcas2_b')]
 
-# Metal4 straps, full height; each stack on a rail stands between two gate pins
+# Metal4 straps, full height, each placed so that its stacks on the rails clear the gate pins
 STRAPS = [('vss', 1.5), ('vss', 65.9), ('vdd', 80.5), ('vdd', 95.8), ('vss', 133.8), ('vdd', 147.6),
           ('vdd', 170.6)]
 
-# Metal4 trunks: net, then (x, first channel, last channel) of each; x is a
-# number or ITEM.PIN, and 'bottom' or 'top' ends the trunk at that edge as a pin
+# Metal4 trunks of each net as (x, first channel, last channel). An x is a number
+# or ITEM.PIN, and an edge in place of a channel ends the trunk there as a pin.
 TRUNKS = {
     # level shifters
     'en':             [(4.0, 'bottom', 1)],
@@ -737,8 +737,8 @@ TRUNKS = {
     'ib_high':        [(157.8, 6, 'top')],
 }
 
-# Metal3 tracks of every channel, bottom level first; NET[x0:x1] is one of
-# several tracks of a net in a channel and takes what lies between x0 and x1
+# Metal3 tracks of each channel, bottom level first. NET[x0:x1] is one of several
+# tracks of a net in one channel and takes the pins and trunks between x0 and x1.
 SHIFTER_LOW = 'en_low m1_low m1_h m1b_h m0_low m0_h m0b_h clk_high clk_h'
 SHIFTER_HIGH = 'en_high m1_high m0_high clk_low'
 CHANNELS = {
