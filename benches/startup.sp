@@ -25,8 +25,9 @@ vthr        vthr        0           1.4
 * Core, coils and the detector as the reference's load
 * --------------------------------------------------------------------------
 
-xcore       rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c
+xcore       rfin_core rfout_core gin gbase emit p1 p1c p2 p2c p3 p3c
 +           en mode1 mode0 cmp_clk clk_h ib_det vdd vddd 0  lna_core
+xport       rfin_core rfout_core rfin rfout  core_ports
 xlead       gin gbase emit p1 p1c p2 p2c p3 p3c
 +           lgin lgbase lemit lp1 lp1c lp2 lp2c lp3 lp3c  core_leads
 xcoil       lgin lgbase lemit lp1 lp1c lp2 lp2c lp3 lp3c 0  coils

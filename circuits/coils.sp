@@ -21,7 +21,7 @@
 * network model, against 20.9 dB, so low band is weak below 26 GHz. lg and le
 * were then set for S11 on the extracted core.
 .param q=12 f0=28e9
-.param lg=270p le=50p l1=100p l2=1200p l3=129p k12=0.25 k13=0.29
+.param lg=250p le=30p l1=100p l2=1200p l3=129p k12=0.25 k13=0.29
 
 * input coils
 lg    gin    lgr    {lg}

@@ -5,10 +5,11 @@
 .subckt trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_out det_ref
 + vdd vddd vss
 
-xcore  rfin  rfout  gin  gbase  emit  p1  p1c  p2  p2c  p3  p3c
+xcore  rfin_core  rfout_core  gin  gbase  emit  p1  p1c  p2  p2c  p3  p3c
 +      en  mode1  mode0  cmp_clk  clk_h  ib_det  vdd  vddd  vss  lna_core
 
-* drawn leads from the core's pins to the coils' reference plane
+* drawn leads from the core's pins to the pad, the mixer and the coils
+xport  rfin_core  rfout_core  rfin  rfout  core_ports
 xlead  gin  gbase  emit  p1  p1c  p2  p2c  p3  p3c
 +      lgin  lgbase  lemit  lp1  lp1c  lp2  lp2c  lp3  lp3c  core_leads
 xcoil  lgin  lgbase  lemit  lp1  lp1c  lp2  lp2c  lp3  lp3c  vss  coils
