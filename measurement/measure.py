@@ -129,6 +129,33 @@ def db20(values):
 
 
 # --------------------------------------------------------------------------
+# driving-point impedance
+# --------------------------------------------------------------------------
+
+def least_real_part(frequency, impedance, low, high):
+    """Least real part of an impedance in [low, high] and the frequency where it falls.
+
+    The sweep must reach both ends of the band. An impedance that is zero at
+    every point is refused, because ngspice reads exactly zero on a net that
+    the injected current does not reach, such as a misspelled one.
+    """
+    frequency = _array(frequency, "frequency")
+    impedance = _array(impedance, "impedance", complex_ok=True)
+    _same_length(frequency=frequency, impedance=impedance)
+    if not low < high:
+        raise ValueError("band must have low below high")
+    if frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+        raise ValueError(f"sweep {frequency.min():g} to {frequency.max():g} Hz does not cover "
+                         f"{low:g} to {high:g} Hz")
+    if np.all(impedance == 0):
+        raise ValueError("impedance is zero at every point, so the injection missed its net")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    resistance = impedance.real[inside]
+    index = int(np.argmin(resistance))
+    return float(resistance[index]), float(frequency[inside][index])
+
+
+# --------------------------------------------------------------------------
 # noise
 # --------------------------------------------------------------------------
 

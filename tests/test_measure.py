@@ -95,6 +95,60 @@ def test_band_and_at():
 
 
 # --------------------------------------------------------------------------
+# driving-point impedance
+# --------------------------------------------------------------------------
+
+SWEEP = np.linspace(1e9, 60e9, 119)
+
+
+def dip(depth, centre, width=2e9):
+    return depth * np.exp(-((SWEEP - centre) / width) ** 2)
+
+
+def test_least_real_part_known_answer():
+    # 20 ohm less a 25 ohm dip at 37 GHz is -5 ohm there; the reactance
+    # dips to -100 ohm at 12 GHz, where the real part is still 20 ohm
+    impedance = 20 - dip(25, 37e9) - 1j * dip(100, 12e9)
+    value, frequency = measure.least_real_part(SWEEP, impedance, 1e9, 60e9)
+    assert value == pytest.approx(-5.0, abs=1e-9)
+    assert frequency == pytest.approx(37e9, rel=1e-12)
+
+
+def test_least_real_part_reads_only_the_band():
+    # a deeper dip at 55 GHz lies outside 1 to 50 GHz
+    impedance = 20 - dip(25, 37e9) - dip(40, 55e9) + 5j
+    assert measure.least_real_part(SWEEP, impedance, 1e9, 50e9) == pytest.approx((-5.0, 37e9), abs=1e-3)
+    assert measure.least_real_part(SWEEP, impedance, 1e9, 60e9) == pytest.approx((-20.0, 55e9), abs=1e-3)
+
+
+def test_least_real_part_whichever_order():
+    shallow_first = 20 - dip(23, 10e9) - dip(27, 40e9)
+    deep_first = 20 - dip(27, 10e9) - dip(23, 40e9)
+    assert measure.least_real_part(SWEEP, shallow_first, 1e9, 60e9) == pytest.approx((-7.0, 40e9), abs=1e-3)
+    assert measure.least_real_part(SWEEP, deep_first, 1e9, 60e9) == pytest.approx((-7.0, 10e9), abs=1e-3)
+
+
+def test_least_real_part_rejects_missing_or_garbled():
+    impedance = 20 - dip(25, 37e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, None, 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part([], [], 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, impedance[:-1], 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, np.where(SWEEP > 30e9, np.nan, impedance), 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP[:99], impedance[:99], 1e9, 60e9)      # stops at 50 GHz
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, np.zeros(119, dtype=complex), 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, ["garbled"] * 119, 1e9, 60e9)
+    with pytest.raises(ValueError):
+        measure.least_real_part(SWEEP, impedance, 60e9, 1e9)
+
+
+# --------------------------------------------------------------------------
 # settle error
 # --------------------------------------------------------------------------
 
