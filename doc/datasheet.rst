@@ -114,7 +114,7 @@ Under a strong input the gm cells rectify, their mean current rises far above 4.
 
    Figure 1. fT and NFmin at 28 GHz of npn13G2 (Nx 1) against current density, from ``sizing/ft_nfmin.py``.
 
-The coils were set by a search at all four corners on the extracted core, in which the ports' admittances were taken from the transistor circuit and the coupled coils were solved as a linear network, and Lg and Le were then set for S11 on the extracted core. Table 3 lists the result.
+L1, L2, L3, k12 and k13 were set by a search at all four corners on the extracted channel-routed core, in which the ports' admittances were taken from the transistor circuit and the coupled coils were solved as a linear network. On the drawn RF core with its leads counted (section 10) they were kept, and Lg and Le were set again for noise figure and S11 at slow_hot: three pairs were run on the extracted core with the noise and sp benches (Lg 242, 250 and 255 pH with Le 26, 30 and 35 pH), which gave 3.88, 3.94 and 3.98 dB of worst noise figure with S11 at -9.1, -9.4 and -9.9 dB, and the middle pair was kept. Table 3 lists the result.
 
 .. list-table:: Table 3. Lumped coils, Q = 12 at 28 GHz
    :header-rows: 1
@@ -122,17 +122,17 @@ The coils were set by a search at all four corners on the extracted core, in whi
    * - Coil
      - Value
    * - Lg, Le
-     - 270 pH, 50 pH
+     - 250 pH, 30 pH
    * - L1, L2, L3
      - 100 pH, 1200 pH, 129 pH
    * - k12, k13, k23
      - 0.25, 0.29, 0
 
-Port 1 carries about 300 fF of device and wiring capacitance on the drawn core, so 100 pH tunes the primary into the band. The high secondary resonates near 30 GHz. The low secondary sits far below the band, so the low-band mode is weak from 24 to 26 GHz (section 7).
+Port 1 carries its devices' capacitance, Q2's collectors and Cc with gm_main's input, and with its 18 pH lead 100 pH tunes the primary into the band. The high secondary resonates near 29 GHz. The low secondary sits far below the band, so the low-band mode peaks at 11 GHz and is weak from 24 to 26 GHz (section 11).
 
 .. figure:: lna_core_layout.png
 
-   Figure 2. The drawn core lna_core, from ``make layout-png``. The PTAT array and the bias mirrors are in common centroid with dummies; the coil ports leave on TopMetal2 at the edges.
+   Figure 2. The drawn core lna_core, from ``make layout-png``. The RF devices stand along the coil edge at the top, the bias block with the supply decouplers over it sits below, and a channel of bias lines runs between them (section 10).
 
 6. Electrical characteristics
 =============================
@@ -486,10 +486,73 @@ Figures 4 to 7 are drawn by ``make figures`` from the run folders of the run of 
 
    Figure 7. Detector reading error against output power at 28 GHz, schematic blocks (det bench).
 
-10. Open items
+10. Layout
+==========
+
+lna_core is drawn by ``layout/lna_core.py`` with the RF part in ``layout/rf.py`` and the bias block in ``layout/bias_block.py``, each device placed by coordinates and each net's path written out. Every coil pin sits on the top edge over its devices, rfin on the left edge at Cin and rfout on the right edge at Cout. The npn13G2 devices of the input stage, the gm cells and Qcas stand as columns whose strips rise straight into TopMetal1 and TopMetal2 bars under their pins, and the cold ends p1c, p2c and p3c are decoupled by MIM capacitors directly under their pins. vcas1 and vcas2 are decoupled within 20 um of their cascodes, every RF group has a ring of substrate ties, and the Nx 1 references sit under the cascode decouplers beside their stages. The PTAT array and the bias mirrors stay in common centroid with dummies inside the bias block, and the supply decouplers xcd1 to xcd4 lie over it.
+
+Each RF pin's lead is measured from its farthest device to the pin along the drawn path, via stacks counted by their height, and the script stops if a lead is longer than 25 um or runs more than 3 um on anything but TopMetal1 or TopMetal2 at least 3 um wide. The script writes every lead as a series R-L into ``build/layout/lna_core_leads.sp`` (1 pH per um, typical sheet and via resistance at DC), and every configuration places it between the core and the coils, the pad and the mixer, so the core pin is the reference plane of the coil model. Table 7 lists the leads of this layout.
+
+.. list-table:: Table 7. Drawn leads of lna_core, from ``make layout``
+   :header-rows: 1
+
+   * - Pin
+     - Length, um
+     - L, pH
+     - R, ohm
+   * - gin
+     - 10.6
+     - 10.6
+     - 0.27
+   * - gbase
+     - 17.3
+     - 17.3
+     - 0.81
+   * - emit
+     - 24.3
+     - 24.3
+     - 0.45
+   * - p1
+     - 18.2
+     - 18.2
+     - 0.70
+   * - p1c
+     - 11.3
+     - 11.3
+     - 0.15
+   * - p2
+     - 20.4
+     - 20.4
+     - 0.58
+   * - p2c
+     - 9.3
+     - 9.3
+     - 0.28
+   * - p3
+     - 16.7
+     - 16.7
+     - 0.60
+   * - p3c
+     - 9.3
+     - 9.3
+     - 0.28
+   * - rfin
+     - 11.8
+     - 11.8
+     - 0.29
+   * - rfout
+     - 9.9
+     - 9.9
+     - 1.15
+
+The R of a pin fed by several devices is that of its via stacks in parallel and its wire to the farthest device. The RF nets inside the core, q1c (31 um on Metal3 and Metal4 from Q1a to Q2b), the gm cells' shared collector (23 um from the outer cells to Qcas), gmb, outc (about 40 um on Metal4 to the stopper) and efe, are extracted for their capacitance only, so their inductance is not in the simulation.
+
+Stability is shown two ways. mu (rows mu_wb, mu_lb and mu_hb) has its least value at 1 GHz, where it is 1/abs(S22) because Cout is in series with the output, and it cannot see loops inside the amplifier. The zdrive bench therefore injects current at p1, q1c, the gm cells' collector, outc and the follower's base in each mode with the leads counted, and its row (zdrive, project's own) holds the least real part of those driving-point impedances from 1 to 60 GHz at every corner above 0.
+
+11. Open items
 ==============
 
-The low-band mode is weak from 24 to 26 GHz, about 18 dB under wideband, and the high-band mode is only about 5 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). Three recorded attempts on a linear-network model of the extracted core found no load that meets them with the locked rows held (design review, D1): a secondary read by an HBT gm cell is loaded to a Q of about 4 at most, while the targets need 7 to 10. The self-test does not depend on either, because it reads at 30 GHz. Both rows stand in ``signoff/pending`` as out of reach, with their best figures.
+The low-band mode peaks at 11 GHz and is about 18 dB under wideband from 24 to 26 GHz, and the high-band mode is only 6 to 7 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary is tuned out of the band and the high one is a single broad resonance, so the auxiliary paths are to be redesigned with a band-pass stage each (design review, E1 and P1 to P3). The self-test does not depend on either, because it reads at 30 GHz, and so it does not yet test the low-band path (E5). Both rows stand in ``signoff/pending`` with their best figures. The drawn transformer and its field-solved model are not built; they stand in ``signoff/pending`` as drawn_transformer.
 
 The stretch compression point is -5.47 dBm at typ and -8.79 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifts fast_cold's output far enough that the detector's reference cascode passes 1.6 V. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
 

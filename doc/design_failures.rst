@@ -150,3 +150,10 @@ More quiescent sink current does not fit. The core current is 21.57 mA at slow_h
 Two drawn attempts boosted the sink from the output swing instead, which leaves the quiescent current as it is. An npn13G2 biased at 5 uA behind a 96 fF tap on rfout rectifies the output, and its collector current is mirrored into ib_buf through an NMOS cascode on vcas2. With a gain of 1.5 from the rectified current to ib_buf, Cout at 0.75 pF, the collector feed at 41 ohm and the clamp's base on a 2 kohm resistor, the p1db bench gave -3.28 dBm at typ, -5.56 at slow_hot, -5.12 at slow_cold and -0.21 at fast_cold (runs y1_typ, y1_sh, y1_sc and y1_fc, extracted core), with the core current at 21.89 mA at slow_hot. At fast_cold the detector's reference cascode then reached 1.76 V over the sweep, against the 1.6 V of the p1db_vce row. Its signal branch rectifies the larger output and draws base current from cascode_bias, which pulls the reference cascode's emitter down. This happens whenever the output's fundamental passes about 0.29 V at fast_cold. With a gain of 0.75 and the clamp's base back on vdd, fast_cold gave -3.75 dBm and still 1.74 V, and slow_cold fell to -7.26 dBm (runs y3_fc and y3_sc).
 
 Scaled from the clip levels of the unchanged design, the detector allows about 8 mA of sink current at fast_cold at full drive, which the rppd tracking turns into about 6.2 mA at slow_cold, while -5 dBm there needs about 7 mA. At slow_hot the clamp on outc costs about 1.1 dB of gain (23.2 dB with its emitter taken off outc in run x3_sh, against 22.1 dB with it in runs x1_sh and x2_sh), and the gm cells compress by about 1 dB at the drive where the output reaches its compression point. The row therefore stays open. The detector's reference cascode needs a bias of its own, apart from the signal branch, before the sink can be sized for -5 dBm at every corner, and slow_hot needs room in the core current or a clamp that does not load outc. These runs used the p1db bench before its step limit (design failure 26), which read the compression point about 0.2 dB high at typ; they were not repeated.
+
+28. RF leads as long as the coils
+=================================
+
+The first drawn core placed its devices in rows under a channel router, and the RF devices landed 100 to 150 um from their coil pins on 1 um Metal3: about 150 um from Q2's collector to p1, 100 um on emit and gbase, and 380 um of thin wire from Q2's base to its decoupler. Extraction is capacitance only, so none of that inductance was simulated and every row was met on a circuit that was not the one drawn. With those lengths written as series R-L leads (1 pH per um, Metal3 sheet) between the channel-routed core and the coils, the sp bench at typ gave 9.3 dB of least gain against 24.3 dB without them (runs of this session, extracted core).
+
+The core is now drawn as an RF layout (layout/rf.py). Every RF device sits at its pin on the coil edge: the npn13G2 devices stand as columns whose strips rise straight to TopMetal1 and TopMetal2 bars under the pins, the cascode bases and the cold ends are decoupled within 20 um, and the bias lines reach the RF part through a channel of their own. Each coil pin's lead, via stacks included, is at most 25 um long on the top metals, and the layout script writes it into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils. The tank capacitors xc1 to xc3 were dropped, because the ports' own device capacitance tunes the load, and Lg and Le were set again with the leads counted (Table 3 of the datasheet).

@@ -150,3 +150,70 @@ The first whole circuit on transistors was checked against the specification by 
      - minor
      - ``make sim`` runs every bench, prints every verdict and fails at the end; the stray configuration is removed.
      - make sim
+
+3. Findings on the landed design and on the plan's later sections
+=================================================================
+
+The landed design, whose core was then drawn through a channel router, was read as a design review reads it, with the port admittances of the extracted core solved with the coils as a linear network. The plan's sections on the RF floorplan, the band modes and the drawn passives were then reviewed by reading alone. Table 3 lists each finding with its severity, its fix and the run that covers it, or the work still to do where it is open.
+
+.. list-table:: Table 3. Findings on the landed design and on the plan's later sections
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The band modes select no band. Low-band mode peaks near 10 GHz and high band is only 4 to 7 dB under wideband at 24 GHz, so the locked low-band rejection is met only because low band is weak everywhere.
+     - serious
+     - Open. The auxiliary paths get a band-pass stage each, which is the next piece of work.
+     - lb_mode and hb_mode rows, in signoff/pending with their figures
+   * - E2
+     - The core's RF leads were as long as the coils (150 um on p1 against a 100 pH primary) and were not simulated.
+     - serious
+     - The core is drawn with every RF device at its pin, each lead at most 25 um on the top metals, and the leads' series R-L in every configuration between the core and the coils (design failure 28). The script stops on a longer or thinner lead.
+     - make layout; every amplifier bench of trilna.toml with core_leads and core_ports
+   * - E3
+     - AC grounds were far from their devices (vcas1's decoupler 380 um of thin wire from Q2's base), with no substrate ties on the RF rows.
+     - serious
+     - vcas1 and vcas2 are decoupled within 20 um of their cascodes, and p1c, p2c and p3c under their pins. Every RF group has a ring of ptap ties and vss bars over its columns, joined through the decouplers' bottom plates. The Nx 1 references sit under the decouplers next to their stages.
+     - layout/rf.py; sp, noise and zdrive benches on the extracted core
+   * - E4
+     - The least mu is 1/abs(S22) at 1 GHz and cannot see loops inside the amplifier.
+     - serious
+     - A driving-point impedance bench injects current at p1, q1c, the gm cells' collector, outc and the follower's base in every mode, with the leads counted. The datasheet states what mu's least value is.
+     - zdrive bench, zdrive row of the project's own at every corner
+   * - E5
+     - The 30 GHz self-test expects low band 0, so a dead gm_low passes.
+     - serious
+     - Open. A second sequence at 25 GHz expecting code 3 comes with the band modes.
+     - open, with the band-mode work
+   * - P1
+     - Two high-Q secondaries tuned in band shape wideband mode with a zero of Z11 near 25 to 27 GHz.
+     - serious
+     - Open. Wideband mode gets its own secondary state with the band-mode work.
+     - open, with the band-mode work
+   * - P2
+     - A notch of Q = 12 windings is narrower than the capacitor corners' spread.
+     - serious
+     - Open. The rejection comes from a band-pass stage in each auxiliary path, evaluated at capacitors x0.9 and x1.1.
+     - open, with the band-mode work
+   * - P3
+     - A follower between a secondary and its cell cannot be biased or switched like a gm cell.
+     - serious
+     - Open. It applies once followers are added; AC coupling, a base stopper, switching by the sink and a place in the stress and driving-point benches are planned.
+     - open, with the band-mode work
+   * - P4
+     - Leads counted only in the lumped coils are lost when drawn passives replace them, and the cold ends p2c and p3c were neither bounded nor counted.
+     - serious
+     - The leads are written by the layout script and instantiated apart from the coils, so the core pin is the reference plane of any coil model. p2c and p3c are decoupled under their pins and their leads are counted. Port 3's budget is closed with the drawn passives.
+     - core_leads in every configuration; drawn_transformer in signoff/pending
+   * - P5
+     - A self-test fault on the top bench would rerun its longest bench at every corner and overrun CI.
+     - serious
+     - No top-bench fault is planted. The gm_low fault comes with the band modes and is aimed at an sp row.
+     - CPU times in the verification notes
+
+Lesser findings of the same review: S22 is about -3 dB at 28 GHz, the comparator's offset rests on 8 mismatch samples, and the detector's reference cascode limits the compression point (design failure 27). The core is 222 by 273 um against the planned 250 by 200.

@@ -9,7 +9,7 @@ trilna verification
 1. Benches
 ==========
 
-Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds, with the lumped coils of circuits/coils.sp attached at the core's labelled ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
+Every locked row is judged by ``signoff run signoff/trilna.toml`` over the four corners of the locked limits: typ (tt, 2.0 V, 27 C), slow_hot (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -40 C) and fast_cold (ff, 2.1 V, -40 C), with resistors, capacitors and HBTs at wcs or bcs. lna_core is listed with its layout, so every bench that instantiates it simulates the netlist that signoff extracts from build/layout/lna_core.gds. The core's drawn leads (build/layout/lna_core_leads.sp, written by ``make layout``) sit between its labelled pins and the lumped coils of circuits/coils.sp, the pad and the mixer model, listed as the cells core_leads and core_ports. The detector, comparator and coils stay schematic. ``signoff run signoff/lna_core.toml`` signs off the drawn core alone: DRC, LVS, its planted fault and its supply current at the four corners.
 
 Table 1 lists the benches, with the run time of one run in the clean-clone run of section 6.
 
@@ -61,6 +61,10 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
      - 421 to 560 s
+   * - zdrive
+     - .ac 1 to 60 GHz in the three modes with a unit current into p1, q1c, the gm cells' collector, outc and the follower's base in turn, rfin on 50 ohm and rfout on the mixer model
+     - re_min_ohm, and each node's least real part and its frequency
+     - 40 to 60 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
@@ -114,6 +118,12 @@ The figures that the project computes itself are product code with pytest tests 
    * - behavioural model
      - model/
      - a single tank's Z11 at resonance, the poles of two coupled tanks against the closed form, Friis for two stages, the reading law on a known square law, the closed form against the matrix form, the coils following the instance's wiring
+   * - least real part of an impedance
+     - measurement/measure.py
+     - a known negative dip at a known frequency beside a deeper one outside the band, two dips in both orders, an all-zero sweep, which a misspelt node would give
+   * - lead R-L
+     - layout/leads.py
+     - a TopMetal2 wire on a Metal5 to TopMetal2 stack, parallel stacks, a lead too long or too thin, a missing pin, the netlist's order
    * - logic bench figures
      - benches/logic.py
      - known counts, a missing count or end line, garbled and repeated lines, no checks

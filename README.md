@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, installed on the machine, and 
 | flow/ | the sequencer's ORFS configuration and the script that routes and times it |
 | sizing/ | fT and NFmin of npn13G2 against current density, with its generator |
 | model/ | the behavioural model in Python (gain, noise figure, detector and self-test from block simulations of each corner), the detector's reading law, and the model's records in model/records/ with their generator |
-| layout/ | the gdstk script that draws lna_core |
+| layout/ | the gdstk scripts that draw lna_core: the floorplan and channel (lna_core.py), the RF part (rf.py), the bias block (bias_block.py), the kit's devices (devices.py) and the leads' R-L (leads.py) |
 | corners/ | the crossed-corner configuration, run outside CI |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements, model, logic and flow readers, their inputs in tests/cases/, and the planted faults in tests/faults/ |
