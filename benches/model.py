@@ -5,11 +5,14 @@
 """Block simulations of one corner, the model built from them, and the
 whole amplifier at 28 and 30 GHz to compare with.
 
-The core is an eight-port in each mode (rfin, the load nodes, outc and
-rfout), with the input coils of circuits/coils.sp but not the windings,
-which the model adds. With TRILNA_MODEL_RECORDS set to a folder, the run
-also takes the noise parameters over 20 to 35 GHz and writes the corner's
-block figures there for model/records.py.
+The core block is wired as in circuits/trilna.sp, with the core's leads and
+the input coils of circuits/coils.sp but not the windings, which the model
+adds. It is a nine-port in each mode (rfin, the coils' ends of the six load
+leads, outc and rfout), and the model takes the leads off to know the core
+at its pins. With TRILNA_MODEL_RECORDS set to a folder, the run also takes
+the noise parameters and the bare core without the input coils over 20 to
+35 GHz, and writes the corner's block figures there for model/records.py
+and model/coil_search.py.
 """
 
 import os
@@ -24,12 +27,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 
 from measurement import detector_error, measure, spice  # noqa: E402
-from model import amplifier, blocks, coils, corner, detector, load, noise  # noqa: E402
+from model import amplifier, blocks, coils, corner, detector, load, netlist, noise  # noqa: E402
 
 TONE            = 28e9
 REJECTION       = 30e9
 BENCH_SWEEP     = (3, 28e9, 30e9)
 RECORD_SWEEP    = (16, 20e9, 35e9)
+BARE_SWEEP      = (7, 24e9, 30e9)
 SOURCE          = corner.SOURCE_RESISTANCE
 MODE_CONTROL    = {"wb": (0, 0), "lb": (0, 1), "hb": (1, 0)}
 
@@ -56,24 +60,29 @@ vclk   cmp_clk 0  0
 """
 
 
-def core_lines(bias):
-    return f"""xcore  rfin rfout gin gbase emit p1 p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h {bias}
+def core_lines(bias, input_coils=True):
+    leads = " ".join(netlist.instance_nets(coils.TOP_FILE, "xlead", "core_leads"))
+    lines = f"""xcore  rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h {bias}
 +      vdd vddd 0 lna_core
-
+xlead  {leads} core_leads
+"""
+    if not input_coils:
+        return lines
+    return lines + """
 * input coils; the windings hang on nodes of their own, and the model
 * adds them from circuits/coils.sp
-xcoil  gin gbase emit w1 w2 w2c w3 w3c vdd 0 coils
+xcoil  lgin lgbase lemit w1 w1c w2 w2c w3 w3c 0 coils
+rw1c   w1c  0  1g
 rw2c   w2c  0  1g
 rw3c   w3c  0  1g
 """
 
 
-def feed_lines():
-    return f"""* DC feeds of the load nodes, open at RF
-lfeed1 p1  vdd  {blocks.FEED_INDUCTANCE:g}
-lfeed2 p2  p2c  {blocks.FEED_INDUCTANCE:g}
-lfeed3 p3  p3c  {blocks.FEED_INDUCTANCE:g}
-"""
+def feed_lines(feeds):
+    lines = "".join(f"lfeed{index} {hot:6s} feed{index} {blocks.FEED_INDUCTANCE:g}\n"
+                    f"rfeed{index} feed{index} {cold or '0':6s} {resistance:.6e}\n"
+                    for index, (hot, cold, resistance) in enumerate(feeds, start=1))
+    return "* DC feeds across the coils that are left out, open at RF, with their resistance\n" + lines
 
 
 def mode_steps(mode):
@@ -81,31 +90,23 @@ def mode_steps(mode):
     return f"alterparam m1={first}\nalterparam m0={second}\nreset\n"
 
 
-def core_deck(header, netlist, sweep):
-    count = len(amplifier.PORTS)
-    ports = ["vport1 rfin   0      dc 0 ac 0 portnum 1 z0 50"]
-    for number, node in enumerate(load.LOAD_NODES + ("xcore.outc",), start=2):
-        ports.append(f"cport{number} {node:10s} port{number}  {blocks.FIXTURE_CAPACITANCE:g}")
-        ports.append(f"vport{number} port{number}  0      dc 0 ac 0 portnum {number} z0 50")
-    ports.append(f"vport{count} rfout  0      dc 0 ac 0 portnum {count} z0 50")
-    columns = " ".join(blocks.s_columns(count))
+def core_deck(header, netlist_path, sweep, ports, feeds):
+    """The core block at ports (its nets), S in each mode."""
+    lines = []
+    for number, port in enumerate(ports, start=1):
+        node = "xcore.outc" if port == "outc" else port
+        if port not in blocks.OPEN_PORTS:
+            lines.append(f"cport{number} {node:10s} port{number}  {blocks.FIXTURE_CAPACITANCE:g}")
+            node = f"port{number}"
+        lines.append(f"vport{number} {node:10s} 0      dc 0 ac 0 portnum {number} z0 50")
+    columns = " ".join(blocks.s_columns(len(ports)))
     runs = "".join(f"{mode_steps(mode) if index else ''}sp lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}\n"
                    f"wrdata core_{mode}.txt {columns}\n"
                    for index, mode in enumerate(amplifier.MODES))
     return f"""* trilna model, core blocks
-.include {header}
-.include {netlist}
-.param m1=0 m0=0
-
-{control_lines()}
-{core_lines("ib_core")}
-* detector, for the core's bias current into it; its tap is grounded
-vibdet ib_core ib_det dc 0
-xdet   0 det_out det_ref det_int ib_det vdd 0 detector
-
-{feed_lines()}
+{block_lines(header, netlist_path, True, feeds)}
 * ports
-{chr(10).join(ports)}
+{chr(10).join(lines)}
 
 .control
 set num_threads=1
@@ -117,6 +118,56 @@ print i(vibdet) > core_op.txt
 {runs}.endc
 .end
 """
+
+
+def bare_deck(header, netlist_path, sweep, ports, feeds):
+    """The core block without the input coils at ports (its nets), one ac
+    run a driven port with every port shorted through its fixture."""
+    lines = [f"rload  rfout  0  {blocks.OUTPUT_LOAD:g}"]
+    for number, port in enumerate(ports, start=1):
+        node = "xcore.outc" if port == "outc" else port
+        if port != "rfin":
+            lines.append(f"cport{number} {node:10s} port{number}  {blocks.FIXTURE_CAPACITANCE:g}")
+            node = f"port{number}"
+        lines.append(f"vport{number} {node:10s} 0      dc 0 ac 0")
+    currents = " ".join(f"i(vport{number})" for number in range(1, len(ports) + 1))
+    runs = []
+    for index, mode in enumerate(amplifier.MODES):
+        runs.append(mode_steps(mode) if index else "")
+        for number in range(1, len(ports) + 1):
+            runs.append(f"alter @vport{number}[acmag] = 1\n"
+                        f"ac lin {sweep[0]} {sweep[1]:g} {sweep[2]:g}\n"
+                        f"wrdata bare_{mode}_{number}.txt {currents}\n"
+                        f"alter @vport{number}[acmag] = 0\n")
+    return f"""* trilna model, bare core blocks
+{block_lines(header, netlist_path, False, feeds)}
+* ports, shorted; rfout keeps the 50 ohm DC load that the core block's port gives it
+{chr(10).join(lines)}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+print i(vibdet) > bare_op.txt
+{"".join(runs)}.endc
+.end
+"""
+
+
+def block_lines(header, netlist_path, input_coils, feeds):
+    return f""".include {header}
+.include {netlist_path}
+.param m1=0 m0=0
+
+{control_lines()}
+{core_lines("ib_core", input_coils)}
+* detector, for the core's bias current into it; its tap is grounded
+vibdet ib_core ib_det dc 0
+xdet   0 det_out det_ref det_int ib_det vdd 0 detector
+
+{feed_lines(feeds)}"""
 
 
 def detector_deck(header, netlist, bias, temperature, sweep):
@@ -208,10 +259,14 @@ set wr_vecnames
 """
 
 
-def noise_core(header, netlist, mixer, mode):
+def noise_core(header, netlist, mixer, mode, feeds):
     """The core as in core_deck, with the detector on rfout, whose noise
     belongs to the amplifier, and the mixer's resistor noiseless, whose
-    noise belongs to the mixer."""
+    noise belongs to the mixer.
+
+    The noise runs drive and short the core's own pins, as the model knows
+    the core, so the leads hang open at the coils' end and carry no current.
+    The model adds their noise with that of the windings."""
     first, second = MODE_CONTROL[mode]
     return f""".include {header}
 .include {netlist}
@@ -224,7 +279,7 @@ xdet   rfout det_out det_ref det_int ib_det vdd 0 detector
 rmix   rfout 0  {mixer[0]:g}  noisy=0
 cmix   rfout 0  {mixer[1]:g}
 
-{feed_lines()}"""
+{feed_lines(feeds)}"""
 
 
 def noise_runs(source, output, sweep, prefix):
@@ -244,18 +299,19 @@ def source_network(name, node):
             f"cns{name}  nb{name}  {node}  1e-6\n")
 
 
-def input_noise_deck(header, netlist, mixer, sweep):
+def input_noise_deck(header, netlist, mixer, sweep, feeds):
     """Input stage in low-band mode, where gm_main is off, with the load
-    nodes shorted and the current into p1 read across a noiseless 1 ohm."""
-    shorts = "\n".join(f"cshort{node} {node} 0 1e-6" for node in load.LOAD_NODES[1:])
+    pins shorted and the current into p1 read across a noiseless 1 ohm."""
+    first = amplifier.MODE_PORT["wb"]
+    shorts = "\n".join(f"cshort{node} {node} 0 1e-6" for node in load.LOAD_NODES if node != first)
     return f"""* trilna model, input stage noise
-{noise_core(header, netlist, mixer, "lb")}
+{noise_core(header, netlist, mixer, "lb", feeds)}
 {source_network("", "rfin")}
 * DC path of rfin behind the source's capacitor
 rdc    rfin  0  1g  noisy=0
 
-* current into p1, the other load nodes shorted
-csense p1  sense  1e-6
+* current into p1, the other load pins shorted
+csense {first}  sense  1e-6
 rsense sense 0  1  noisy=0
 {shorts}
 
@@ -269,25 +325,25 @@ set wr_vecnames
 """
 
 
-def port_noise_deck(header, netlist, mixer, sweep):
-    """Each mode's port driven through the four sources, the other load
-    nodes on short networks or shorted, rfin on a noiseless 50 ohm."""
+def port_noise_deck(header, netlist, mixer, sweep, feeds):
+    """Each mode's pin driven through the four sources, the other load
+    pins on short networks or shorted, rfin on a noiseless 50 ohm."""
     runs = []
     for mode in amplifier.MODES:
         port = amplifier.MODE_PORT[mode]
         runs.append(mode_steps(mode))
-        for other in ("p1", "p2", "p3"):
+        for other in amplifier.MODE_PORT.values():
             runs.append(f"alter rns{other} 1m\nalter lns{other} 1e-18\nalter cns{other} 1e-6\n")
         runs.append(noise_runs(port, "v(rfout)", sweep, f"noise_{mode}"))
-    networks = "".join(source_network(node, node) for node in ("p1", "p2", "p3"))
+    networks = "".join(source_network(node, node) for node in amplifier.MODE_PORT.values())
+    shorts = "".join(f"cshort{node} {node} 0 1e-6\n" for node in load.LOAD_NODES
+                     if node not in amplifier.MODE_PORT.values())
     return f"""* trilna model, noise at the ports
-{noise_core(header, netlist, mixer, "wb")}
+{noise_core(header, netlist, mixer, "wb", feeds)}
 rin    rfin  0  {SOURCE:g}  noisy=0
 
-* a source network on each mode's port, a short unless it is driven
-{networks}cshortc2 p2c 0 1e-6
-cshortc3 p3c 0 1e-6
-
+* a source network on each mode's pin, a short unless it is driven
+{networks}{shorts}
 .control
 set num_threads=1
 set numdgt=12
@@ -334,32 +390,77 @@ def noise_block(folder, frequency, prefix):
     return noise.NoiseParameters.from_runs(noise.source_impedances(frequency), np.array(densities))
 
 
+def block_admittance(folder, ports, feeds, leads):
+    """The core block's Y in each mode at ports, the fixtures and leads taken off."""
+    measured = blocks.measured_ports(ports, leads)
+    frequency, result = None, {}
+    for mode in amplifier.MODES:
+        found, scattering = blocks.read_s_matrix(folder / f"core_{mode}.txt", len(ports))
+        if frequency is not None and not np.allclose(found, frequency, rtol=1e-9):
+            raise ValueError(f"core_{mode}.txt is not on the block frequencies")
+        frequency = found
+        admittance = blocks.core_admittance(found, scattering, measured, feeds)
+        result[mode] = blocks.take_off_leads(found, admittance, measured, leads)
+    return frequency, result
+
+
+def bare_admittance(folder, ports, feeds, leads):
+    """The bare core's Y in each mode from its ac runs, the fixtures and leads taken off."""
+    measured = blocks.measured_ports(ports, leads)
+    names = [f"i(vport{number})" for number in range(1, len(ports) + 1)]
+    frequency, result = None, {}
+    for mode in amplifier.MODES:
+        columns = []
+        for number in range(1, len(ports) + 1):
+            table = measure.read_table(folder / f"bare_{mode}_{number}.txt",
+                                       ["frequency"] + [name + suffix for name in names for suffix in ("", "_imag")])
+            if frequency is not None and not np.allclose(table["frequency"], frequency, rtol=1e-9):
+                raise ValueError(f"bare_{mode}_{number}.txt is not on the bare core's frequencies")
+            frequency = table["frequency"]
+            # ngspice's source current flows out of the circuit into the source
+            columns.append(np.stack([-measure.complex_column(table, name) for name in names], axis=1))
+        admittance = blocks.shorted_admittance(frequency, np.stack(columns, axis=2), measured, feeds)
+        result[mode] = blocks.take_off_leads(frequency, admittance, measured, leads)
+    return frequency, result
+
+
 def simulate(folder, records):
     folder = Path(folder)
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     name = os.environ.get("SIGNOFF_CORNER", "")
     sweep = RECORD_SWEEP if records else BENCH_SWEEP
 
-    spice.run_ngspice(folder, "core", core_deck(header, netlist, sweep), [temperature] * 4)
-    bias = blocks.read_values(folder / "core_op.txt", ["i(vibdet)"])["i(vibdet)"]
-    admittance = {}
-    for mode in amplifier.MODES:
-        frequency, scattering = blocks.read_s_matrix(folder / f"core_{mode}.txt", len(amplifier.PORTS))
-        admittance[mode] = blocks.core_admittance(frequency, scattering)
+    # the leads as simulated, and the coils that the blocks leave out
+    leads = coils.leads(cells)
+    leads = {pin: leads[pin] for pin in load.LOAD_NODES}
+    transformer = coils.read()
+    windings = blocks.feeds(transformer.windings[winding] for winding in load.WINDINGS)
+    every_coil = blocks.feeds(transformer.windings.values())
 
-    spice.run_ngspice(folder, "detector", detector_deck(header, netlist, bias, temperature, sweep),
+    spice.run_ngspice(folder, "core", core_deck(header, cells, sweep, blocks.measured_ports(amplifier.PORTS, leads),
+                                                windings), [temperature] * 4)
+    bias = blocks.read_values(folder / "core_op.txt", ["i(vibdet)"])["i(vibdet)"]
+    frequency, admittance = block_admittance(folder, amplifier.PORTS, windings, leads)
+
+    spice.run_ngspice(folder, "detector", detector_deck(header, cells, bias, temperature, sweep),
                       [27.0] + [temperature] * 3)
     tap = measure.read_table(folder / "tap.txt", ["frequency", "v(xdet.base_signal)",
                                                   "v(xdet.base_signal)_imag", "i(vac)", "i(vac)_imag"])
     if not np.allclose(tap["frequency"], frequency, rtol=1e-9):
         raise ValueError("the detector's AC run is not on the block frequencies")
 
-    first_noise, second_noise = None, {}
+    first_noise, second_noise, bare_frequency, bare = None, {}, None, {}
     if records:
-        spice.run_ngspice(folder, "noise_input", input_noise_deck(header, netlist, coils.mixer_load(), sweep),
+        spice.run_ngspice(folder, "bare", bare_deck(header, cells, BARE_SWEEP,
+                                                    blocks.measured_ports(blocks.BARE_PORTS, leads), every_coil),
+                          [temperature] * (1 + len(blocks.BARE_PORTS) * len(amplifier.MODES)))
+        bare_frequency, bare = bare_admittance(folder, blocks.BARE_PORTS, every_coil, leads)
+        spice.run_ngspice(folder, "noise_input",
+                          input_noise_deck(header, cells, coils.mixer_load(), sweep, windings),
                           [temperature] * len(noise.SOURCE_SET))
-        spice.run_ngspice(folder, "noise_ports", port_noise_deck(header, netlist, coils.mixer_load(), sweep),
+        spice.run_ngspice(folder, "noise_ports",
+                          port_noise_deck(header, cells, coils.mixer_load(), sweep, windings),
                           [temperature] * len(noise.SOURCE_SET) * len(amplifier.MODES))
         first_noise = noise_block(folder, frequency, "noise_input")
         second_noise = {mode: noise_block(folder, frequency, f"noise_{mode}") for mode in amplifier.MODES}
@@ -368,8 +469,9 @@ def simulate(folder, records):
                          admittance=admittance,
                          detector_admittance=-measure.complex_column(tap, "i(vac)"),
                          tap_ratio=measure.complex_column(tap, "v(xdet.base_signal)"),
-                         detector=detector_block(folder, temperature),
-                         first_noise=first_noise, second_noise=second_noise)
+                         detector=detector_block(folder, temperature), leads=leads,
+                         first_noise=first_noise, second_noise=second_noise,
+                         bare_frequency=bare_frequency, bare_admittance=bare)
 
 
 def transistor_gain(folder):

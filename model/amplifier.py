@@ -3,8 +3,9 @@
 # ==========================================================================
 """S21 into the mixer load, stage by stage.
 
-The core is known by its admittance matrix at PORTS, from the block
-simulation of one mode. The cascade is
+The core is known by its admittance matrix at PORTS, its own pins, from
+the block simulation of one mode. The load holds the windings and the
+core's leads. The cascade is
 
     J     = -y(load, rfin) v_in,  v_in = Gs / (Gs + y_in)     input stage, Norton
     V     = (Y_coils + Y_ports)^-1 J                          three-winding load
@@ -24,11 +25,11 @@ import numpy as np
 
 from model import load
 
-PORTS      = ("rfin", "p1", "p2", "p2c", "p3", "p3c", "outc", "rfout")
+PORTS      = ("rfin",) + load.LOAD_NODES + ("outc", "rfout")
 SOURCE     = 0
-LOAD       = [1, 2, 3, 4, 5]
-OUTC       = 6
-OUTPUT     = 7
+LOAD       = [PORTS.index(node) for node in load.LOAD_NODES]
+OUTC       = PORTS.index("outc")
+OUTPUT     = PORTS.index("rfout")
 MODES      = ("wb", "lb", "hb")
 MODE_PORT  = {"wb": "p1", "lb": "p2", "hb": "p3"}
 
@@ -71,7 +72,7 @@ def transconductance(admittance):
 
 
 def port_admittance(admittance, source_resistance, output_load):
-    """The core at the load nodes in operation (shape f, 5, 5).
+    """The core at the load nodes in operation (shape f, 6, 6).
 
     rfin sits on the source resistance, outc is open and rfout carries
     output_load, so the others are folded in by their Schur complement.
@@ -135,9 +136,10 @@ def s11(admittance, transformer, frequency, output_load, source_resistance=50.0)
     """Input reflection with the load, outc open and rfout loaded."""
     admittance = _checked(admittance)
     others = LOAD + [OUTC, OUTPUT]
+    count = len(LOAD)
     terminations = np.zeros((len(admittance), len(others), len(others)), dtype=complex)
-    terminations[:, :5, :5] = load.coil_admittance(transformer, frequency)
-    terminations[:, 6, 6] = output_load
+    terminations[:, :count, :count] = load.coil_admittance(transformer, frequency)
+    terminations[:, count + 1, count + 1] = output_load
     inner = admittance[:, others][:, :, others] + terminations
     input_admittance = (admittance[:, SOURCE, SOURCE]
                         - np.einsum("fi,fi->f", admittance[:, SOURCE, others],

@@ -3,10 +3,26 @@
 # ==========================================================================
 """What the block simulations give the model, and their reading.
 
-The core's ports are driven by ngspice port sources, those at the load
-nodes and outc through series capacitors, and the load nodes keep their DC
-through feed inductors (p1 to vdd, p2 to p2c, p3 to p3c). Both fixtures are
-ideal and known, so they are taken off the measured matrices here.
+The block is wired as the top level has it, so its load ports are the
+coils' ends of the core's leads (lp1 for the pin p1). The ports are driven
+by ngspice port sources, all but rfin and rfout through series capacitors,
+and every coil that the block leaves out is replaced by a feed across its
+ends, an inductor open at RF in series with the coil's own resistance. The
+feed keeps the coil's DC drop, which matters at lemit, where le's
+resistance degenerates the input device. Both fixtures are ideal and known,
+so they are taken off the measured matrices here.
+
+The gm cells read the pins, not the coils' ends, and the first stage's
+current through the primary's lead would reach gm_main by a path that
+bypasses the load. The leads, a known series L and R each, are therefore
+taken off as well, so the core is known at its pins, and the model puts
+them back into the load.
+
+The bare core, which the coil search reads, is the same block without the
+input coils, so its ports add their ends lgin, lgbase and lemit. Its
+twelve ports are more than ngspice's sp analysis takes (it hangs from ten
+ports on), so its Y is taken by ac runs instead, one a driven port, with
+every port shorted through its fixture and rfout on its own DC load.
 
 Every reader raises ValueError on missing, garbled or non-finite figures.
 """
@@ -19,15 +35,17 @@ import numpy as np
 import skrf
 
 from measurement import measure
-from model import amplifier
+from model import amplifier, load
+from model.coils import Winding
 from model.detector import Detector
 from model.noise import NoiseParameters
 
 FIXTURE_CAPACITANCE = 1e-9
 FEED_INDUCTANCE     = 1.0
-FIXTURE_PORTS       = ("p1", "p2", "p2c", "p3", "p3c", "outc")
-FEEDS               = (("p1", None), ("p2", "p2c"), ("p3", "p3c"))
 PORT_IMPEDANCE      = 50.0
+OPEN_PORTS          = ("rfin", "rfout")
+OUTPUT_LOAD         = 50.0
+BARE_PORTS          = ("rfin", "lgin", "lgbase", "lemit") + load.LOAD_NODES + ("outc", "rfout")
 
 
 # --------------------------------------------------------------------------
@@ -68,31 +86,84 @@ def read_values(path, names):
     return result
 
 
-def core_admittance(frequency, scattering):
-    """Y of the core at amplifier.PORTS, the fixtures taken off."""
+def measured_ports(ports, leads):
+    """The block's port nets: the coils' end of the lead of every pin that has one."""
+    return tuple(leads[port].cold if port in leads else port for port in ports)
+
+
+def feeds(windings):
+    """The feed of each left-out coil, (hot, cold, resistance), cold None on AC ground."""
+    return tuple((winding.hot, None if winding.cold in load.GROUNDS else winding.cold, winding.resistance)
+                 for winding in windings)
+
+
+def core_admittance(frequency, scattering, ports, feed_list):
+    """Y of the block at ports from its S, the fixtures taken off."""
     frequency = np.asarray(frequency, dtype=float)
-    count = len(amplifier.PORTS)
+    count = len(ports)
     if scattering.shape != (len(frequency), count, count):
         raise ValueError(f"S has shape {scattering.shape}, not ({len(frequency)}, {count}, {count})")
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                            s=scattering, z0=PORT_IMPEDANCE)
+    capped = [port for port in ports if port not in OPEN_PORTS]
+    admittance = _without_fixtures(frequency, network.z, ports, capped)
+    return _without_feeds(frequency, admittance, ports, feed_list)
+
+
+def shorted_admittance(frequency, columns, ports, feed_list):
+    """Y of the block at ports from the currents into its shorted ports,
+    columns[f, n, k] into port n with 1 V on port k, the fixtures and the
+    DC load of rfout taken off."""
+    frequency = np.asarray(frequency, dtype=float)
+    count = len(ports)
+    columns = np.asarray(columns, dtype=complex)
+    if columns.shape != (len(frequency), count, count) or not np.all(np.isfinite(columns)):
+        raise ValueError(f"the shorted block's currents are garbled, not ({len(frequency)}, {count}, {count})")
+    capped = [port for port in ports if port != "rfin"]
+    admittance = _without_fixtures(frequency, np.linalg.inv(columns), ports, capped)
+    output = ports.index("rfout")
+    admittance[:, output, output] -= 1 / OUTPUT_LOAD
+    return _without_feeds(frequency, admittance, ports, feed_list)
+
+
+def _without_fixtures(frequency, impedance, ports, capped):
+    """Y of Z less the series fixture capacitor of each capped port."""
     omega = 2 * np.pi * frequency
-    impedance = network.z.copy()
-    for port in FIXTURE_PORTS:
-        index = amplifier.PORTS.index(port)
+    impedance = np.array(impedance, dtype=complex)
+    for port in capped:
+        index = ports.index(port)
         impedance[:, index, index] -= 1 / (1j * omega * FIXTURE_CAPACITANCE)
-    admittance = np.linalg.inv(impedance)
-    feed = 1 / (1j * omega * FEED_INDUCTANCE)
-    for hot, cold in FEEDS:
-        first = amplifier.PORTS.index(hot)
+    return np.linalg.inv(impedance)
+
+
+def _without_feeds(frequency, admittance, ports, feed_list):
+    for hot, cold, resistance in feed_list:
+        feed = 1 / (resistance + 2j * np.pi * frequency * FEED_INDUCTANCE)
+        first = ports.index(hot)
         admittance[:, first, first] -= feed
         if cold is not None:
-            second = amplifier.PORTS.index(cold)
+            second = ports.index(cold)
             admittance[:, second, second] -= feed
             admittance[:, first, second] += feed
             admittance[:, second, first] += feed
     if not np.all(np.isfinite(admittance)):
         raise ValueError("the core's admittance is not finite")
+    return admittance
+
+
+def take_off_leads(frequency, admittance, ports, leads):
+    """Y at the pins of a block whose ports sit at the coils' end of the
+    leads (ports named by the block's nets); a lead in series with port k
+    adds R + jwL to Z[k, k]."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    impedance = np.linalg.inv(np.asarray(admittance, dtype=complex))
+    for lead in leads.values():
+        if lead.cold in ports:
+            index = ports.index(lead.cold)
+            impedance[:, index, index] -= lead.resistance + 1j * omega * lead.inductance
+    admittance = np.linalg.inv(impedance)
+    if not np.all(np.isfinite(admittance)):
+        raise ValueError("the core's admittance at its pins is not finite")
     return admittance
 
 
@@ -109,8 +180,11 @@ class Blocks:
     detector_admittance: np.ndarray
     tap_ratio: np.ndarray
     detector: Detector
+    leads: dict
     first_noise: NoiseParameters = None
     second_noise: dict = field(default_factory=dict)
+    bare_frequency: np.ndarray = None
+    bare_admittance: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, dtype=float)
@@ -122,10 +196,17 @@ class Blocks:
         if set(self.admittance) != set(amplifier.MODES):
             raise ValueError(f"core admittance is needed in modes {amplifier.MODES}, got {sorted(self.admittance)}")
         for mode, values in self.admittance.items():
-            values = np.asarray(values, dtype=complex)
-            if values.shape != (count, len(amplifier.PORTS), len(amplifier.PORTS)) or not np.all(np.isfinite(values)):
-                raise ValueError(f"core admittance of mode {mode} is garbled")
-            self.admittance[mode] = values
+            self.admittance[mode] = _matrix(f"core admittance of mode {mode}", values, count, len(amplifier.PORTS))
+        if self.bare_admittance:
+            if set(self.bare_admittance) != set(amplifier.MODES):
+                raise ValueError(f"bare core admittance is needed in modes {amplifier.MODES}")
+            self.bare_frequency = np.asarray(self.bare_frequency, dtype=float)
+            if (self.bare_frequency.ndim != 1 or len(self.bare_frequency) == 0
+                    or not np.all(np.isfinite(self.bare_frequency)) or np.any(np.diff(self.bare_frequency) <= 0)):
+                raise ValueError("bare core frequencies are missing or garbled")
+            for mode, values in self.bare_admittance.items():
+                self.bare_admittance[mode] = _matrix(f"bare core admittance of mode {mode}", values,
+                                                     len(self.bare_frequency), len(BARE_PORTS))
         for name in ("detector_admittance", "tap_ratio"):
             values = np.asarray(getattr(self, name), dtype=complex)
             if values.shape != (count,) or not np.all(np.isfinite(values)):
@@ -133,6 +214,12 @@ class Blocks:
             setattr(self, name, values)
         if not isinstance(self.detector, Detector):
             raise ValueError("the detector's figures are missing")
+        if set(self.leads) != set(load.LOAD_NODES):
+            raise ValueError(f"a lead is needed at every pin of the load, {load.LOAD_NODES}")
+        for pin, lead in self.leads.items():
+            if (not isinstance(lead, Winding) or lead.hot != pin
+                    or not all(_positive(value) for value in (lead.inductance, lead.resistance))):
+                raise ValueError(f"the lead of {pin} is garbled")
         if self.second_noise and set(self.second_noise) != set(amplifier.MODES):
             raise ValueError("second-stage noise is needed in every mode")
 
@@ -158,8 +245,11 @@ class Blocks:
             "detector_admittance": pack(self.detector_admittance),
             "tap_ratio": pack(self.tap_ratio),
             "detector": vars(self.detector),
+            "leads": {pin: vars(lead) for pin, lead in self.leads.items()},
             "first_noise": None if self.first_noise is None else _noise_record(self.first_noise),
             "second_noise": {mode: _noise_record(values) for mode, values in self.second_noise.items()},
+            "bare_frequency": None if self.bare_frequency is None else np.asarray(self.bare_frequency).tolist(),
+            "bare_admittance": {mode: pack(values) for mode, values in self.bare_admittance.items()},
         })
 
     @classmethod
@@ -174,10 +264,26 @@ class Blocks:
                        detector_admittance=_unpack(data["detector_admittance"]),
                        tap_ratio=_unpack(data["tap_ratio"]),
                        detector=Detector(**data["detector"]),
+                       leads={pin: Winding(**values) for pin, values in data["leads"].items()},
                        first_noise=None if first is None else _noise_from(first),
-                       second_noise={mode: _noise_from(values) for mode, values in data["second_noise"].items()})
+                       second_noise={mode: _noise_from(values) for mode, values in data["second_noise"].items()},
+                       bare_frequency=data.get("bare_frequency"),
+                       bare_admittance={mode: _unpack(values)
+                                        for mode, values in data.get("bare_admittance", {}).items()})
         except (KeyError, TypeError, AttributeError, json.JSONDecodeError) as error:
             raise ValueError(f"garbled block record: {error!r}") from None
+
+
+def _positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and np.isfinite(value) and value > 0)
+
+
+def _matrix(name, values, count, size):
+    values = np.asarray(values, dtype=complex)
+    if values.shape != (count, size, size) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} is garbled")
+    return values
 
 
 def _unpack(values):

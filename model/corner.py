@@ -22,8 +22,13 @@ def output_load(figures):
     return amplifier.mixer_admittance(figures.frequency, resistance, capacitance) + figures.detector_admittance
 
 
+def with_leads(figures, transformer):
+    """The coils behind the core's leads that the block simulation held."""
+    return transformer.with_leads(figures.leads.values())
+
+
 def stages(figures, transformer, mode):
-    return amplifier.stages(figures.admittance[mode], transformer, figures.frequency,
+    return amplifier.stages(figures.admittance[mode], with_leads(figures, transformer), figures.frequency,
                             output_load(figures), SOURCE_RESISTANCE)
 
 
@@ -33,7 +38,7 @@ def gains(figures, transformer):
 
 
 def input_match(figures, transformer, mode):
-    return amplifier.s11(figures.admittance[mode], transformer, figures.frequency,
+    return amplifier.s11(figures.admittance[mode], with_leads(figures, transformer), figures.frequency,
                          output_load(figures), SOURCE_RESISTANCE)
 
 
@@ -41,6 +46,7 @@ def noise_figures(figures, transformer):
     """NF in dB of each mode, by Friis from the two stages' noise parameters."""
     if figures.first_noise is None or not figures.second_noise:
         raise ValueError("the block figures hold no noise parameters")
+    load_coils = with_leads(figures, transformer)
     result = {}
     for mode in amplifier.MODES:
         chain = stages(figures, transformer, mode)
@@ -54,8 +60,8 @@ def noise_figures(figures, transformer):
             second = second.less_current(figures.first_noise.equivalent(source)
                                          * np.abs(chain["norton"][:, 0]) ** 2)
         factor = noise.noise_figure(figures.first_noise, second, chain["norton"],
-                                    load.coil_admittance(transformer, figures.frequency) + ports,
-                                    port, ports[:, port, port], transformer, figures.frequency,
+                                    load.coil_admittance(load_coils, figures.frequency) + ports,
+                                    port, ports[:, port, port], load_coils, figures.frequency,
                                     figures.temperature, SOURCE_RESISTANCE)
         result[mode] = noise.factor_db(factor)
     return result
@@ -63,11 +69,19 @@ def noise_figures(figures, transformer):
 
 def load_resonances(figures, transformer, mode, frequency=28e9):
     """Poles and zeros of Z11 in Hz, closed form, with the port
-    capacitances of the mode at frequency."""
+    capacitances of the mode at frequency.
+
+    The leads add their inductance to the winding they are in series with,
+    uncoupled, so the couplings fall by sqrt(L / (L + L_leads)) at each end.
+    """
+    load_coils = with_leads(figures, transformer)
     ports = stages(figures, transformer, mode)["port_admittance"]
-    capacitance = load.tank_capacitance(measure.at(figures.frequency, ports, frequency), frequency)
-    inductance = [transformer.windings[name].inductance for name in load.WINDINGS]
-    coupling = [transformer.coupling("l1", "l2"), transformer.coupling("l1", "l3")]
+    capacitance = load.tank_capacitance(measure.at(figures.frequency, ports, frequency), frequency, load_coils)
+    own = np.array([transformer.windings[name].inductance for name in load.WINDINGS])
+    inductance = own + [load.series_inductance(load_coils, name) for name in load.WINDINGS]
+    scale = np.sqrt(own / inductance)
+    coupling = [transformer.coupling("l1", other) * scale[0] * scale[index]
+                for index, other in ((1, "l2"), (2, "l3"))]
     return load.poles_and_zeros(inductance, coupling, capacitance)
 
 

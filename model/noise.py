@@ -125,16 +125,15 @@ def factor_db(factor):
 # --------------------------------------------------------------------------
 
 def winding_noise(transformer, frequency, temperature, impedance, port):
-    """Open-circuit noise at a load node from the windings' loss resistors.
+    """Open-circuit noise at a load node from the loss resistors of the
+    windings and leads.
 
-    Each winding's 4kTR at temperature (C) is a voltage in series with it,
-    which the network impedance (f, 5, 5) carries to the node. V^2/Hz.
+    Each branch's 4kTR at temperature (C) is a voltage in series with it,
+    which the network impedance (f, 6, 6) carries to the node. V^2/Hz.
     """
     kelvin = temperature + KELVIN
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    branch = np.linalg.inv(transformer.branch_impedance(load.WINDINGS, omega))
-    transfer = impedance @ load.incidence(transformer)[None] @ branch
-    resistance = np.array([transformer.windings[name].resistance for name in load.WINDINGS])
+    transfer = impedance @ load.branch_injection(transformer, frequency)
+    resistance = np.array([transformer.branch(name).resistance for name in load.branches(transformer)])
     return np.sum(np.abs(transfer[:, port, :]) ** 2 * 4 * BOLTZMANN * kelvin * resistance, axis=1)
 
 
@@ -147,7 +146,7 @@ def noise_figure(first, second, norton, load_admittance, port, port_self,
     second           noise parameters at the mode's port, the other load
                      nodes shorted and the first stage's own noise left out
     norton           input stage's Norton current per volt of source (f, 5)
-    load_admittance  Y_coils + Y_ports at the load nodes (f, 5, 5)
+    load_admittance  Y_coils + Y_ports at the load nodes (f, 6, 6)
     port             index of the mode's port among the load nodes
     port_self        the core's own admittance at that port, which the
                      second stage's parameters already hold (f,)

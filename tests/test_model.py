@@ -17,17 +17,40 @@ Q      = 12.0
 F_Q    = 28e9
 
 
-def transformer(l1=L_TANK, l2=1.2e-9, l3=129e-12, k12=0.0, k13=0.0, q=Q):
+def transformer(l1=L_TANK, l2=1.2e-9, l3=129e-12, k12=0.0, k13=0.0, q=Q, primary_cold="p1c"):
     resistance = lambda inductance: 2 * math.pi * F_Q * inductance / q   # noqa: E731
     windings = {name: coils.Winding(name, hot, cold, value, resistance(value))
-                for name, hot, cold, value in (("l1", "p1", "vdd", l1), ("l2", "p2", "p2c", l2),
+                for name, hot, cold, value in (("l1", "p1", primary_cold, l1), ("l2", "p2", "p2c", l2),
                                                ("l3", "p3", "p3c", l3))}
     return coils.Transformer(windings, {frozenset(("l1", "l2")): k12, frozenset(("l1", "l3")): k13})
+
+
+# leads of 20 pH and 2 ohm from each pin to the coils' end lPIN
+LEAD_L = 20e-12
+LEAD_R = 2.0
+
+
+def project_leads(inductance=LEAD_L, resistance=LEAD_R):
+    return {pin: coils.Winding(f"lead_{pin}", pin, f"l{pin}", inductance, resistance) for pin in load.LOAD_NODES}
+
+
+def behind_leads(coil, leads=None):
+    """The same windings on the coils' ends of the leads."""
+    leads = project_leads() if leads is None else leads
+    windings = {name: coils.Winding(name, f"l{winding.hot}", winding.cold if winding.cold in load.GROUNDS
+                                    else f"l{winding.cold}", winding.inductance, winding.resistance)
+                for name, winding in coil.windings.items()}
+    return coils.Transformer(windings, coil.couplings).with_leads(leads.values())
 
 
 def capacitive_ports(frequency, capacitance):
     omega = 2 * np.pi * np.asarray(frequency)
     return 1j * omega[:, None, None] * np.diag(capacitance)[None]
+
+
+# port capacitances in LOAD_NODES order, every cold end on 1 F (AC ground)
+def tank_ports(frequency, c1=C_TANK, c2=100e-15, c3=100e-15):
+    return capacitive_ports(frequency, [c1, 1.0, c2, 1.0, c3, 1.0])
 
 
 # --------------------------------------------------------------------------
@@ -90,6 +113,15 @@ def test_project_coils_follow_their_q():
     assert found.coupling("l2", "l3") == 0.0
 
 
+def test_project_windings_end_on_the_coils_side_of_the_leads():
+    found = coils.read()
+    ends = {name: (found.windings[name].hot, found.windings[name].cold) for name in load.WINDINGS}
+    assert ends == {"l1": ("lp1", "lp1c"), "l2": ("lp2", "lp2c"), "l3": ("lp3", "lp3c")}
+    assert load.end_pins(found.with_leads(project_leads().values()), "l1") == ("p1", "p1c")
+    assert (found.windings["lg"].hot, found.windings["lg"].cold) == ("lgin", "lgbase")
+    assert (found.windings["le"].hot, found.windings["le"].cold) == ("lemit", "vss")
+
+
 @pytest.mark.parametrize("text", [
     ".subckt coils a vdd\nl1 a x 1n\n.ends coils\n",
     ".subckt coils a vdd\nl1 a x 1n\nr1 x vdd 1\nk1 l1 l9 0.5\n.ends coils\n",
@@ -104,6 +136,41 @@ def test_coils_reject(tmp_path, text):
         coils.read(path)
 
 
+LEADS_TEXT = (".subckt core_leads a b a_coil b_coil\n"
+              "la a a_mid 2.0e-11\nra a_mid a_coil 1.5\n"
+              "lb b b_mid 6.0e-11\nrb b_mid b_coil 5.28\n.ends core_leads\n")
+
+
+def test_leads_from_file(tmp_path):
+    path = tmp_path / "leads.sp"
+    path.write_text(LEADS_TEXT)
+    top = tmp_path / "top.sp"
+    top.write_text("xlead p1 p2 lp1 lp2 core_leads\n")
+    found = coils.leads(path, top=top)
+    assert found == {"p1": coils.Winding("lead_p1", "p1", "lp1", 20e-12, 1.5),
+                     "p2": coils.Winding("lead_p2", "p2", "lp2", 60e-12, 5.28)}
+    # the pins in the other order reach the other nets
+    top.write_text("xlead p2 p1 lp2 lp1 core_leads\n")
+    assert coils.leads(path, top=top)["p2"].inductance == 20e-12
+
+
+@pytest.mark.parametrize("change", [
+    ("ra a_mid a_coil 1.5\n", ""),
+    ("ra a_mid a_coil 1.5\n", "ra a_mid a_coil 1.5\nca a_mid 0 1f\n"),
+    ("la a a_mid 2.0e-11\nra a_mid a_coil 1.5\n", "la a a_coil 2.0e-11\nra a_mid a_coil 1.5\n"),
+    ("rb b_mid b_coil 5.28", "rb b_mid a_coil 5.28"),
+    ("lb b b_mid 6.0e-11", "lb b b_mid 0"),
+    ("a b a_coil b_coil", "a b a_coil"),
+])
+def test_leads_reject(tmp_path, change):
+    path = tmp_path / "leads.sp"
+    path.write_text(LEADS_TEXT.replace(*change))
+    top = tmp_path / "top.sp"
+    top.write_text("xlead p1 p2 lp1 lp2 core_leads\n")
+    with pytest.raises(ValueError):
+        coils.leads(path, top=top)
+
+
 def test_mixer_load_from_file():
     assert coils.mixer_load() == (50.0, pytest.approx(40e-15, rel=1e-12, abs=0))
 
@@ -116,13 +183,56 @@ def test_single_tank_at_resonance():
     # (R + jX) || 1/(jwC) at w0 = 1/sqrt(LC) is X^2/R - jX
     resonance = 1 / (2 * math.pi * math.sqrt(L_TANK * C_TANK))
     frequency = np.array([resonance])
-    ports = capacitive_ports(frequency, [C_TANK, 100e-15, 1e-12, 100e-15, 1e-12])
-    z11 = load.load_network(transformer(), ports, frequency).z[0, 0, 0]
+    z11 = load.load_network(transformer(), tank_ports(frequency), frequency).z[0, 0, 0]
     reactance = 2 * math.pi * resonance * L_TANK
     resistance = 2 * math.pi * F_Q * L_TANK / Q
     assert z11.real == pytest.approx(reactance ** 2 / resistance, rel=1e-9)
     assert z11.imag == pytest.approx(-reactance, rel=1e-9)
     assert z11.real == pytest.approx(227.6, abs=0.5)
+
+
+@pytest.mark.parametrize("cold_end", [0.3 + 2.0j, 4.0 - 1.5j])
+def test_primary_cold_end_is_a_load_node(cold_end):
+    # the primary from p1 to p1c, with Zc from p1c to ground, is the
+    # winding and Zc in series, parallel to the tank capacitor:
+    # Z11 = 1 / (jwC1 + 1 / (R1 + jwL1 + Zc))
+    resonance = 1 / (2 * math.pi * math.sqrt(L_TANK * C_TANK))
+    frequency = np.array([resonance])
+    omega = 2 * math.pi * resonance
+    ports = tank_ports(frequency)
+    ports[0, 1, 1] = 1 / cold_end
+    network = load.load_network(transformer(), ports, frequency).z[0]
+    winding = 2 * math.pi * F_Q * L_TANK / Q + 1j * omega * L_TANK
+    expected = 1 / (1j * omega * C_TANK + 1 / (winding + cold_end))
+    assert network[0, 0] == pytest.approx(expected, rel=1e-9)
+    grounded = load.load_network(transformer(primary_cold="vdd"), ports, frequency).z[0, 0, 0]
+    assert abs(network[0, 0] - grounded) > 0.2 * abs(grounded)
+    # Zc carries the tank's current: V(p1c) / V(p1) = Zc / (winding + Zc)
+    assert network[1, 0] / network[0, 0] == pytest.approx(cold_end / (winding + cold_end), rel=1e-9)
+
+
+def test_leads_are_in_series_with_the_windings():
+    # the primary behind a lead at each end: Z11 = 1 / (jwC1 + 1 / (2 Zlead + Zw + Zc))
+    resonance = 1 / (2 * math.pi * math.sqrt(L_TANK * C_TANK))
+    frequency = np.array([resonance, 1.1 * resonance])
+    omega = 2 * np.pi * frequency
+    cold_end = 0.5 + 1.0j
+    ports = tank_ports(frequency)
+    ports[:, 1, 1] = 1 / cold_end
+    z11 = load.load_network(behind_leads(transformer()), ports, frequency).z[:, 0, 0]
+    winding = 2 * math.pi * F_Q * L_TANK / Q + 1j * omega * L_TANK
+    lead = LEAD_R + 1j * omega * LEAD_L
+    assert np.allclose(z11, 1 / (1j * omega * C_TANK + 1 / (2 * lead + winding + cold_end)), rtol=1e-9, atol=0)
+    without = load.load_network(transformer(), ports, frequency).z[:, 0, 0]
+    assert np.all(np.abs(z11 - without) > 0.1 * np.abs(without))
+
+
+def test_winding_on_an_unknown_net_is_refused():
+    # a winding whose cold end reaches no pin, and one on a net no lead joins
+    with pytest.raises(ValueError):
+        load.incidence(transformer(primary_cold="floating"))
+    with pytest.raises(ValueError):
+        load.end_pins(behind_leads(transformer(primary_cold="floating")), "l1")
 
 
 def test_two_coupled_tanks_poles():
@@ -152,7 +262,7 @@ def test_closed_form_equals_matrix_form():
     frequency = np.linspace(15e9, 45e9, 31)
     inductance, coupling, capacitance = (300e-12, 250e-12, 200e-12), (0.45, 0.4), (250e-15, 160e-15, 90e-15)
     coil = transformer(*inductance, *coupling, q=1e12)
-    ports = capacitive_ports(frequency, [capacitance[0], capacitance[1], 1.0, capacitance[2], 1.0])
+    ports = tank_ports(frequency, *capacitance)
     matrix = load.load_network(coil, ports, frequency).z[:, 0, 0]
     closed = load.z11_closed_form(frequency, inductance, coupling, capacitance)
     assert np.allclose(matrix, closed, rtol=1e-6, atol=0)
@@ -176,10 +286,9 @@ def test_closed_form_rejects(args):
 # cascade
 # --------------------------------------------------------------------------
 
-def random_core(frequency, seed=3):
+def random_core(frequency, seed=3, size=len(amplifier.PORTS)):
     """A core with no path that bypasses the gm cells and the cascode."""
     generator = np.random.default_rng(seed)
-    size = len(amplifier.PORTS)
     omega = 2 * np.pi * frequency
     base = (generator.uniform(0.5e-3, 5e-3, (size, size))
             + 1j * generator.uniform(-5e-3, 5e-3, (size, size)))
@@ -199,7 +308,8 @@ def exact_s21(admittance, coil, frequency, output_load, source_resistance):
     """Nodal solution of the core with the coils, source and load attached."""
     terminations = np.zeros_like(admittance)
     terminations[:, amplifier.SOURCE, amplifier.SOURCE] = 1 / source_resistance
-    terminations[:, 1:6, 1:6] = load.coil_admittance(coil, frequency)
+    terminations[:, amplifier.LOAD[0]:amplifier.LOAD[-1] + 1, amplifier.LOAD[0]:amplifier.LOAD[-1] + 1] = \
+        load.coil_admittance(coil, frequency)
     terminations[:, amplifier.OUTPUT, amplifier.OUTPUT] = output_load
     drive = np.zeros(admittance.shape[:2], dtype=complex)
     drive[:, amplifier.SOURCE] = 1 / source_resistance
@@ -245,7 +355,7 @@ def test_cascade_known_answer():
 def test_cascade_rejects(damage):
     frequency = np.array([28e9])
     admittance = random_core(frequency)
-    admittance = admittance[:, :7, :7] if damage == "shape" else np.where(admittance == 0, np.nan, admittance)
+    admittance = admittance[:, :8, :8] if damage == "shape" else np.where(admittance == 0, np.nan, admittance)
     with pytest.raises(ValueError):
         amplifier.s21(admittance, transformer(), frequency, np.array([0.02]), 50.0)
 
@@ -306,9 +416,9 @@ def test_noise_figure_of_a_noiseless_second_stage():
     first = noise.NoiseParameters([4 * BOLTZMANN * T0 * 50.0], [0.0], [0j])
     quiet = noise.NoiseParameters([0.0], [0.0], [0j])
     coil = transformer(q=1e12)
-    ports = capacitive_ports(frequency, [C_TANK, 100e-15, 1e-12, 100e-15, 1e-12]) + 0.01 * np.eye(5)[None]
+    ports = tank_ports(frequency) + 0.01 * np.eye(6)[None]
     network = load.coil_admittance(coil, frequency) + ports
-    norton = np.array([[0.03, 0, 0, 0, 0]], dtype=complex)
+    norton = np.array([[0.03, 0, 0, 0, 0, 0]], dtype=complex)
     arguments = (norton, network, 0, np.array([0.01 + 0j]), coil, frequency, 27.0)
     assert noise.factor_db(noise.noise_figure(first, quiet, *arguments))[0] == pytest.approx(3.0103, abs=1e-4)
 
@@ -423,8 +533,10 @@ def good_blocks(frequency=np.array([28e9, 30e9])):
     return blocks.Blocks(corner="typ", temperature=27.0, frequency=frequency,
                          admittance={mode: random_core(frequency) for mode in amplifier.MODES},
                          detector_admittance=np.full(len(frequency), 1j * 4.5e-3),
-                         tap_ratio=np.array([0.36 + 0.06j, 0.35 + 0.07j]),
-                         detector=square_law_detector())
+                         tap_ratio=np.linspace(0.36 + 0.06j, 0.35 + 0.07j, len(frequency)),
+                         detector=square_law_detector(), leads=project_leads(), bare_frequency=frequency,
+                         bare_admittance={mode: random_core(frequency, size=len(blocks.BARE_PORTS))
+                                          for mode in amplifier.MODES})
 
 
 def test_blocks_round_trip():
@@ -432,11 +544,15 @@ def test_blocks_round_trip():
     again = blocks.Blocks.from_json(figures.to_json())
     for mode in amplifier.MODES:
         assert np.array_equal(again.admittance[mode], figures.admittance[mode])
+        assert np.array_equal(again.bare_admittance[mode], figures.bare_admittance[mode])
+    assert np.array_equal(again.bare_frequency, figures.bare_frequency)
     assert again.detector == figures.detector
+    assert again.leads == figures.leads
     assert again.tap_scale(30e9) == pytest.approx(abs(0.35 + 0.07j) / abs(0.36 + 0.06j), rel=1e-12)
 
 
-@pytest.mark.parametrize("damage", ["mode", "nan", "shape", "detector", "frequency", "json"])
+@pytest.mark.parametrize("damage", ["mode", "nan", "shape", "detector", "frequency", "json",
+                                    "lead", "lead value", "bare", "bare frequency"])
 def test_blocks_reject(damage):
     record = json.loads(good_blocks().to_json())
     if damage == "mode":
@@ -449,35 +565,61 @@ def test_blocks_reject(damage):
         del record["detector"]["tap"]
     elif damage == "frequency":
         record["frequency"] = [30e9, 28e9]
+    elif damage == "lead":
+        del record["leads"]["p1c"]
+    elif damage == "lead value":
+        record["leads"]["p2"]["inductance"] = "20p"
+    elif damage == "bare":
+        record["bare_admittance"]["hb"]["real"] = record["bare_admittance"]["hb"]["real"][:1]
+    elif damage == "bare frequency":
+        del record["bare_frequency"]
     text = "{garbled" if damage == "json" else json.dumps(record)
     with pytest.raises(ValueError):
         blocks.Blocks.from_json(text)
 
 
-def test_fixtures_are_taken_off():
-    # a core of known Y behind the bench's series capacitors and feed
-    # inductors, as ngspice sees it, comes back as it was
+@pytest.mark.parametrize("ports, coil_names", [(amplifier.PORTS, load.WINDINGS),
+                                               (blocks.BARE_PORTS, load.WINDINGS + ("lg", "le"))])
+def test_fixtures_and_leads_are_taken_off(ports, coil_names):
+    # a core of known Y at its pins, behind the leads, the bench's feed
+    # inductors and series capacitors, as ngspice sees it, comes back as it was
     frequency = np.array([28e9, 30e9])
-    truth = random_core(frequency)
     omega = 2 * np.pi * frequency
-    with_feeds = truth.copy()
-    feed = 1 / (1j * omega * blocks.FEED_INDUCTANCE)
-    for hot, cold in blocks.FEEDS:
-        first = amplifier.PORTS.index(hot)
+    truth = random_core(frequency, size=len(ports))
+    leads = project_leads()
+    coil = behind_leads(transformer())
+    windings = [coil.windings[name] for name in load.WINDINGS]
+    windings += [coils.Winding("lg", "lgin", "lgbase", 270e-12, 4.0), coils.Winding("le", "lemit", "vss", 50e-12, 0.7)]
+    feeds = blocks.feeds(winding for winding in windings if winding.name in coil_names)
+    measured = blocks.measured_ports(ports, leads)
+    assert measured[-8:] == ("lp1", "lp1c", "lp2", "lp2c", "lp3", "lp3c", "outc", "rfout")
+
+    impedance = np.linalg.inv(truth)
+    for pin, lead in leads.items():
+        index = ports.index(pin)
+        impedance[:, index, index] += lead.resistance + 1j * omega * lead.inductance
+    with_feeds = np.linalg.inv(impedance)
+    for hot, cold, resistance in feeds:
+        feed = 1 / (resistance + 1j * omega * blocks.FEED_INDUCTANCE)
+        first = measured.index(hot)
         with_feeds[:, first, first] += feed
         if cold:
-            second = amplifier.PORTS.index(cold)
+            second = measured.index(cold)
             with_feeds[:, second, second] += feed
             with_feeds[:, first, second] -= feed
             with_feeds[:, second, first] -= feed
     impedance = np.linalg.inv(with_feeds)
-    for port in blocks.FIXTURE_PORTS:
-        index = amplifier.PORTS.index(port)
-        impedance[:, index, index] += 1 / (1j * omega * blocks.FIXTURE_CAPACITANCE)
+    for index, port in enumerate(measured):
+        if port not in blocks.OPEN_PORTS:
+            impedance[:, index, index] += 1 / (1j * omega * blocks.FIXTURE_CAPACITANCE)
     z0 = blocks.PORT_IMPEDANCE
-    identity = np.eye(len(amplifier.PORTS))[None]
+    identity = np.eye(len(ports))[None]
     scattering = (impedance - z0 * identity) @ np.linalg.inv(impedance + z0 * identity)
-    assert np.allclose(blocks.core_admittance(frequency, scattering), truth, rtol=1e-6, atol=1e-12)
+
+    found = blocks.core_admittance(frequency, scattering, measured, feeds)
+    assert np.allclose(blocks.take_off_leads(frequency, found, measured, leads), truth, rtol=1e-6, atol=1e-12)
+    # the leads left on change the core by far more than the tolerance
+    assert not np.allclose(found, truth, rtol=1e-2, atol=0)
 
 
 def test_s_matrix_reader(tmp_path):
@@ -511,16 +653,19 @@ def test_values_reader(tmp_path):
     assert blocks.read_values(path, ["v(det_int)", "v(vdd)"]) == {"v(det_int)": 1.535188, "v(vdd)": 2.0}
 
 
-def test_winding_noise_is_thermal_noise_of_z11():
-    # the windings are the only lossy parts, so Nyquist gives 4 k T Re Z11
+@pytest.mark.parametrize("with_leads", [False, True])
+def test_winding_noise_is_thermal_noise_of_z11(with_leads):
+    # the windings and leads are the only lossy parts, so Nyquist gives 4 k T Re Z11
     frequency = np.array([22e9, 28e9, 34e9])
     coil = transformer(l1=300e-12, l2=250e-12, l3=200e-12, k12=0.45, k13=0.4)
+    coil = behind_leads(coil) if with_leads else coil
     network = load.coil_admittance(coil, frequency) + capacitive_ports(
-        frequency, [250e-15, 160e-15, 1e-12, 90e-15, 1e-12])
+        frequency, [250e-15, 2e-12, 160e-15, 1e-12, 90e-15, 1e-12])
     impedance = np.linalg.inv(network)
-    found = noise.winding_noise(coil, frequency, 85.0, impedance, 0)
-    expected = 4 * BOLTZMANN * (85.0 + 273.15) * impedance[:, 0, 0].real
-    assert np.allclose(found, expected, rtol=1e-9, atol=0)
+    for port in (0, 2):
+        found = noise.winding_noise(coil, frequency, 85.0, impedance, port)
+        expected = 4 * BOLTZMANN * (85.0 + 273.15) * impedance[:, port, port].real
+        assert np.allclose(found, expected, rtol=1e-9, atol=0)
 
 
 def test_correlated_noise_optimum():
@@ -542,10 +687,30 @@ def test_compressed_rise_known_answer():
     assert detector.rise(x, 0.0) == pytest.approx(scale - 1, rel=1e-12)
 
 
-def test_tank_capacitance_of_the_secondaries():
-    # a secondary's tank is its hot port in series with its cold end
+def test_tank_capacitance_of_every_winding():
+    # a tank is its hot pin in series with its cold pin, the primary's too,
+    # also when the windings reach the pins through leads
     frequency = 28e9
-    ports = np.diag(1j * 2 * np.pi * frequency * np.array([300e-15, 100e-15, 1e-12, 60e-15, 0.5e-12]))
-    found = load.tank_capacitance(ports, frequency)
-    expected = (300e-15, 100e-15 * 1e-12 / 1.1e-12, 60e-15 * 0.5e-12 / 0.56e-12)
-    assert found == pytest.approx(expected, rel=1e-12, abs=0)
+    ports = np.diag(1j * 2 * np.pi * frequency * np.array([300e-15, 2e-12, 100e-15, 1e-12, 60e-15, 0.5e-12]))
+    expected = (300e-15 * 2e-12 / 2.3e-12, 100e-15 * 1e-12 / 1.1e-12, 60e-15 * 0.5e-12 / 0.56e-12)
+    for coil in (transformer(), behind_leads(transformer())):
+        assert load.tank_capacitance(ports, frequency, coil) == pytest.approx(expected, rel=1e-12, abs=0)
+    # a primary whose cold end is on vdd sees its hot pin alone
+    grounded = load.tank_capacitance(ports, frequency, transformer(primary_cold="vdd"))
+    assert grounded[0] == pytest.approx(300e-15, rel=1e-12, abs=0)
+    assert load.series_inductance(behind_leads(transformer()), "l1") == pytest.approx(2 * LEAD_L, rel=1e-12)
+
+
+def test_tank_capacitance_of_an_inductive_cold_end():
+    # 2 ohm of reactance at the cold end, inductive, against 19 ohm of the
+    # hot port: the tank is C1 / (1 - w C1 X)
+    frequency = 28e9
+    omega = 2 * np.pi * frequency
+    node = 1j * omega * np.array([300e-15, 1.0, 100e-15, 1.0, 60e-15, 1.0])
+    node[1] = 1 / 2j
+    found = load.tank_capacitance(np.diag(node), frequency, transformer())
+    assert found[0] == pytest.approx(300e-15 / (1 - omega * 300e-15 * 2.0), rel=1e-9, abs=0)
+    node[1] = 1 / 40j
+    with pytest.raises(ValueError):
+        load.tank_capacitance(np.diag(node), frequency, transformer())
+
