@@ -62,8 +62,10 @@ vclk   cmp_clk 0  0
 
 def core_lines(bias, input_coils=True):
     leads = " ".join(netlist.instance_nets(coils.TOP_FILE, "xlead", "core_leads"))
-    lines = f"""xcore  rfin rfout gin gbase emit p1 p1c p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h {bias}
+    ports = netlist.instance_nets(coils.TOP_FILE, "xport", "core_ports")
+    lines = f"""xcore  {ports[0]} {ports[1]} gin gbase emit p1 p1c p2 p2c p3 p3c en mode1 mode0 cmp_clk clk_h {bias}
 +      vdd vddd 0 lna_core
+xport  {" ".join(ports)} core_ports
 xlead  {leads} core_leads
 """
     if not input_coils:
