@@ -92,6 +92,20 @@ def mode_steps(mode):
     return f"alterparam m1={first}\nalterparam m0={second}\nreset\n"
 
 
+def control(op_file, runs):
+    """Control block of a block deck: the operating point's detector bias
+    current into op_file, then the runs."""
+    return f""".control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+print i(vibdet) > {op_file}
+{runs}.endc
+.end"""
+
+
 def core_deck(header, netlist_path, sweep, ports, feeds):
     """The core block at ports (its nets), S in each mode."""
     lines = []
@@ -110,15 +124,7 @@ def core_deck(header, netlist_path, sweep, ports, feeds):
 * ports
 {chr(10).join(lines)}
 
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-op
-print i(vibdet) > core_op.txt
-{runs}.endc
-.end
+{control("core_op.txt", runs)}
 """
 
 
@@ -146,15 +152,7 @@ def bare_deck(header, netlist_path, sweep, ports, feeds):
 * ports, shorted; rfout keeps the 50 ohm DC load that the core block's port gives it
 {chr(10).join(lines)}
 
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-op
-print i(vibdet) > bare_op.txt
-{"".join(runs)}.endc
-.end
+{control("bare_op.txt", "".join(runs))}
 """
 
 

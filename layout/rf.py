@@ -456,10 +456,26 @@ def npn_single():
     return npn()
 
 
-def rhigh(cell, w, l, segments, x, y):
-    macro = resistor('rhigh', w, l, segments)
-    pins = place(cell, macro, x, y)
+def resistor_at(cell, kind, w, l, segments, x, y):
+    """A resistor placed at (x, y); returns its ends a and b."""
+    pins = place(cell, resistor(kind, w, l, segments), x, y)
     return [p for (name, _), p in pins.items() if name == 'a'][0], [p for (name, _), p in pins.items() if name == 'b'][0]
+
+
+def reference(cell, x, y, length, segments, at, jog, base_y, base_x=None):
+    """An Nx 1 mirror reference with its rhigh compensation resistor at `at`:
+    collector and resistor's first end on Metal2 (the mirror input), base and
+    far end on Metal3 (refb). Returns the input and the emitter."""
+    c, b, e = npn_ref(cell, x, y)
+    a_end, b_end = resistor_at(cell, 'rhigh', 0.5, length, segments, *at)
+    for p in (c, a_end):
+        stack(cell, *p, 1, 2, 0.6, 0.6)
+    path(cell, 2, 0.6, [c, (c[0] + jog, c[1]), (c[0] + jog, a_end[1]), a_end])
+    for p in (b, b_end):
+        stack(cell, *p, 1, 3, 0.6, 0.6)
+    x_far = b_end[0] if base_x is None else base_x
+    path(cell, 3, 0.6, [b, (b[0], base_y), (x_far, base_y), (x_far, b_end[1]), b_end])
+    return a_end, e
 
 
 def hv(cell, w, l, ng, x, y):
@@ -489,14 +505,8 @@ def input_island(cell, ends):
     stack(cell, x, top[1] - 2.2, 2, 6, 1.0, 1.0)
 
     # reference and compensation resistor, beside Q1 under the decoupler
-    c, b, e = npn_ref(cell, XIN + 12.0, -58.0)
-    a_end, b_end = rhigh(cell, 0.5, 21.5, 3, XIN + 17.0, -64.0)
-    for p in (c, a_end):
-        stack(cell, *p, 1, 2, 0.6, 0.6)
-    path(cell, 2, 0.6, [c, (c[0] + 2.1, c[1]), (c[0] + 2.1, a_end[1]), a_end])
-    for p in (b, b_end):
-        stack(cell, *p, 1, 3, 0.6, 0.6)
-    path(cell, 3, 0.6, [b, (b[0], -66.5), (b_end[0] + 2.0, -66.5), (b_end[0] + 2.0, b_end[1]), b_end])
+    a_end, e = reference(cell, XIN + 12.0, -58.0, 21.5, 3, (XIN + 17.0, -64.0), 2.1, -66.5,
+                         XIN + 17.0 + 4.05 + 2.0)
     points['ib_in'] = a_end
     points['vss_ref_in'] = e
     return points
@@ -513,14 +523,7 @@ def gm_island(cell, ends):
     refs = {}
     for k, net in enumerate(('ib_main', 'ib_low', 'ib_high')):
         x = x_left + 3.0 + 12.0 * k
-        c, b, e = npn_ref(cell, x, -50.0)
-        a_end, b_end = rhigh(cell, 0.5, 14.3, 2, x + 4.5, -58.0)
-        for p in (c, a_end):
-            stack(cell, *p, 1, 2, 0.6, 0.6)
-        path(cell, 2, 0.6, [c, (c[0] + 1.6, c[1]), (c[0] + 1.6, a_end[1]), a_end])
-        for p in (b, b_end):
-            stack(cell, *p, 1, 3, 0.6, 0.6)
-        path(cell, 3, 0.6, [b, (b[0], -60.5), (b_end[0], -60.5), b_end])
+        a_end, e = reference(cell, x, -50.0, 14.3, 2, (x + 4.5, -58.0), 1.6, -60.5)
         path(cell, 2, 0.6, [e, (e[0], -44.5)])
         refs[net] = a_end
     rect(cell, METAL[2], x_left - 1.2, -44.8, top[2] - 1.0, -44.2)
@@ -590,7 +593,7 @@ def gm_island(cell, ends):
 
 def feeds(cell, ends, points):
     # gmb feed under Cc, onto its bottom plate
-    a_end, b_end = rhigh(cell, 1.0, 1.45, 1, XCC + 13.0, -34.2)
+    a_end, b_end = resistor_at(cell, 'rhigh', 1.0, 1.45, 1, XCC + 13.0, -34.2)
     stack(cell, *b_end, 1, 5, 1.0, 0.8)
     rect(cell, METAL[5], b_end[0] - 1.0, b_end[1] - 0.5, b_end[0] + 1.0, ends['cc'][1][1] + 0.6)
     stack(cell, *a_end, 1, 3, 0.6, 0.6)
@@ -600,7 +603,7 @@ def feeds(cell, ends, points):
     rect(cell, METAL[4], island[0] - 0.3, island[1] - 0.3, XCC + 21.3, island[1] + 0.3)
 
     # Q1's feed at the gin tab, onto Cin's bottom plate
-    a_end, b_end = rhigh(cell, 1.0, 1.45, 1, XCIN + 16.0, -6.5)
+    a_end, b_end = resistor_at(cell, 'rhigh', 1.0, 1.45, 1, XCIN + 16.0, -6.5)
     stack(cell, *b_end, 1, 5, 1.0, 0.8)
     rect(cell, METAL[5], XCIN + 14.0, b_end[1] - 0.5, b_end[0] + 0.5, b_end[1] + 0.5)
     stack(cell, *a_end, 1, 4, 0.6, 0.6)
@@ -615,7 +618,7 @@ def feeds(cell, ends, points):
 
     # p2c and p3c feeds under their decouplers, on TopMetal1 tabs of the top plates
     for net, x in (('ib_low', 180.0), ('ib_high', 200.0)):
-        a_end, b_end = rhigh(cell, 1.0, 1.45, 1, x, -35.8)
+        a_end, b_end = resistor_at(cell, 'rhigh', 1.0, 1.45, 1, x, -35.8)
         stack(cell, *b_end, 1, 6, 1.0, 1.0)
         rect(cell, METAL[6], b_end[0] - 0.82, b_end[1] - 0.82, b_end[0] + 0.82, -30.0)
         stack(cell, *a_end, 1, 4, 0.6, 0.6)
@@ -623,7 +626,7 @@ def feeds(cell, ends, points):
 
     # collector feed and efc's decoupler
     efc = points['efc']
-    a_end, b_end = rhigh_or('rppd', 24, 4.95, cell, 196.5, -66.3)
+    a_end, b_end = resistor_at(cell, 'rppd', 24, 4.95, 1, 196.5, -66.3)
     path(cell, 3, 0.6, [efc, (efc[0], b_end[1]), b_end])
     stack(cell, *b_end, 1, 3, 0.6, 0.6)
     points['vdd_rc'] = a_end
@@ -664,12 +667,6 @@ def feeds(cell, ends, points):
     rect(cell, METAL[6], b_end[0] + 2.18, b_end[1] + 0.6, b_end[0] + 3.82, p1c_top[1] + 0.2)
     points['vdd_p1c'] = a_end
     return points
-
-
-def rhigh_or(kind, w, l, cell, x, y):
-    macro = resistor(kind, w, l)
-    pins = place(cell, macro, x, y)
-    return [p for (name, _), p in pins.items() if name == 'a'][0], [p for (name, _), p in pins.items() if name == 'b'][0]
 
 
 # --------------------------------------------------------------------------
