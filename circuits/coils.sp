@@ -9,17 +9,18 @@
 
 .subckt coils gin gbase emit p1 p1c p2 p2c p3 p3c vss
 
+* The core pins are the reference plane: the drawn leads between them and
+* these coils are in build/layout/lna_core_leads.sp.
+*
 * l1, l2, l3, k12 and k13 come from a search at all four corners on the
-* extracted core, with the ports' admittances taken from the transistor
-* circuit and the load solved as a linear network. It aimed at the highest
-* least wideband gain with low band 13 dB down and high band within 1.5 dB
-* of wideband at 30 GHz, and no gain peak below the band. Port 1 carries
-* about 300 fF of device and wiring capacitance, so the primary is tuned
-* by 100 pH; the high secondary is tuned near 30 GHz. The best load that
-* the same search found with low-band gain at 24 to 26 GHz held within
-* 6 dB of wideband kept 10.9 dB of least wideband gain at slow_hot in the
-* network model, against 20.9 dB, so low band is weak below 26 GHz. lg and le
-* were then set for S11 on the extracted core.
+* earlier channel-routed core, with the ports' admittances taken from the
+* transistor circuit and the load solved as a linear network. It aimed at
+* the highest least wideband gain with low band 13 dB down and high band
+* within 1.5 dB of wideband at 30 GHz, and no gain peak below the band. With
+* its lead, 100 pH tunes port 1's device capacitance into the band, and the
+* high secondary sits near 29 GHz. The low secondary is tuned far below the
+* band, so low band is weak below 26 GHz. lg and le were set again on the
+* drawn RF core with its leads, for noise figure and S11 at slow_hot.
 .param q=12 f0=28e9
 .param lg=250p le=30p l1=100p l2=1200p l3=129p k12=0.25 k13=0.29
 
