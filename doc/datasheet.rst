@@ -489,7 +489,7 @@ Figures 4 to 7 are drawn by ``make figures`` from the run folders of the run of 
 10. Layout
 ==========
 
-lna_core is drawn by ``layout/lna_core.py`` with the RF part in ``layout/rf.py`` and the bias block in ``layout/bias_block.py``, each device placed by coordinates and each net's path written out. Every coil pin sits on the top edge over its devices, rfin on the left edge at Cin and rfout on the right edge at Cout. The npn13G2 devices of the input stage, the gm cells and Qcas stand as columns whose strips rise straight into TopMetal1 and TopMetal2 bars under their pins, and the cold ends p1c, p2c and p3c are decoupled by MIM capacitors directly under their pins. vcas1 and vcas2 are decoupled within 20 um of their cascodes, every RF group has a ring of substrate ties, and the Nx 1 references sit under the cascode decouplers beside their stages. The PTAT array and the bias mirrors stay in common centroid with dummies inside the bias block, and the supply decouplers xcd1 to xcd4 lie over it.
+lna_core is drawn by ``layout/lna_core.py`` with the RF part in ``layout/rf.py`` and the bias block in ``layout/bias_block.py``, each device placed by coordinates and each net's path written out. Every coil pin sits on the top edge over its devices, rfin on the left edge at Cin and rfout on the right edge at Cout. The npn13G2 devices of the input stage, the gm cells and Qcas stand as columns whose strips rise straight into TopMetal1 and TopMetal2 bars under their pins, and the cold ends p1c, p2c and p3c are decoupled by MIM capacitors directly under their pins. vcas1 and vcas2 are decoupled within 20 um of their cascodes. The input stack and the gm cells each have a ring of substrate ties with vss bars over their columns, and the clamp and the follower a row of ties under them, where their wiring leaves no room for a whole ring. The Nx 1 references sit under the cascode decouplers beside their stages. The PTAT array and the bias mirrors stay in common centroid with dummies inside the bias block, and the supply decouplers xcd1 to xcd4 lie over it.
 
 Each RF pin's lead is measured from its farthest device to the pin along the drawn path, via stacks counted by their height, and the script stops if a lead is longer than 25 um or runs more than 3 um on anything but TopMetal1 or TopMetal2 at least 3 um wide. The script writes every lead as a series R-L into ``build/layout/lna_core_leads.sp`` (1 pH per um, typical sheet and via resistance at DC), and every configuration places it between the core and the coils, the pad and the mixer, so the core pin is the reference plane of the coil model. Table 7 lists the leads of this layout.
 

@@ -178,7 +178,7 @@ The landed design, whose core was then drawn through a channel router, was read 
    * - E3
      - AC grounds were far from their devices (vcas1's decoupler 380 um of thin wire from Q2's base), with no substrate ties on the RF rows.
      - serious
-     - vcas1 and vcas2 are decoupled within 20 um of their cascodes, and p1c, p2c and p3c under their pins. Every RF group has a ring of ptap ties and vss bars over its columns, joined through the decouplers' bottom plates. The Nx 1 references sit under the decouplers next to their stages.
+     - vcas1 and vcas2 are decoupled within 20 um of their cascodes, and p1c, p2c and p3c under their pins. The input stack and the gm cells have a ring of ptap ties and vss bars over their columns, the clamp and follower a row of ties under them, all joined through the decouplers' bottom plates. The Nx 1 references sit under the decouplers next to their stages.
      - layout/rf.py; sp, noise and zdrive benches on the extracted core
    * - E4
      - The least mu is 1/abs(S22) at 1 GHz and cannot see loops inside the amplifier.

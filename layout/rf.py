@@ -683,6 +683,17 @@ def grounds(cell, ends, points):
     path(cell, 3, 0.6, [e, (e[0], -53.0), (XIN + 35.5, -53.0)])
     rect(cell, METAL[3], XIN + 34.9, -53.3, XIN + 36.1, YIN - 5.2)
 
+    # ties under the clamp and the follower, on a Metal1 bar to the gm ring's
+    # Metal5 drop
+    y = YOUT - 4.6
+    tie = pcell('ptap1')
+    x = XGM + 32.0
+    while x < XF + 19.0:
+        cell.add(gdstk.Reference(tie, (snap(x - 0.39), snap(y - 0.39))))
+        x += 3.0
+    rect(cell, METAL[1], XGM + 31.5, y - 0.2, XF + 19.0, y + 0.2)
+    stack(cell, XGM + 50.3, y, 1, 5, 0.8, 0.8)
+
     # gm ring: left side onto vcas2's decoupler and down to the island's bar,
     # right side down onto efc's decoupler and across to p2c's and p3c's
     x = XGM - 5.3
