@@ -16,7 +16,7 @@ CORNERS     := typ slow_hot slow_cold fast_cold
 CROSSINGS   := ss_cold_typical_passives ff_hot_low_supply tt_wcs_passives tt_bcs_passives \
                ss_bcs_passives ff_wcs_passives
 
-.PHONY: all venv build sizing detector-law model-records layout layout-png figures corner-table flow sim logic crossed test signoff pytest clean
+.PHONY: all venv build sizing detector-law model-records coil-search layout layout-png figures corner-table flow sim logic crossed test signoff pytest clean
 
 all: build
 
@@ -55,6 +55,11 @@ model-records: build
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/signoff/model_$$corner; \
 	done
 	$(PY) model/records.py build/model model/records
+
+# search of the coils and tank capacitors on the block records in build/model,
+# outside CI; the best candidates go to build/coil_search.csv
+coil-search: venv
+	$(PY) model/coil_search.py build/model --out build/coil_search.csv
 
 # drawn core, GDS under build/layout; PCells are made under $(PYTHON_EXE)
 layout: venv

@@ -10,9 +10,9 @@ the input coils of circuits/coils.sp but not the windings, which the model
 adds. It is a nine-port in each mode (rfin, the coils' ends of the six load
 leads, outc and rfout), and the model takes the leads off to know the core
 at its pins. With TRILNA_MODEL_RECORDS set to a folder, the run also takes
-the noise parameters and the bare core without the input coils over 20 to
-35 GHz, and writes the corner's block figures there for model/records.py
-and model/coil_search.py.
+the noise parameters over 20 to 35 GHz and the bare core without the input
+coils over 24 to 30 GHz, and writes the corner's block figures there for
+model/records.py and model/coil_search.py.
 """
 
 import os
@@ -132,7 +132,7 @@ def bare_deck(header, netlist_path, sweep, ports, feeds):
         lines.append(f"vport{number} {node:10s} 0      dc 0 ac 0")
     currents = " ".join(f"i(vport{number})" for number in range(1, len(ports) + 1))
     runs = []
-    for index, mode in enumerate(amplifier.MODES):
+    for index, mode in enumerate(blocks.BARE_MODES):
         runs.append(mode_steps(mode) if index else "")
         for number in range(1, len(ports) + 1):
             runs.append(f"alter @vport{number}[acmag] = 1\n"
@@ -405,11 +405,11 @@ def block_admittance(folder, ports, feeds, leads):
 
 
 def bare_admittance(folder, ports, feeds, leads):
-    """The bare core's Y in each mode from its ac runs, the fixtures and leads taken off."""
+    """The bare core's Y in its modes from their ac runs, the fixtures and leads taken off."""
     measured = blocks.measured_ports(ports, leads)
     names = [f"i(vport{number})" for number in range(1, len(ports) + 1)]
     frequency, result = None, {}
-    for mode in amplifier.MODES:
+    for mode in blocks.BARE_MODES:
         columns = []
         for number in range(1, len(ports) + 1):
             table = measure.read_table(folder / f"bare_{mode}_{number}.txt",
@@ -454,7 +454,7 @@ def simulate(folder, records):
     if records:
         spice.run_ngspice(folder, "bare", bare_deck(header, cells, BARE_SWEEP,
                                                     blocks.measured_ports(blocks.BARE_PORTS, leads), every_coil),
-                          [temperature] * (1 + len(blocks.BARE_PORTS) * len(amplifier.MODES)))
+                          [temperature] * (1 + len(blocks.BARE_PORTS) * len(blocks.BARE_MODES)))
         bare_frequency, bare = bare_admittance(folder, blocks.BARE_PORTS, every_coil, leads)
         spice.run_ngspice(folder, "noise_input",
                           input_noise_deck(header, cells, coils.mixer_load(), sweep, windings),

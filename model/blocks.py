@@ -18,11 +18,12 @@ bypasses the load. The leads, a known series L and R each, are therefore
 taken off as well, so the core is known at its pins, and the model puts
 them back into the load.
 
-The bare core, which the coil search reads, is the same block without the
-input coils, so its ports add their ends lgin, lgbase and lemit. Its
-twelve ports are more than ngspice's sp analysis takes (it hangs from ten
-ports on), so its Y is taken by ac runs instead, one a driven port, with
-every port shorted through its fixture and rfout on its own DC load.
+The bare core, which the coil search reads in the modes whose gain it
+judges, is the same block without the input coils, so its ports add their
+ends lgin, lgbase and lemit. Its twelve ports are more than ngspice's sp
+analysis takes (it hangs from ten ports on), so its Y is taken by ac runs
+instead, one a driven port, with every port shorted through its fixture and
+rfout on its own DC load.
 
 Every reader raises ValueError on missing, garbled or non-finite figures.
 """
@@ -46,6 +47,7 @@ PORT_IMPEDANCE      = 50.0
 OPEN_PORTS          = ("rfin", "rfout")
 OUTPUT_LOAD         = 50.0
 BARE_PORTS          = ("rfin", "lgin", "lgbase", "lemit") + load.LOAD_NODES + ("outc", "rfout")
+BARE_MODES          = ("wb", "lb")
 
 
 # --------------------------------------------------------------------------
@@ -198,8 +200,8 @@ class Blocks:
         for mode, values in self.admittance.items():
             self.admittance[mode] = _matrix(f"core admittance of mode {mode}", values, count, len(amplifier.PORTS))
         if self.bare_admittance:
-            if set(self.bare_admittance) != set(amplifier.MODES):
-                raise ValueError(f"bare core admittance is needed in modes {amplifier.MODES}")
+            if set(self.bare_admittance) != set(BARE_MODES):
+                raise ValueError(f"bare core admittance is needed in modes {BARE_MODES}")
             self.bare_frequency = np.asarray(self.bare_frequency, dtype=float)
             if (self.bare_frequency.ndim != 1 or len(self.bare_frequency) == 0
                     or not np.all(np.isfinite(self.bare_frequency)) or np.any(np.diff(self.bare_frequency) <= 0)):

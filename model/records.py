@@ -16,8 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
-# the root in place of this folder, so that model is imported as the package
-sys.path[0] = str(Path(__file__).resolve().parent.parent)
+# run as a script, the root takes this folder's place, so that model is
+# imported as the package
+if not __package__:
+    sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
 from model import amplifier, blocks, coils, corner, detector  # noqa: E402
 
@@ -28,7 +30,7 @@ MODE_NAMES    = {"wb": "wideband", "lb": "low band", "hb": "high band"}
 
 def origin(what):
     return (f"# {what}, made by the behavioural model (model/records.py, make model-records) "
-            f"from block simulations of the extracted lna_core with the coils and the detector "
+            f"from block simulations of the extracted lna_core with its leads, the coils and the detector "
             f"schematic at {', '.join(CORNERS)}\n")
 
 

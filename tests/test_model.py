@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measurement.measure import BOLTZMANN, T0
-from model import amplifier, blocks, coils, detector, load, netlist, noise
+from model import amplifier, blocks, coil_search, coils, detector, load, netlist, noise
 
 L_TANK = 100e-12
 C_TANK = 300e-15
@@ -536,7 +536,7 @@ def good_blocks(frequency=np.array([28e9, 30e9])):
                          tap_ratio=np.linspace(0.36 + 0.06j, 0.35 + 0.07j, len(frequency)),
                          detector=square_law_detector(), leads=project_leads(), bare_frequency=frequency,
                          bare_admittance={mode: random_core(frequency, size=len(blocks.BARE_PORTS))
-                                          for mode in amplifier.MODES})
+                                          for mode in blocks.BARE_MODES})
 
 
 def test_blocks_round_trip():
@@ -544,6 +544,7 @@ def test_blocks_round_trip():
     again = blocks.Blocks.from_json(figures.to_json())
     for mode in amplifier.MODES:
         assert np.array_equal(again.admittance[mode], figures.admittance[mode])
+    for mode in blocks.BARE_MODES:
         assert np.array_equal(again.bare_admittance[mode], figures.bare_admittance[mode])
     assert np.array_equal(again.bare_frequency, figures.bare_frequency)
     assert again.detector == figures.detector
@@ -570,7 +571,7 @@ def test_blocks_reject(damage):
     elif damage == "lead value":
         record["leads"]["p2"]["inductance"] = "20p"
     elif damage == "bare":
-        record["bare_admittance"]["hb"]["real"] = record["bare_admittance"]["hb"]["real"][:1]
+        record["bare_admittance"]["lb"]["real"] = record["bare_admittance"]["lb"]["real"][:1]
     elif damage == "bare frequency":
         del record["bare_frequency"]
     text = "{garbled" if damage == "json" else json.dumps(record)
@@ -714,3 +715,153 @@ def test_tank_capacitance_of_an_inductive_cold_end():
     with pytest.raises(ValueError):
         load.tank_capacitance(np.diag(node), frequency, transformer())
 
+
+# --------------------------------------------------------------------------
+# coil search
+# --------------------------------------------------------------------------
+
+def input_coils(lg=270e-12, le=50e-12, resistance=(4.0, 0.7)):
+    return {"lg": coils.Winding("lg", "lgin", "lgbase", lg, resistance[0]),
+            "le": coils.Winding("le", "lemit", "vss", le, resistance[1])}
+
+
+def test_input_coils_fold_into_the_bare_core():
+    # rfin -ya- lgin -lg- lgbase -yb- lemit -le- ground: the input admittance
+    # is that of the four in series
+    frequency = np.array([24e9, 30e9])
+    omega = 2 * np.pi * frequency
+    size = len(blocks.BARE_PORTS)
+    bare = np.zeros((len(frequency), size, size), dtype=complex)
+    for index in range(size):
+        bare[:, index, index] = 1e-3
+    index = {port: blocks.BARE_PORTS.index(port) for port in ("rfin", "lgin", "lgbase", "lemit")}
+    for port in index.values():
+        bare[:, port, port] = 0
+    for (first, second), value in ((("rfin", "lgin"), 1j * omega * 1e-12), (("lgbase", "lemit"), 0.02 + 0j)):
+        bare[:, index[first], index[first]] += value
+        bare[:, index[second], index[second]] += value
+        bare[:, index[first], index[second]] -= value
+        bare[:, index[second], index[first]] -= value
+    coil = coils.Transformer(input_coils())
+    folded = coil_search.fold_input_coils(bare, coil, frequency)
+    series = (1 / (1j * omega * 1e-12) + 4.0 + 1j * omega * 270e-12 + 1 / 0.02 + 0.7 + 1j * omega * 50e-12)
+    assert folded.shape == (2, len(amplifier.PORTS), len(amplifier.PORTS))
+    assert np.allclose(folded[:, 0, 0], 1 / series, rtol=1e-9, atol=0)
+    assert np.allclose(folded[:, 1:, 1:], 1e-3 * np.eye(len(amplifier.PORTS) - 1)[None], rtol=1e-12, atol=0)
+
+
+def test_tank_scale_and_addition():
+    frequency = np.array([28e9])
+    omega = 2 * np.pi * 28e9
+    tanks = [("p1", 40e-15), ("p2", 25e-15), ("p3", 6e-15)]
+    core = np.zeros((1, len(amplifier.PORTS), len(amplifier.PORTS)), dtype=complex)
+    added = coil_search.with_tanks(core, frequency, tanks, [10e-15, -5e-15, 0.0], 1.0)
+    scaled = coil_search.with_tanks(core, frequency, tanks, [10e-15, 0.0, 0.0], 0.9)
+    diagonal = [amplifier.PORTS.index(pin) for pin, _ in tanks]
+    assert np.allclose(added[0, diagonal, diagonal].imag / omega, [10e-15, -5e-15, 0.0], rtol=1e-12, atol=1e-30)
+    assert np.allclose(scaled[0, diagonal, diagonal].imag / omega, [5e-15, -2.5e-15, -0.6e-15], rtol=1e-9,
+                       atol=1e-30)
+
+
+def test_first_stage_with_other_input_coils():
+    # a lossless change dZ of the input coils moves the source by dZ, and a
+    # resistance added to them adds its own thermal noise
+    frequency = np.array([28e9])
+    parameters = noise.NoiseParameters([3e-19], [1.6e-21], [1.3e-21 + 1.3e-20j])
+    project = coils.Transformer(input_coils())
+    for change in (+100e-12, -100e-12):
+        coil = coils.Transformer(input_coils(lg=270e-12 + change))
+        shifted = coil_search.first_stage(parameters, project, coil, frequency, 27.0)
+        reactance = 2j * np.pi * 28e9 * change
+        for source in (50.0, 30 - 20j):
+            assert shifted.factor([source])[0] == pytest.approx(parameters.factor([source + reactance])[0],
+                                                                 rel=1e-9)
+    quiet = noise.NoiseParameters([0.0], [0.0], [0j])
+    lossier = coils.Transformer(input_coils(resistance=(6.0, 0.7)))
+    found = coil_search.first_stage(quiet, project, lossier, frequency, 27.0)
+    assert found.voltage[0] == pytest.approx(4 * BOLTZMANN * 300.15 * 2.0, rel=1e-9)
+    assert found.factor([50.0])[0] == pytest.approx(1 + 2.0 * 300.15 / (50.0 * T0), rel=1e-9)
+
+
+def test_second_stage_with_a_shunt_at_its_pin():
+    # a lossless shunt Y at the input: F'(Zs) = F(Zs / (1 + Y Zs))
+    parameters = noise.NoiseParameters([3e-19], [1.6e-21], [1.3e-21 + 1.3e-20j])
+    for shunt in (2j * np.pi * 28e9 * 20e-15, -2j * np.pi * 28e9 * 20e-15):
+        found = coil_search.second_stage(parameters, np.array([shunt]))
+        for source in (50.0, 30 - 20j):
+            assert found.factor([source])[0] == pytest.approx(parameters.factor([source / (1 + shunt * source)])[0],
+                                                              rel=1e-9)
+    assert coil_search.second_stage(parameters, np.array([0j])).current[0] == parameters.current[0]
+
+
+def test_worst_corner_in_both_orders():
+    first = {"gain_db": 16.0, "nf_db": 3.5, "s11_db": -12.0, "rejection_db": 14.0}
+    second = {"gain_db": 15.2, "nf_db": 3.9, "s11_db": -9.5, "rejection_db": 12.5}
+    expected = {"gain_db": 15.2, "nf_db": 3.9, "s11_db": -9.5, "rejection_db": 12.5}
+    assert coil_search.worst({"a": first, "b": second}) == expected
+    assert coil_search.worst({"a": second, "b": first}) == expected
+    mixed = {"a": {**first, "nf_db": 4.4}, "b": {**second, "rejection_db": 15.0}}
+    assert coil_search.worst(mixed) == {"gain_db": 15.2, "nf_db": 4.4, "s11_db": -9.5, "rejection_db": 14.0}
+    assert coil_search.shortfall(expected) == 0.0
+    assert coil_search.shortfall({**expected, "gain_db": 14.0, "s11_db": -8.0}) == pytest.approx(2.0, abs=1e-12)
+
+
+GM_STAGE_TEXT = (".subckt gm_stage p1 p2 p3 vss\n.param c1w=5.2u c3w=2u\n"
+                 "xc1 p1 vss cap_cmim w={c1w} l={c1w}\nxc2 p2 vss cap_cmim w=4.1u l=4.1u\n"
+                 "xc3 p3 vss cap_cmim w={c3w} l={c3w}\n.ends gm_stage\n")
+
+
+def test_tank_capacitors_from_file(tmp_path):
+    path, core = tmp_path / "gm_stage.sp", tmp_path / "core.sp"
+    path.write_text(GM_STAGE_TEXT)
+    core.write_text("xgm p1 p2 p3 vss gm_stage\n")
+    found = coil_search.tank_capacitors(path, core=core)
+    assert [pin for pin, _ in found] == ["p1", "p2", "p3"]
+    assert [value for _, value in found] == pytest.approx([40.56e-15, 25.215e-15, 6e-15], rel=1e-9)
+    # the gm stage's pins reach the core's nets through its instance
+    core.write_text("xgm p2 p1 p3 vss gm_stage\n")
+    assert coil_search.tank_capacitors(path, core=core)[0][0] == "p2"
+
+
+@pytest.mark.parametrize("change", [("xc2 p2 vss cap_cmim", "xc2 p2 vss rppd"),
+                                    ("xc3 p3 vss cap_cmim w={c3w} l={c3w}\n", ""),
+                                    ("xc1 p1 vss", "xc1 p1 p2"),
+                                    ("w=4.1u l=4.1u", "w=4.1u"),
+                                    ("xc3 p3 vss", "xc3 vss vss")])
+def test_tank_capacitors_reject(tmp_path, change):
+    path, core = tmp_path / "gm_stage.sp", tmp_path / "core.sp"
+    path.write_text(GM_STAGE_TEXT.replace(*change))
+    core.write_text("xgm p1 p2 p3 vss gm_stage\n")
+    with pytest.raises(ValueError):
+        coil_search.tank_capacitors(path, core=core)
+
+
+@pytest.mark.parametrize("damage", ["bare", "noise", "band", "off the record"])
+def test_coil_search_refuses_short_records(damage):
+    frequency = np.arange(24e9, 30.5e9, 1e9)
+    figures = good_blocks(frequency)
+    quiet = noise.NoiseParameters(np.full(7, 1e-19), np.full(7, 1e-21), np.zeros(7, dtype=complex))
+    figures.first_noise, figures.second_noise = quiet, {mode: quiet for mode in amplifier.MODES}
+    assert np.array_equal(coil_search.in_band(figures).frequency, frequency)
+    if damage == "bare":
+        figures.bare_admittance = {}
+    elif damage == "noise":
+        figures.first_noise = None
+    elif damage == "band":
+        figures.bare_frequency = frequency[:-1]
+    elif damage == "off the record":
+        figures.bare_frequency = frequency + 0.5e9
+    with pytest.raises(ValueError):
+        coil_search.in_band(figures)
+
+
+def test_coil_search_cuts_records_to_the_band():
+    frequency = np.arange(22e9, 33.5e9, 1e9)
+    figures = good_blocks(frequency)
+    quiet = noise.NoiseParameters(np.full(12, 1e-19), np.full(12, 1e-21), np.zeros(12, dtype=complex))
+    figures.first_noise, figures.second_noise = quiet, {mode: quiet for mode in amplifier.MODES}
+    found = coil_search.in_band(figures)
+    assert np.array_equal(found.frequency, np.arange(24e9, 30.5e9, 1e9))
+    assert np.array_equal(found.bare_frequency, found.frequency)
+    assert np.array_equal(found.bare_admittance["lb"], figures.bare_admittance["lb"][2:9])
+    assert np.array_equal(found.admittance["hb"], figures.admittance["hb"][2:9])
