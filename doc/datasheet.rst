@@ -114,7 +114,7 @@ Under a strong input the gm cells rectify, their mean current rises far above 4.
 
    Figure 1. fT and NFmin at 28 GHz of npn13G2 (Nx 1) against current density, from ``sizing/ft_nfmin.py``.
 
-L1, L2, L3, k12 and k13 were set by a search at all four corners on the extracted channel-routed core, in which the ports' admittances were taken from the transistor circuit and the coupled coils were solved as a linear network. On the drawn RF core with its leads counted (section 10) they were kept, and Lg and Le were set again for noise figure and S11 at slow_hot: three pairs were run on the extracted core with the noise and sp benches (Lg 242, 250 and 255 pH with Le 26, 30 and 35 pH), which gave 3.88, 3.94 and 3.98 dB of worst noise figure with S11 at -9.1, -9.4 and -9.9 dB, and the middle pair was kept. Table 3 lists the result.
+L1, L2, L3, k12 and k13 were set by a search at all four corners on the extracted channel-routed core, in which the ports' admittances were taken from the transistor circuit and the coupled coils were solved as a linear network. On the drawn RF core with its leads counted (section 10) they were kept, and Lg and Le were set again for noise figure and S11 at slow_hot: three pairs were run on the extracted core with the noise and sp benches (Lg 242, 250 and 255 pH with Le 26, 30 and 35 pH), which gave 3.88, 3.94 and 3.98 dB of worst noise figure with S11 at -9.1, -9.4 and -9.9 dB, and the middle pair was kept. ``make coil-search`` then searched Lg, Le, the windings, the couplings and an added tank capacitance on the model of the four corners' block records of the drawn core, with every load capacitance also at x0.9 and x1.1 (build/coil_search.csv, run at commit b787e59, model). For these coils it gives the worst corner as 20.4 dB of least gain, 3.82 dB of noise figure, -9.40 dB of S11 and 13.6 dB of low-band rejection, which meets every aim of gain, noise figure, S11 and rejection at every corner and capacitance scale. Its best candidates gain 2.6 dB and 0.4 dB of noise figure, but take S11 to -9.0 dB and both secondaries to about 600 pH, whose tuning the band-mode work sets, so the coils were kept. Table 3 lists the result.
 
 .. list-table:: Table 3. Lumped coils, Q = 12 at 28 GHz
    :header-rows: 1
@@ -416,13 +416,13 @@ The crossed corners of the verification notes, section 4, meet every row that th
 7. Behavioural model
 ====================
 
-The model in ``model/`` is a cascade of block networks on numpy and scikit-rf, with its parameters taken from block simulations at each corner by the model bench. The input stage is a Norton source with its input match, read from the extracted core as a multi-port S-parameter run in each mode with the coils removed. The load is the three-winding transformer of ``circuits/coils.sp``, wired as the top level instantiates it, loaded by the ports' admittances. Its Z11 in closed form has three poles and two zeros (the three-winding transformer paper, Section II). The gm paths, the shared cascode, RL and the follower into the mixer load follow, and the noise figure comes from the input stage's noise parameters and the following stages by Friis. The detector is the fixed reading law with the tester's ratio offset, with its tap and compression set from the detector schematic at two tone levels.
+The model in ``model/`` is a cascade of block networks on numpy and scikit-rf, with its parameters taken from block simulations at each corner by the model bench. The input stage is a Norton source with its input match, read from the extracted core as a multi-port S-parameter run in each mode with the windings removed and the drawn leads in place. The model takes the leads off again, from their values in the simulated lead netlist, to know the core at its pins, because the input stage's current through the primary's lead would otherwise reach gm_main past the load. The load is the three-winding transformer of ``circuits/coils.sp`` with the leads in series, wired as the top level instantiates it, with p1c as a load node, and loaded by the ports' admittances. Its Z11 in closed form has three poles and two zeros (the three-winding transformer paper, Section II). The gm paths, the shared cascode, RL and the follower into the mixer load follow, and the noise figure comes from the input stage's noise parameters and the following stages by Friis. The detector is the fixed reading law with the tester's ratio offset, with its tap and compression set from the detector schematic at two tone levels.
 
 The model bench also simulates the whole amplifier at 28 GHz in the three modes and prints the worst gain difference (row model_gain, Table 5). The records that are too long for CI are made by ``make model-records`` from the same block simulations and are committed in ``model/records/``: gain and noise figure from 20 to 35 GHz in the three modes at every corner, the poles and zeros of Z11, the detector error from -30 to -5 dBm, and the self-test margin of each pass bit. Figure 3 shows the first two.
 
 .. figure:: ../model/records/gain_nf.png
 
-   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from ``make model-records`` at commit a49ffb2 (model, from block simulations of the extracted core; the circuits and layout have not changed since).
+   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from the model bench's record runs at commit b787e59 (model, from block simulations of the extracted drawn core with its leads; the circuits and layout have not changed since).
 
 8. Sequencer
 ============

@@ -56,6 +56,7 @@ ROOT          = Path(__file__).resolve().parent.parent
 GM_STAGE_FILE = ROOT / "circuits" / "gm_stage.sp"
 CORE_FILE     = ROOT / "circuits" / "lna_core.sp"
 TANKS         = ("xc1", "xc2", "xc3")
+TANK_PINS     = ("p1", "p2", "p3")
 BAND          = (24e9, 30e9)
 REJECTION     = 30e9
 SOURCE        = corner.SOURCE_RESISTANCE
@@ -87,7 +88,9 @@ CHECK_DB      = 0.01
 # --------------------------------------------------------------------------
 
 def tank_capacitors(path=GM_STAGE_FILE, subckt="gm_stage", core=CORE_FILE, instance="xgm"):
-    """Pin and capacitance of each tank capacitor, by the area of its cap_cmim."""
+    """Pin and capacitance of each tank capacitor, by the area of its cap_cmim.
+    A gm stage with none of them has none drawn, so each of p1, p2 and p3
+    starts from zero; one with only some of them is refused."""
     parameters, _ = netlist.read_subckt(path, subckt)
     pins = netlist.subckt_pins(path, subckt)
     nets = dict(zip(pins, netlist.instance_nets(core, instance, subckt)))
@@ -106,6 +109,8 @@ def tank_capacitors(path=GM_STAGE_FILE, subckt="gm_stage", core=CORE_FILE, insta
         if not area > 0:
             raise ValueError(f"{path}: {tokens[0]} has no area")
         found[tokens[0]] = (pin, CMIM_DENSITY * area)
+    if not found:
+        return [(pin, 0.0) for pin in TANK_PINS]
     if set(found) != set(TANKS):
         raise ValueError(f"{path} lacks tank capacitors {sorted(set(TANKS) - set(found))}")
     return [found[name] for name in TANKS]

@@ -823,6 +823,13 @@ def test_tank_capacitors_from_file(tmp_path):
     assert coil_search.tank_capacitors(path, core=core)[0][0] == "p2"
 
 
+def test_tank_capacitors_none_drawn(tmp_path):
+    path, core = tmp_path / "gm_stage.sp", tmp_path / "core.sp"
+    path.write_text(".subckt gm_stage p1 p2 p3 vss\n.ends gm_stage\n")
+    core.write_text("xgm p1 p2 p3 vss gm_stage\n")
+    assert coil_search.tank_capacitors(path, core=core) == [("p1", 0.0), ("p2", 0.0), ("p3", 0.0)]
+
+
 @pytest.mark.parametrize("change", [("xc2 p2 vss cap_cmim", "xc2 p2 vss rppd"),
                                     ("xc3 p3 vss cap_cmim w={c3w} l={c3w}\n", ""),
                                     ("xc1 p1 vss", "xc1 p1 p2"),

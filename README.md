@@ -62,7 +62,8 @@ The last six rows are the project's own: the largest Vce over the p1db sweep, th
 | `make sim` | every bench of trilna.toml once at the typical corner, with each row's verdict |
 | `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners |
-| `make model-records` | the behavioural model's long records (gain and NF from 20 to 35 GHz, detector error from -30 to -5 dBm, self-test margins) into model/records/ |
+| `make model-records` | the behavioural model's long records (gain and NF from 20 to 35 GHz, detector error from -30 to -5 dBm, self-test margins) into model/records/, and the block records of each corner into build/model |
+| `make coil-search` | a search of Lg, Le, the windings, couplings and tank capacitance on the model of the four corners' block records in build/model, with every load capacitance also at x0.9 and x1.1, into build/coil_search.csv |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI |
 | `make figures`, `make corner-table` | the datasheet's plots and its table of every row at every corner, from the folder of the last whole run (RUN=build/signoff/trilna) |
 | `make layout-png` | the picture of the drawn core in doc/ |
