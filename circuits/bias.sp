@@ -146,11 +146,14 @@ xmfollow1a     vss             gate1           vcas1           vcas1           s
 
 * level2
 * level2 is 1.53 Vbe(xqmult) plus the PTAT drop across xrptat2, flat over
-* temperature and referred to vss.
+* temperature and referred to vss. The multiplier's resistors are short, so
+* base2 follows stack2 within about 0.3 ns at wake: with 13 fF of wiring on
+* base2 and 77 kohm above it, stack2 overshot to 1.61 V at slow_cold before
+* xqmult turned on.
 xmlevel1       level2          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=2
 xrptat2        level2          stack2          vss                             rppd          w=0.5u l=30.3u
-xrmult2        stack2          base2           vss                             rhigh         w=0.5u l=28.5u
-xrmult1        base2           vss             vss                             rhigh         w=0.5u l=54u
+xrmult2        stack2          base2           vss                             rhigh         w=0.5u l=5.7u
+xrmult1        base2           vss             vss                             rhigh         w=0.5u l=10.8u
 xqmult         stack2          base2           vss             vss             npn13G2       Nx=1
 
 * replica of one follower unit

@@ -43,6 +43,15 @@ xmdiode_switch        diode_foot          awake               vss               
 * 0.6 pF, because 150 fF let the cascode VCE overshoot to 1.65 V at wake
 xccascode             cascode_bias        vss                 cap_cmim      w=20u  l=20u
 
+* reference cascode's own bias, a copy of the signal cascode's
+* Under a strong tone the signal cascode draws base current from
+* cascode_bias and pulls it down. Shared, that lifted the reference
+* cascode's VCE to 1.65 V at fast_cold over the p1db sweep.
+xmpsource_reference   cascode_reference   mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xrheadroom_reference  cascode_reference   diode_reference     vss                 rppd          w=0.5u  l=110u
+xqcasdiode_reference  diode_reference     diode_reference     diode_foot          vss                 npn13G2       Nx=1
+xccascode_reference   cascode_reference   vss                 cap_cmim      w=20u  l=20u
+
 * --------------------------------------------------------------------------
 * Gate of the NMOS cascodes
 * --------------------------------------------------------------------------
@@ -76,6 +85,7 @@ xmawake_p             awake               asleep              vdd               
 xmawake_n             awake               asleep              vss                 vss                 sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmmirror_off          mirror_gate         awake               vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmclamp               vdd                 asleep              cascode_bias        vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmclamp_reference     vdd                 asleep              cascode_reference   vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * --------------------------------------------------------------------------
 * Signal branch
@@ -139,8 +149,8 @@ xqreference14         collector_reference base_reference      vss               
 xqreference15         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
 xqreference16         collector_reference base_reference      vss                 vss                 npn13G2       Nx=1
 * two Nx=8 cascodes match the density of xqcasdiode
-xqcascode_reference1  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
-xqcascode_reference2  reference_out       cascode_bias        collector_reference vss                 npn13G2       Nx=8
+xqcascode_reference1  reference_out       cascode_reference   collector_reference vss                 npn13G2       Nx=8
+xqcascode_reference2  reference_out       cascode_reference   collector_reference vss                 npn13G2       Nx=8
 xrload_reference      vdd                 reference_out       vss                 rsil          w=0.5u  l=240u
 xcfilter_reference    reference_out       vdd                 cap_cmim      w=20u  l=20u
 xrpin_reference       reference_out       det_ref             vss                 rhigh         w=0.5u  l=68u

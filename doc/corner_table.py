@@ -26,6 +26,7 @@ SOURCES = {
     "pd":      "extracted core",
     "p1db":    "extracted core",
     "top":     "extracted core",
+    "zdrive":  "extracted core",
     "det":     "schematic",
     "cmp":     "schematic",
     "model":   "model against extracted core",

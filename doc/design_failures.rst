@@ -157,3 +157,13 @@ Scaled from the clip levels of the unchanged design, the detector allows about 8
 The first drawn core placed its devices in rows under a channel router, and the RF devices landed 100 to 150 um from their coil pins on 1 um Metal3: about 150 um from Q2's collector to p1, 100 um on emit and gbase, and 380 um of thin wire from Q2's base to its decoupler. Extraction is capacitance only, so none of that inductance was simulated and every row was met on a circuit that was not the one drawn. With those lengths written as series R-L leads (1 pH per um, Metal3 sheet) between the channel-routed core and the coils, the sp bench at typ gave 9.3 dB of least gain against 24.3 dB without them (runs of this session, extracted core).
 
 The core is now drawn as an RF layout (layout/rf.py). Every RF device sits at its pin on the coil edge: the npn13G2 devices stand as columns whose strips rise straight to TopMetal1 and TopMetal2 bars under the pins, the cascode bases and the cold ends are decoupled within 20 um, and the bias lines reach the RF part through a channel of their own. Each coil pin's lead, via stacks included, is at most 25 um long on the top metals, and the layout script writes it into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils. The tank capacitors xc1 to xc3 were dropped, because the ports' own device capacitance tunes the load, and Lg and Le were set again with the leads counted (Table 3 of the datasheet).
+
+29. Vbe multiplier overshoot in the drawn bias block
+====================================================
+
+The first clean-clone run with the hand-placed bias block failed the locked vce_max row at slow_cold with 1.614 V (wake bench, extracted core), on xqmult, whose collector is stack2 of the vcas2 reference. At enable stack2 rose to 1.61 V within 8 ns and then settled at 1.26 V. The drawn block puts 12.7 fF of wiring on base2, and with 77 kohm of rhigh above it base2 lagged stack2 by about 1.4 ns, so xqmult stayed off while level2's current charged stack2's 3.6 fF. The same start-up run on the schematic peaked at 1.34 V. Both multiplier resistors are now five times shorter with their ratio kept, so base2 follows within about 0.3 ns. The start-up bench with stack2 probed then peaked at 1.26 V at slow_cold, 1.22 V at fast_cold and 1.06 V at slow_hot (extracted core).
+
+30. Detector reference cascode lifted by the signal branch
+==========================================================
+
+The same run failed the p1db_vce row of the project's own at fast_cold with 1.652 V on the detector's reference cascode (p1db bench, extracted core with the schematic detector), which had held before at 1.50 V. The drawn core compresses later at fast_cold (-5.1 against -5.9 dBm), so the output swings further, the signal branch rectifies harder and its cascode draws more base current from the shared cascode_bias, which pulls the reference cascode's emitter down (design failure 27). The reference cascode now has a bias of its own, a copy of the signal cascode's (PMOS source, 110 um rppd headroom resistor, diode at the cascodes' density, 0.6 pF and the power-down clamp), so its VCE stays at its DC value at any drive.

@@ -189,8 +189,8 @@ BIAS = {
     'xrbot1':         ('rppd', 0.5, 67, 2),
     'xrpull1':        ('rppd', 4, 21.2, 1),
     'xrptat2':        ('rppd', 0.5, 30.3, 1),
-    'xrmult2':        ('rhigh', 0.5, 28.5, 1),
-    'xrmult1':        ('rhigh', 0.5, 54, 1),
+    'xrmult2':        ('rhigh', 0.5, 5.7, 1),
+    'xrmult1':        ('rhigh', 0.5, 10.8, 1),
     'xrkeep1t':       ('rhigh', 0.5, 218, 4),      # and xrkeep2t
     'xrkeep1b':       ('rhigh', 0.5, 448, 8),      # and xrkeep2b
 }
