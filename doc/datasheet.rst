@@ -137,7 +137,7 @@ Port 1 carries its devices' capacitance, Q2's collectors and Cc with gm_main's i
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc4369c, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd75079, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
@@ -152,107 +152,107 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc436
      - Status
    * - Gain into the mixer load, 24 to 30 GHz
      - at least 10
-     - 19.578
+     - 20.399
      - dB
      - slow_hot
-     - 19.578
-     - 26.003
+     - 20.399
+     - 27.91
      - met on the schematic
    * - Noise figure from .noise, 24 to 30 GHz
      - at most 5
-     - 3.5062
+     - 3.9398
      - dB
      - slow_hot
-     - 1.4642
-     - 3.5062
+     - 1.6174
+     - 3.9398
      - met on the schematic
    * - S11, 24 to 30 GHz
      - at most -7
-     - -10.518
+     - -9.4016
      - dB
-     - fast_cold
-     - -11.323
-     - -10.518
+     - slow_hot
+     - -13.112
+     - -9.4016
      - met on the schematic
    * - Gain at 30 GHz, wideband mode less low-band mode
      - at least 10
-     - 11.458
+     - 13.511
      - dB
      - slow_hot
-     - 11.458
-     - 19.994
+     - 13.511
+     - 20.032
      - met on the schematic
    * - Least mu from 1 to 60 GHz, wideband mode
      - at least 1
-     - 1.0078
+     - 1.0087
      - 
      - fast_cold
-     - 1.0078
-     - 1.0141
+     - 1.0087
+     - 1.0155
      - met on the schematic
    * - Least mu from 1 to 60 GHz, low-band mode
      - at least 1
-     - 1.0079
+     - 1.0088
      - 
      - fast_cold
-     - 1.0079
-     - 1.0141
+     - 1.0088
+     - 1.0155
      - met on the schematic
    * - Least mu from 1 to 60 GHz, high-band mode
      - at least 1
-     - 1.0079
+     - 1.0084
      - 
      - fast_cold
-     - 1.0079
-     - 1.0141
+     - 1.0084
+     - 1.0155
      - met on the schematic
    * - Output amplitude against its final value, from 100 ns after enable
      - at most 1
-     - 0.0454
+     - 0.0421
      - dB
      - slow_cold
-     - 0.02
-     - 0.0454
+     - 0.0113
+     - 0.0421
      - met on the schematic
    * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
      - at most 1.6
-     - 1.5154
+     - 1.4376
      - V
-     - slow_cold
-     - 1.3051
-     - 1.5154
+     - fast_cold
+     - 1.2872
+     - 1.4376
      - met on the schematic
    * - Supply power in operation
      - at most 60
-     - 42.007
+     - 41.839
      - mW
      - typ
-     - 42.007
-     - 42.007
+     - 41.839
+     - 41.839
      - met on the schematic
    * - Bias reference current 100 ns after enable from power-down, over its final value
      - at least 0.9, at most 1.1
-     - 1.0006
+     - 0.99249
      - 
      - fast_cold
-     - 0.99976
-     - 1.0006
+     - 0.99249
+     - 1.0014
      - met on the schematic
    * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
      - at most 2
-     - 0.2505
+     - 0.2535
      - dB
-     - slow_hot
-     - 0.006
-     - 0.2505
+     - slow_cold
+     - 0.0171
+     - 0.2535
      - met
    * - Output 1 dB compression point at 28 GHz
      - at least -5
-     - -8.7867
+     - -8.1332
      - dBm
      - slow_cold
-     - -8.7867
-     - -5.4669
+     - -8.1332
+     - -4.8624
      - missed on the schematic (stretch)
    * - Supply current in power-down at 85 C
      - at most 10
@@ -264,19 +264,19 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc436
      - met on the schematic (stretch)
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 27.211
+     - 27.836
      - dB
      - typ
-     - 27.211
-     - 27.211
+     - 27.836
+     - 27.836
      - met on the schematic
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 22.208
+     - 22.437
      - dB
      - slow_hot
-     - 22.208
-     - 30.275
+     - 22.437
+     - 31.497
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
@@ -296,27 +296,27 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc436
      - met on the schematic
    * - Gain into the mixer load, 24 to 30 GHz, mismatch samples
      - at least 10
-     - 21.684
+     - 24.727
      - dB
-     - typ sample 1
-     - 21.684
-     - 26.413
+     - typ sample 7
+     - 24.727
+     - 27.586
      - met on the schematic
    * - Detector reading error at both ends of temperature after the 27 C offset, mismatch samples
      - at most 2
-     - 0.444
+     - 0.4014
      - dB
-     - typ temp=-40 sample 6
-     - 0.0878
-     - 0.444
+     - typ temp=85 sample 1
+     - 0.0356
+     - 0.4014
      - met
    * - Behavioural model against transistors, gain at 28 GHz, worst of the three modes
      - at most 1
-     - 0.0638
+     - 0.0005
      - dB
-     - slow_hot
-     - 0.0312
-     - 0.0638
+     - fast_cold
+     - 0.0003
+     - 0.0005
      - met on the schematic
    * - Errors of the self-checking sequencer bench
      - at most 0
@@ -360,35 +360,43 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc436
      - met
    * - Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz
      - at most 1.6
-     - 1.5008
+     - 1.4332
      - V
      - fast_cold
-     - 1.1633
-     - 1.5008
+     - 1.1337
+     - 1.4332
      - met on the schematic
    * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
      - at most 3
-     - 18.293
+     - 17.967
      - dB
      - typ
-     - 17.495
-     - 18.293
+     - 17.267
+     - 17.967
      - missed on the schematic
    * - Gain at 24 GHz, wideband mode less high-band mode
      - at least 10
-     - 4.4385
+     - 5.5788
      - dB
      - slow_hot
-     - 4.4385
-     - 5.2937
+     - 5.5788
+     - 6.8904
      - missed on the schematic
    * - Gain at 30 GHz, wideband mode less low-band mode, behavioural model
      - at least 10
-     - 11.381
+     - 13.511
      - dB
      - slow_hot
-     - 11.381
-     - 19.948
+     - 13.511
+     - 20.032
+     - met on the schematic
+   * - Least real part of the driving-point impedance at p1, q1c, the gm cells' collector, outc and the follower's base, 1 to 60 GHz, every mode
+     - at least 0
+     - 1.2763
+     - ohm
+     - fast_cold
+     - 1.2763
+     - 3.1532
      - met on the schematic
    * - Comparator input offset from the detector's source impedance, worst of both search directions
      - at most 5
@@ -407,11 +415,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit cc436
      - 4.2188
      - met on the schematic
 
-Table 5 gives every row at every corner from the same run, with the source of each figure. Extracted core means lna_core from its extracted layout with the coils, detector and comparator on their schematics. The worst sample is given where a row has mismatch samples.
+Table 5 gives every row at every corner from the same run, with the source of each figure. Extracted core means lna_core from its extracted layout with its leads, the coils, detector and comparator on their schematics. The worst sample is given where a row has mismatch samples.
 
 .. include:: corner_table.rst
 
-The crossed corners of the verification notes, section 4, meet every row that they run, once the start-up bench's step limit was halved after a numerical failure at one of them.
+The crossed corners of the verification notes, section 4, met every row that they run on the earlier channel-routed core, once the start-up bench's step limit was halved after a numerical failure at one of them. They have not been run on the drawn RF core.
 
 7. Behavioural model
 ====================
@@ -422,7 +430,7 @@ The model bench also simulates the whole amplifier at 28 GHz in the three modes 
 
 .. figure:: ../model/records/gain_nf.png
 
-   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from the model bench's record runs at commit b787e59 (model, from block simulations of the extracted drawn core with its leads; the circuits and layout have not changed since).
+   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from the model bench's record runs at commit b787e59 (model, from block simulations of the extracted drawn core with its leads). The vcas2 reference's multiplier resistors and the detector's reference cascode bias were changed after that commit (design failures 29 and 30), and the records were not made again.
 
 8. Sequencer
 ============
@@ -554,6 +562,6 @@ Stability is shown two ways. mu (rows mu_wb, mu_lb and mu_hb) has its least valu
 
 The low-band mode peaks at 11 GHz and is about 18 dB under wideband from 24 to 26 GHz, and the high-band mode is only 6 to 7 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary is tuned out of the band and the high one is a single broad resonance, so the auxiliary paths are to be redesigned with a band-pass stage each (design review, E1 and P1 to P3). The self-test does not depend on either, because it reads at 30 GHz, and so it does not yet test the low-band path (E5). Both rows stand in ``signoff/pending`` with their best figures. The drawn transformer and its field-solved model are not built; they stand in ``signoff/pending`` as drawn_transformer.
 
-The stretch compression point is -5.47 dBm at typ and -8.79 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifts fast_cold's output far enough that the detector's reference cascode passes 1.6 V. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
+The stretch compression point is -4.86 dBm at typ and -8.13 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifted fast_cold's output far enough that the detector's reference cascode passed 1.6 V. That cascode has since got a bias of its own (design failure 30), which removes that limit, but the attempts were not repeated. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
 
 Every figure of a row moved by less than 0.1 dB when its time step was halved, in one check at one corner for each figure (verification notes, section 3); the other corners were not checked. The top bench's 30 GHz detector readings, which are printed as diagnostics, are not: a limit that holds them would triple the bench, and with one the code stayed 5.

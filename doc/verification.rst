@@ -24,51 +24,51 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 6 to 16 s
+     - 17 to 27 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 2 to 3 s
+     - 5 to 9 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on
      - settle_error_db, vce_max_v
-     - 221 to 283 s
+     - 451 to 555 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 16 to 22 s
+     - 40 to 54 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 29 s
+     - 80 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 7 to 9 s
+     - 12 to 14 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps, step held by a 60 GHz sine; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 260 to 406 s
+     - 569 to 994 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 23 to 32 s
+     - 49 to 59 s
    * - cmp
      - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 37 to 43 s
+     - 65 to 76 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 421 to 560 s
+     - 1358 to 1567 s
    * - zdrive
      - .ac 1 to 60 GHz in the three modes with a unit current into p1, q1c, the gm cells' collector, outc and the follower's base in turn, rfin on 50 ohm and rfout on the mixer model
      - re_min_ohm, and each node's least real part and its frequency
-     - 40 to 60 s
+     - 32 to 71 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 26 to 31 s
+     - 69 to 91 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
@@ -76,7 +76,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 88 s
+     - 155 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -136,7 +136,7 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 (the start-up bench with its 0.25 ns limit of commit 8ce96fd). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
+Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 on the earlier channel-routed core; the check was not repeated on the drawn RF core (the start-up bench with its 0.25 ns limit of commit 8ce96fd). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
@@ -207,7 +207,7 @@ In these checks every figure of a row moved by less than 0.1 dB, or its equivale
 4. Crossed corners
 ==================
 
-Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, on corners/crossed.toml (``make crossed`` runs them one after another; these runs were made seven at a time). Table 4 gives the figures of the benches at commit b438020, from the extracted core with the detector, comparator and coils on their schematics. The start-up figure at ss with bcs passives is from the rerun with the 0.25 ns limit described below.
+Each block's shortest bench was run once, outside CI, at six corners that cross the locked ones, on corners/crossed.toml (``make crossed`` runs them one after another; these runs were made seven at a time). Table 4 gives the figures of the benches at commit b438020, from the extracted channel-routed core of that commit with the detector, comparator and coils on their schematics. They have not been run on the drawn RF core with its leads; corners/crossed.toml carries the leads for when they are. The start-up figure at ss with bcs passives is from the rerun with the 0.25 ns limit described below.
 
 .. list-table:: Table 4. Crossed corners
    :header-rows: 1
@@ -333,9 +333,9 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit cc4369c took 953 s on the 8 cores of this machine and 101.5 CPU-minutes (6050 s user, 41 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at b438020, which differs only in the start-up bench's step limit and the pending list, took 821 s and 87 CPU-minutes. The run after it, at 0dc1588, which differs only in docs and in the reasons of the pending list, took 883 s and 97 CPU-minutes and gave the same table of rows. Table 6 gives each bench's share of the run at cc4369c, as the time between the first and last file of each run folder, which includes any wait for a core; its sum, 101 minutes, is close to the measured CPU time. Spread evenly over 2 cores the whole would take about 51 minutes.
+The clean-clone run of ``.ci/run`` at commit fd75079 took 30 minutes 17 s on the 8 cores of this machine and 207.5 CPU-minutes (12370 s user, 83 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at 771ed7f, which failed the vce_max and p1db_vce rows (design failures 29 and 30), took 31 minutes and 208 CPU-minutes. Table 6 gives each bench's share of the run at fd75079, as the time between the first and last file of each run folder, which includes any wait for a core.
 
-.. list-table:: Table 6. Run time of each bench in the clean-clone run at cc4369c
+.. list-table:: Table 6. Run time of each bench in the clean-clone run at fd75079
    :header-rows: 1
 
    * - Bench
@@ -344,74 +344,78 @@ The clean-clone run of ``.ci/run`` at commit cc4369c took 953 s on the 8 cores o
      - Total, min
    * - top
      - 4
-     - 421 to 560
-     - 33.2
+     - 1358 to 1567
+     - 97.9
    * - p1db
      - 4
-     - 260 to 406
-     - 21.2
+     - 569 to 994
+     - 49.9
    * - wake
      - 4
-     - 221 to 283
-     - 16.3
+     - 451 to 555
+     - 33.3
    * - det
      - 20
-     - 23 to 32
-     - 8.5
+     - 49 to 59
+     - 17.7
    * - cmp
      - 12
-     - 37 to 43
-     - 7.8
-   * - fault lb_port3_model
-     - 5
-     - 20 to 62
-     - 2.8
-   * - sp
-     - 14
-     - 6 to 16
-     - 2.5
+     - 65 to 76
+     - 14.1
    * - model
      - 4
-     - 26 to 31
-     - 1.9
+     - 69 to 91
+     - 5.2
+   * - sp
+     - 14
+     - 17 to 27
+     - 4.8
    * - fault startup_disconnected
      - 5
-     - 16 to 41
-     - 1.9
-   * - flow
-     - 1
-     - 88
-     - 1.5
+     - 31 to 76
+     - 3.6
+   * - zdrive
+     - 4
+     - 32 to 71
+     - 3.5
    * - startup
      - 4
-     - 16 to 22
-     - 1.2
+     - 40 to 54
+     - 3.2
+   * - flow
+     - 1
+     - 155
+     - 2.6
+   * - fault lb_port3_model
+     - 1
+     - 156
+     - 2.6
    * - fault lb_port3
      - 5
-     - 7 to 25
-     - 1.1
-   * - pd
-     - 4
-     - 7 to 9
-     - 0.5
+     - 16 to 48
+     - 2.0
    * - power
      - 1
-     - 29
-     - 0.5
+     - 80
+     - 1.3
+   * - pd
+     - 4
+     - 12 to 14
+     - 0.9
    * - noise
      - 4
-     - 2 to 3
-     - 0.2
+     - 5 to 9
+     - 0.4
    * - fault pass_bit_swapped
-     - 2
-     - 0 to 1
+     - 1
+     - 1
      - 0.0
    * - logic
      - 1
      - 0
      - 0.0
 
-The top bench is a third of the whole. Its 28 GHz gain window now holds its step with a 120 GHz sine in place of the breakpoints of a pulse, which took 30,000 points a run against 25,500. The p1db bench costs about half as much again as under truncation-error control alone, because its 60 GHz sine halves its step, and the power-down run takes a 2 ns step, since nothing moves in power-down. The earlier clean-clone runs at c4fa372 and a1ec315, of the same design, took 155 and 181 CPU-minutes on the machine of that session, where a top run took 19 to 23 minutes; on this machine the same top deck took 7 minutes at typ outside CI, so the two machines' figures are not comparable.
+The whole is over the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 104 minutes, inside CI's 120-minute limit but not well inside it. Part of the rise is the machine: the comparator bench, whose deck and circuit did not change, took 65 to 76 s a run here against 37 to 43 s in the clean-clone run at cc4369c of the previous session, and the sp, wake and p1db benches rose by about the same factor of 1.7 to 2. The top bench rose by about 3 times, from 421 to 560 s a run to 1358 to 1567 s, with about the same number of time points (25,951 at typ against 25,500), so the drawn core with its leads costs it about 1.5 times as much per point; the cause was not found in this session, and the CPU aim is not met.
 
 7. Simulation settings and their limits
 =======================================
