@@ -415,7 +415,7 @@ The clean-clone run of ``.ci/run`` at commit fd75079 took 30 minutes 17 s on the
      - 0
      - 0.0
 
-The whole is over the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 104 minutes, inside CI's 120-minute limit but not well inside it. Part of the rise is the machine: the comparator bench, whose deck and circuit did not change, took 65 to 76 s a run here against 37 to 43 s in the clean-clone run at cc4369c of the previous session, and the sp, wake and p1db benches rose by about the same factor of 1.7 to 2. The top bench rose by about 3 times, from 421 to 560 s a run to 1358 to 1567 s, with about the same number of time points (25,951 at typ against 25,500), so the drawn core with its leads costs it about 1.5 times as much per point; the cause was not found in this session, and the CPU aim is not met.
+The whole is over the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 104 minutes, inside CI's 120-minute limit but not well inside it. Part of the rise is the machine: the comparator bench, whose deck and circuit did not change, took 65 to 76 s a run here against 37 to 43 s in the clean-clone run at cc4369c of the previous session, and the sp, wake and p1db benches rose by about the same factor of 1.7 to 2. The top bench rose by about 3 times, from 421 to 560 s a run to 1358 to 1567 s, with about the same number of time points (25,951 at typ against 25,500), so the drawn core with its leads costs it about 1.5 times as much per point. Outside CI, with one other run beside it on the idle machine, the top bench at typ took 750 s of CPU at fd75079, so a fully loaded machine nearly doubles the CPU time of a run; with the leads' inductances taken out of a scratch copy of the lead netlist it took 1173 s, so the leads' inductance is not the cause. The cause was not found in this session, and the CPU aim is not met.
 
 7. Simulation settings and their limits
 =======================================
