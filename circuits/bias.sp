@@ -147,7 +147,7 @@ xmfollow1a     vss             gate1           vcas1           vcas1           s
 * level2
 * level2 is 1.53 Vbe(xqmult) plus the PTAT drop across xrptat2, flat over
 * temperature and referred to vss. The multiplier's resistors are short, so
-* base2 follows stack2 within about 0.3 ns at wake: with 13 fF of wiring on
+* base2 follows stack2 with an RC of about 0.3 ns at wake: with 13 fF of wiring on
 * base2 and 77 kohm above it, stack2 overshot to 1.61 V at slow_cold before
 * xqmult turned on.
 xmlevel1       level2          mirror_gate     vdd             vdd             sg13_hv_pmos  w=12u l=0.5u as=3.6p ad=3.6p ps=24.6u pd=24.6u m=2

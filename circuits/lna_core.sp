@@ -19,7 +19,7 @@ xls    en  mode1  mode0  cmp_clk  en_h  enb_h  m1_h  m1b_h  m0_h  m0b_h  clk_h
 
 * primary's cold end
 * its own decoupler at the pin is the AC ground of the first stage's tank;
-* rsil ties it to vdd with about 1 ohm, 8 mV at the first stage's current
+* rsil ties it to vdd, about 1 ohm by the kit's sheet and contact values
 xrp1c  vdd   p1c  vss  rsil  w=10u  l=0.5u
 xcp1c  p1c   vss  cap_cmim  w=36.5u  l=36.5u
 
