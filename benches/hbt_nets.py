@@ -127,6 +127,13 @@ def largest_vce(table, found):
     return worst, worst_pair
 
 
+def largest_vce_over(tables, found):
+    """Largest collector-emitter voltage over several runs, and its pair."""
+    if not tables:
+        raise ValueError("no run to judge")
+    return max((largest_vce(table, found) for table in tables), key=lambda result: result[0])
+
+
 def node(name):
     return "0" if name in GROUNDS else name
 

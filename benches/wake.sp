@@ -1,5 +1,5 @@
 * ==========================================================================
-* wake.sp  wake from power-down with a 28 GHz tone, and Vce of every HBT
+* wake.sp  wake with a 28 GHz tone, and Vce of every HBT
 * ==========================================================================
 
 .include circuits/trilna.sp
@@ -10,15 +10,23 @@
 * The run starts from the power-down operating point, which is the state
 * after a sleep of any length: the keep-alive divider holds both cascode
 * bases at their power-down level, so the drivers slew the whole step.
-.param ton=5n awake=0
+.param ton=5n awake=0 cycle=0
 .param tone_amp=6.32m
+
+* The cycle run wakes, sleeps for tsleep after a slot of tslot and wakes
+* again before the power-down hold has settled, as between two time-division
+* slots. Its tone gate stays shut, because the sine sources held the step
+* near 1 ps even when multiplied by zero.
+.param tslot=150n tsleep=100n
 
 * supplies
 vdd    vdd    0  {vdd}
 vddd   vddd   0  {vddd}
 
 * enable edge through a driver's output resistance
-ven    enx    0  pwl(0 {awake*vddd} {ton} {awake*vddd} {ton+0.2n} {vddd})
+ven    enx    0  pwl(0 {awake*vddd} {ton} {awake*vddd} {ton+0.2n} {vddd}
++                    {ton+tslot} {vddd} {ton+tslot+0.2n} {(1-cycle)*vddd}
++                    {ton+tslot+tsleep} {(1-cycle)*vddd} {ton+tslot+tsleep+0.2n} {vddd})
 ren    enx    en  100
 vmd1   mode1  0  0
 vmd0   mode0  0  0
@@ -31,7 +39,7 @@ vthr   vthr   0  1.4
 * It starts 3 ns before the check window, because the run is charged by the
 * RF time step; in the awake run the output settled to the tone within
 * about 1 ns. The bias wake was not simulated with the tone on throughout.
-vgate  gate   0  pwl(0 0 {ton+97n} 0 {ton+97.05n} {1-awake} {ton+120n} {1-awake})
+vgate  gate   0  pwl(0 0 {ton+97n} 0 {ton+97.05n} {(1-awake)*(1-cycle)} {ton+120n} {(1-awake)*(1-cycle)})
 bsrc   src    0  v = {tone_amp} * max(v(gate), {awake}) * sin(6.283185307 * 28e9 * time)
 rsrc   src    rfin  50
 
@@ -66,6 +74,14 @@ reset
 option reltol=1e-3 trtol=1
 tran 10p 4n
 wrdata final.txt v(rfout)
+
+* slot, power-down and wake again
+alterparam awake=0
+alterparam cycle=1
+reset
+option reltol=1e-3 trtol=1
+tran 0.2n 305n
+wrdata cycle.txt all
 .endc
 
 .end

@@ -30,8 +30,8 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
      - nf_max_db
      - 5 to 9 s
    * - wake
-     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on
-     - settle_error_db, vce_max_v
+     - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on; a third tran without the tone raises en at 5 ns, lowers it at 155 ns and raises it again at 255 ns, to 305 ns
+     - settle_error_db, vce_max_v (the larger of vce_wake_v and vce_cycle_v, from the first and third runs)
      - 451 to 555 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror

@@ -95,3 +95,20 @@ def test_hbt_pairs_inside_drawn_block(tmp_path):
         "xc in vss lna_core\n"
         ".ends trilna\n")
     assert hbt_nets.pairs(folder=tmp_path) == [("xdut.xc.xl_inner", "vss")]
+
+
+def test_largest_vce_over_runs_whichever_order():
+    quiet = {"time": [0.0, 1.0], "c1": [1.2, 1.3], "e1": [0.0, 0.0], "c2": [1.0, 1.0], "e2": [0.0, 0.0]}
+    found = [("c1", "e1"), ("c2", "e2")]
+    # the worst of the two runs is the second table's c2, 1.52 V
+    for tables in ([quiet, vce_table()], [vce_table(), quiet]):
+        value, pair = hbt_nets.largest_vce_over(tables, found)
+        assert abs(value - 1.52) < 1e-12 and pair == ("c2", "e2")
+
+
+def test_largest_vce_over_no_run_fails():
+    try:
+        hbt_nets.largest_vce_over([], [("c1", "e1")])
+    except ValueError:
+        return
+    raise AssertionError("no run must fail")
