@@ -28,8 +28,10 @@ xcmirror              ib                  vss                 cap_cmim      w=20
 * --------------------------------------------------------------------------
 
 * The diode runs at the cascodes' current density, so the PTAT drop across
-* xrheadroom (57 k, 0.49 V at 27 C) reappears as the collector-emitter
-* voltage of the square-law units.
+* xrheadroom (62 k, 0.55 V at 27 C, 0.44 V at fast_cold) reappears as the
+* collector-emitter voltage of the square-law units. The cascodes' emitters
+* float at about this level when ib stops, so it sets the cascodes' VCE
+* until the power-down hold acts.
 * xmbias_cascode holds xqbias a threshold below cascode_gate, because
 * mirror_gate rises to vdd in power-down.
 xqbias                bias_collector      ib                  vss                 vss                 npn13G2       Nx=1
@@ -37,7 +39,7 @@ xmbias_cascode        mirror_gate         cascode_gate        bias_collector    
 * long PMOS for matching, mismatch here only moves the headroom
 xmpdiode              mirror_gate         mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xmpsource             cascode_bias        mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xrheadroom            cascode_bias        cascode_diode       vss                 rppd          w=0.5u  l=110u
+xrheadroom            cascode_bias        cascode_diode       vss                 rppd          w=0.5u  l=120u
 xqcasdiode            cascode_diode       cascode_diode       diode_foot          vss                 npn13G2       Nx=1
 xmdiode_switch        diode_foot          awake               vss                 vss                 sg13_hv_nmos  w=4u  l=0.45u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * 0.6 pF, because 150 fF let the cascode VCE overshoot to 1.65 V at wake
@@ -48,7 +50,7 @@ xccascode             cascode_bias        vss                 cap_cmim      w=20
 * cascode_bias and pulls it down. Shared, that lifted the reference
 * cascode's VCE to 1.65 V at fast_cold over the p1db sweep.
 xmpsource_reference   cascode_reference   mirror_gate         vdd                 vdd                 sg13_hv_pmos  w=4u  l=2u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xrheadroom_reference  cascode_reference   diode_reference     vss                 rppd          w=0.5u  l=110u
+xrheadroom_reference  cascode_reference   diode_reference     vss                 rppd          w=0.5u  l=120u
 xqcasdiode_reference  diode_reference     diode_reference     diode_foot          vss                 npn13G2       Nx=1
 xccascode_reference   cascode_reference   vss                 cap_cmim      w=20u  l=20u
 
@@ -56,36 +58,48 @@ xccascode_reference   cascode_reference   vss                 cap_cmim      w=20
 * Gate of the NMOS cascodes
 * --------------------------------------------------------------------------
 
-* 0.8 vdd from a divider, so xqsense and xqbias sit near 1.2 V in power-down
-* and their collectors stay below 1.5 V while ib_det rises at wake and lifts
-* them through Cbc. The gate must not come from cascode_bias, which is low
-* until the branch runs and would lock the detector asleep at 85 C. The
-* divider draws 0.7 to 1 uA in either state.
-xrgate_top            vdd                 cascode_gate        vss                 rhigh         w=0.5u  l=150u
-xrgate_bottom         cascode_gate        vss                 vss                 rhigh         w=0.5u  l=600u
-* 0.15 pF
-xcgate                cascode_gate        vss                 cap_cmim      w=10u  l=10u
+* 0.75 vdd from a divider, so xqsense and xqbias sit near 1.1 V in
+* power-down and their collectors stay below 1.5 V while ib_det rises at wake
+* and lifts them through Cbc. The gate must not come from cascode_bias, which
+* is low until the branch runs and would lock the detector asleep at 85 C.
+* The divider draws 0.7 to 1 uA in either state. It is also the level that
+* the power-down hold puts on the cascode bases: high enough that the
+* cascodes' emitters rise above vdd - 1.6 V at -40 C, low enough that the
+* square-law units stay near 1.4 V at 85 C, where leakage alone holds them
+* under the bases.
+xrgate_top            vdd                 cascode_gate        vss                 rhigh         w=0.5u  l=187.5u
+xrgate_bottom         cascode_gate        vss                 vss                 rhigh         w=0.5u  l=562.5u
+* 0.6 pF, so sharing with both cascode bases at the hold lifts them at once
+xcgate                cascode_gate        vss                 cap_cmim      w=20u  l=20u
 
 * --------------------------------------------------------------------------
 * Power-down hold
 * --------------------------------------------------------------------------
 
-* With ib at zero each load pulls its collector node to vdd. xmclamp then
-* lifts the cascode bases to 1.3 to 1.6 V while xmdiode_switch opens the diode
-* path and xmmirror_off shuts the PMOS mirror, so the supply splits between
-* each cascode and its square-law units and every HBT stays below 1.4 V.
-* Nothing here draws current in either state.
+* With ib at zero each load pulls its collector node to vdd within about
+* 4 ns, and the hold acts about as soon: xmhold ties the cascode bases to
+* cascode_gate while xmdiode_switch opens the diode path and xmmirror_off
+* shuts the PMOS mirror, so the supply splits between each cascode and its
+* square-law units. Nothing here draws current in either state.
 * xmsense_cascode keeps the sense device's collector a threshold below
 * cascode_gate, so it does not carry the full supply while asleep sits at vdd
-xqsense               sense_collector     ib                  vss                 vss                 npn13G2       Nx=1
+xqsense1              sense_collector     ib                  vss                 vss                 npn13G2       Nx=1
+xqsense2              sense_collector     ib                  vss                 vss                 npn13G2       Nx=1
 xmsense_cascode       asleep              cascode_gate        sense_collector     vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* 10u long, so the 9 uA of xqsense always pulls asleep low
-xmsense_load          asleep              vss                 vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=10u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmawake_p             awake               asleep              vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* 3u long: 4.6 uA at typ and 7.1 uA at fast_cold lift asleep within about
+* 3 ns of ib stopping, and the two sense units, 14 uA at slow_cold and more
+* elsewhere, still pull it low whenever ib runs
+xmsense_load          asleep              vss                 vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=3u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* weak PMOS, so awake falls while asleep is still low
+xmawake_p             awake               asleep              vdd                 vdd                 sg13_hv_pmos  w=0.5u  l=1u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmawake_n             awake               asleep              vss                 vss                 sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmmirror_off          mirror_gate         awake               vdd                 vdd                 sg13_hv_pmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmclamp               vdd                 asleep              cascode_bias        vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmclamp_reference     vdd                 asleep              cascode_reference   vss                 sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmhold                cascode_bias        awake               cascode_gate        vdd                 sg13_hv_pmos  w=4u  l=0.45u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xmhold_reference      cascode_reference   awake               cascode_gate        vdd                 sg13_hv_pmos  w=4u  l=0.45u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+
+* estimated wire loads of the hold's control nodes
+xwasleep              asleep              vss                 cparasitic    c=5f
+xwawake               awake               vss                 cparasitic    c=5f
 
 * --------------------------------------------------------------------------
 * Signal branch

@@ -167,3 +167,17 @@ The first clean-clone run with the hand-placed bias block failed the locked vce_
 ==========================================================
 
 The same run failed the p1db_vce row of the project's own at fast_cold with 1.652 V on the detector's reference cascode (p1db bench, extracted core with the schematic detector), which had held before at 1.50 V. The drawn core compresses later at fast_cold (-5.1 against -5.9 dBm), so the output swings further, the signal branch rectifies harder and its cascode draws more base current from the shared cascode_bias, which pulls the reference cascode's emitter down (design failure 27). The reference cascode now has a bias of its own, a copy of the signal cascode's (PMOS source, 110 um rppd headroom resistor, diode at the cascodes' density, 0.6 pF and the power-down clamp), so its VCE stays at its DC value at any drive.
+
+31. Detector cascodes above 1.6 V at the power-down edge
+========================================================
+
+The wake bench's runs each started from an operating point, so no bench took en from high to low. With a third run added that wakes at 5 ns, powers down at 155 ns for 100 ns and wakes again, without the tone, the vce_max row failed at fast_cold with 1.6623 V on the detector's reference cascode, above 1.6 V from 5 to 29 ns after en fell (``signoff sim`` of the wake bench at fast_cold, extracted core, schematic detector). Scratch copies of that run at 2.1 V and -40 C gave 1.695 V at ss, 4.7 ns into the wake that followed, and 1.660 V at tt. At 1.9 V, and at 2.1 V and 85 C, every HBT stayed below 1.6 V.
+
+When ib stops, each branch's load lifts its collector node to vdd within about 4 ns, while the cascodes' emitters float near their operating level, 0.40 V at fast_cold. The hold acted only once asleep, pulled up by 1.5 uA, crossed the awake inverter's threshold about 9 ns after en fell, and its NMOS followers then lifted the cascode bases slowly, at ss and -40 C hardly at all (1.15 to 1.19 V in 100 ns). A wake that followed therefore started with the bases at their operating level, and the square-law units pulled the emitters down to 0.37 V while det_int was still near vdd.
+
+Four changes were tried alone in the scratch copies: headroom resistors of 68 k (1.589 V at fast_cold, but 1.653 V at ss after the wake), 0.3 pF from each collector node to its cascode's emitter (1.653 V at fast_cold), the bases tied to cascode_gate in power-down by PMOS switches (1.646 V, now at the power-down edge), and those switches with a faster asleep (1.591 V). The detector now has all of the last, with 62 k headroom resistors. xmhold and xmhold_reference tie the cascode bases to cascode_gate, now 0.75 vdd with 0.6 pF, whenever awake is low. asleep is pulled up by a 3 um PMOS against two sense units, and the awake inverter's PMOS is weak, so the hold acts about 4 ns after ib stops, 6 ns after en falls. The schematic carries 5 fF of estimated wire on asleep and awake. The wake bench at fast_cold then gave 1.5745 V (the same run), and the scratch copies 1.566 V at ss and 1.569 V at tt at 2.1 V and -40 C, and at most 1.43 V on the square-law units at 2.1 V and 85 C, where leakage alone holds them under the bases. The reading law was set again from the typical schematic, and the det bench then gave at most 0.249 dB at the four corners and 0.410 dB over the mismatch samples.
+
+32. A power-down run held at 1 ps steps
+=======================================
+
+The first cycle run of the wake bench did not finish within signoff's 15-minute time-out at fast_cold. Its tone source and step-limit sine had a zero amplitude, but their gate opened at 102 ns as in the first run, and from there ngspice held the step near 1 ps. The tone gate now stays shut in the cycle run, which then takes about 20 s of the bench's time.
