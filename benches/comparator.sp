@@ -1,5 +1,5 @@
 * ==========================================================================
-* comparator.sp  comparator input offset from det_int's own source
+* comparator.sp  comparator input offset with a copy of det_int's source
 * ==========================================================================
 
 * the level shifter is drawn inside lna_core, so its schematic stands in here
@@ -18,7 +18,8 @@ vddd     vddd     0  {vddd}
 * Inputs
 * --------------------------------------------------------------------------
 
-* det_int's network: the detector's load, filter capacitor, wire and pin
+* copy of det_int's network: the detector's load, filter capacitor, wire
+* and pin, without the detector's cascodes
 vinp     inp_dc   0  {vcm}
 xrload   inp_dc   inp      0      rsil       w=0.5u  l=240u
 xcfilter inp      vdd             cap_cmim   w=20u   l=20u

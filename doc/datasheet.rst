@@ -72,6 +72,8 @@ The top subcircuit is ``trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_ou
      - DC
      - detector and reference branch through 200 kohm each; det_out falls as output power rises
 
+At power-up, vddd must be up before vdd starts to rise, and vdd must ramp over 1 us or more. With vdd up while vddd is absent, or with a faster vdd ramp, Qcas or the detector's cascodes hold more than 1.6 V.
+
 3. Modes
 ========
 
@@ -100,6 +102,8 @@ Table 2 gives the band modes. An off gm cell has its mirror reference shorted by
 ============
 
 The tester takes one offset at 27 C with the RF off, the ratio k = (det_ref - det_out)/(vdd - det_ref). A reading is v = (det_ref - det_out) - k (vdd - det_ref), and the reading law p = a + b L + c L^2 with L = log10(v / 1 V) maps it to dBm. The constants a, b and c in ``model/detector_law.json`` were set once from the typical schematic by ``make detector-law``. The pins settle through 200 kohm into the tester's capacitance (20 us into 100 pF), so the tester reads them after about 100 us.
+
+The cmp rows are measured with a copy of det_int's load and filter as the source. The detector's own cascodes on det_int, which that copy leaves out, make the offset larger.
 
 For the self-test the tester applies a 30 GHz tone and sets vthr = det_ref - k (vdd - det_ref) - v_thr, with v_thr 5 dB below the wideband reading. The sequencer then waits 12 cycles of its 100 MHz clock after start, whatever en_in is, and for each of wideband, low band and high band waits 6 cycles, strobes the comparator and stores cmp. A good part returns code 5 (wideband 1, low band 0, high band 1).
 
@@ -398,7 +402,7 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - 1.2763
      - 3.1532
      - met on the schematic
-   * - Comparator input offset from the detector's source impedance, worst of both search directions
+   * - Comparator input offset, with a copy of det_int's load and filter as its source, worst of both search directions
      - at most 5
      - 1.4062
      - mV
@@ -406,7 +410,7 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - 0.78125
      - 1.4062
      - met on the schematic
-   * - Comparator input offset from the detector's source impedance, mismatch samples
+   * - Comparator input offset, with a copy of det_int's load and filter as its source, mismatch samples
      - at most 5
      - 4.2188
      - mV

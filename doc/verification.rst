@@ -54,7 +54,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
      - error_max_db
      - 49 to 59 s
    * - cmp
-     - comparator alone, inp through det_int's own network, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
+     - comparator alone, inp through a copy of det_int's load, filter, wire and pin, without the detector's cascodes, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
      - 65 to 76 s
    * - top

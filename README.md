@@ -49,10 +49,10 @@ The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, la
 | Gain at 24 GHz, wideband mode less high-band mode | at least 10 | 5.5788 | dB | slow_hot | 5.5788 | 6.8904 | missed on the schematic |
 | Gain at 30 GHz, wideband mode less low-band mode, behavioural model | at least 10 | 13.511 | dB | slow_hot | 13.511 | 20.032 | met on the schematic |
 | Least real part of the driving-point impedance at p1, q1c, the gm cells' collector, outc and the follower's base, 1 to 60 GHz, every mode | at least 0 | 1.2763 | ohm | fast_cold | 1.2763 | 3.1532 | met on the schematic |
-| Comparator input offset from the detector's source impedance, worst of both search directions | at most 5 | 1.4062 | mV | fast_cold | 0.78125 | 1.4062 | met on the schematic |
-| Comparator input offset from the detector's source impedance, mismatch samples | at most 5 | 4.2188 | mV | typ sample 2 | 0.15625 | 4.2188 | met on the schematic |
+| Comparator input offset, with a copy of det_int's load and filter as its source, worst of both search directions | at most 5 | 1.4062 | mV | fast_cold | 0.78125 | 1.4062 | met on the schematic |
+| Comparator input offset, with a copy of det_int's load and filter as its source, mismatch samples | at most 5 | 4.2188 | mV | typ sample 2 | 0.15625 | 4.2188 | met on the schematic |
 
-The last seven rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset from the detector's source impedance. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 207.5 CPU-minutes, over the 120 aimed at (verification notes, section 6).
+The last seven rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 207.5 CPU-minutes, over the 120 aimed at (verification notes, section 6).
 
 ## Commands
 
