@@ -58,8 +58,8 @@ xccascode_reference   cascode_reference   vss                 cap_cmim      w=20
 * Gate of the NMOS cascodes
 * --------------------------------------------------------------------------
 
-* 0.75 vdd from a divider, so xqsense and xqbias sit near 1.1 V in
-* power-down and their collectors stay below 1.5 V while ib_det rises at wake
+* 0.75 vdd from a divider, so xqsense and xqbias sit at 0.9 to 1.2 V in
+* power-down and their collectors stay below 1.4 V while ib_det rises at wake
 * and lifts them through Cbc. The gate must not come from cascode_bias, which
 * is low until the branch runs and would lock the detector asleep at 85 C.
 * The divider draws 0.7 to 1 uA in either state. It is also the level that

@@ -141,7 +141,7 @@ Port 1 carries its devices' capacitance, Q2's collectors and Cc with gm_main's i
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd75079, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit e4f9d73, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
@@ -160,7 +160,7 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - dB
      - slow_hot
      - 20.399
-     - 27.91
+     - 27.911
      - met on the schematic
    * - Noise figure from .noise, 24 to 30 GHz
      - at most 5
@@ -188,10 +188,10 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - met on the schematic
    * - Least mu from 1 to 60 GHz, wideband mode
      - at least 1
-     - 1.0087
+     - 1.0088
      - 
      - fast_cold
-     - 1.0087
+     - 1.0088
      - 1.0155
      - met on the schematic
    * - Least mu from 1 to 60 GHz, low-band mode
@@ -204,59 +204,59 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - met on the schematic
    * - Least mu from 1 to 60 GHz, high-band mode
      - at least 1
-     - 1.0084
+     - 1.0085
      - 
      - fast_cold
-     - 1.0084
+     - 1.0085
      - 1.0155
      - met on the schematic
    * - Output amplitude against its final value, from 100 ns after enable
      - at most 1
-     - 0.0421
+     - 0.045
      - dB
      - slow_cold
-     - 0.0113
-     - 0.0421
+     - 0.0159
+     - 0.045
      - met on the schematic
    * - Largest collector-emitter voltage of any HBT, in power-down, wake and operation
      - at most 1.6
-     - 1.4376
+     - 1.5745
      - V
      - fast_cold
-     - 1.2872
-     - 1.4376
+     - 1.2873
+     - 1.5745
      - met on the schematic
    * - Supply power in operation
      - at most 60
-     - 41.839
+     - 41.845
      - mW
      - typ
-     - 41.839
-     - 41.839
+     - 41.845
+     - 41.845
      - met on the schematic
    * - Bias reference current 100 ns after enable from power-down, over its final value
      - at least 0.9, at most 1.1
-     - 0.99249
+     - 0.99238
      - 
      - fast_cold
-     - 0.99249
+     - 0.99238
      - 1.0014
      - met on the schematic
    * - Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C
      - at most 2
-     - 0.2535
+     - 0.2493
      - dB
-     - slow_cold
-     - 0.0171
-     - 0.2535
+     - slow_hot
+     - 0.0022
+     - 0.2493
      - met
    * - Output 1 dB compression point at 28 GHz
      - at least -5
-     - -8.1332
+     - -8.1205
      - dBm
      - slow_cold
-     - -8.1332
-     - -4.8624
+     - -8.1205
+     - -4.8582
      - missed on the schematic (stretch)
    * - Supply current in power-down at 85 C
      - at most 10
@@ -276,11 +276,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - met on the schematic
    * - Whole circuit in transient, wideband gain at 28 GHz after wake
      - at least 10
-     - 22.437
+     - 22.438
      - dB
      - slow_hot
-     - 22.437
-     - 31.497
+     - 22.438
+     - 31.498
      - met on the schematic
    * - Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5)
      - at least 5, at most 5
@@ -300,19 +300,19 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - met on the schematic
    * - Gain into the mixer load, 24 to 30 GHz, mismatch samples
      - at least 10
-     - 24.727
+     - 24.725
      - dB
      - typ sample 7
-     - 24.727
-     - 27.586
+     - 24.725
+     - 27.587
      - met on the schematic
    * - Detector reading error at both ends of temperature after the 27 C offset, mismatch samples
      - at most 2
-     - 0.4014
+     - 0.4103
      - dB
      - typ temp=85 sample 1
-     - 0.0356
-     - 0.4014
+     - 0.0765
+     - 0.4103
      - met
    * - Behavioural model against transistors, gain at 28 GHz, worst of the three modes
      - at most 1
@@ -364,11 +364,11 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit fd750
      - met
    * - Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz
      - at most 1.6
-     - 1.4332
+     - 1.4104
      - V
      - fast_cold
-     - 1.1337
-     - 1.4332
+     - 1.1341
+     - 1.4104
      - met on the schematic
    * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
      - at most 3
@@ -434,7 +434,7 @@ The model bench also simulates the whole amplifier at 28 GHz in the three modes 
 
 .. figure:: ../model/records/gain_nf.png
 
-   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from the model bench's record runs at commit b787e59 (model, from block simulations of the extracted drawn core with its leads). The vcas2 reference's multiplier resistors and the detector's reference cascode bias were changed after that commit (design failures 29 and 30), and the records were not made again.
+   Figure 3. Gain and noise figure of the behavioural model, 20 to 35 GHz, from the model bench's record runs at commit e4f9d73 (model, from block simulations of the extracted drawn core with its leads).
 
 8. Sequencer
 ============
@@ -566,6 +566,6 @@ Stability is shown two ways. mu (rows mu_wb, mu_lb and mu_hb) has its least valu
 
 The low-band mode peaks at 11 GHz and is about 18 dB under wideband from 24 to 26 GHz, and the high-band mode is only 6 to 7 dB under wideband at 24 GHz, against the plan's targets of 3 dB and 10 dB (rows lb_mode and hb_mode of the project's own). The low secondary is tuned out of the band and the high one is a single broad resonance, so the auxiliary paths are to be redesigned with a band-pass stage each (design review, E1 and P1 to P3). The self-test does not depend on either, because it reads at 30 GHz, and so it does not yet test the low-band path (E5). Both rows stand in ``signoff/pending`` with their best figures. The drawn transformer and its field-solved model are not built; they stand in ``signoff/pending`` as drawn_transformer.
 
-The stretch compression point is -4.86 dBm at typ and -8.13 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifted fast_cold's output far enough that the detector's reference cascode passed 1.6 V. That cascode has since got a bias of its own (design failure 30), which removes that limit, but the attempts were not repeated. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
+The stretch compression point is -4.86 dBm at typ and -8.12 dBm at slow_cold against -5 dBm (p1db bench, extracted core, Table 5). The follower's sink runs out of current on the output's down-swing, most at slow_cold, where the PTAT bias and the wcs resistors give it about 0.6 of its typical current. Three recorded attempts on the sink (design failures, 27) met it at some corners only: more quiescent current breaks the core current row at slow_hot, and a sink boosted by the rectified output lifted fast_cold's output far enough that the detector's reference cascode passed 1.6 V. That cascode has since got a bias of its own (design failure 30), which removes that limit, but the attempts were not repeated. The row gates nothing, so trilna.toml holds it as a goal, which stands in ``signoff/pending`` as out of reach with its best figures.
 
 Every figure of a row moved by less than 0.1 dB when its time step was halved, in one check at one corner for each figure (verification notes, section 3); the other corners were not checked. The top bench's 30 GHz detector readings, which are printed as diagnostics, are not: a limit that holds them would triple the bench, and with one the code stayed 5.

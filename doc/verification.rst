@@ -24,51 +24,51 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 17 to 27 s
+     - 11 to 23 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 5 to 9 s
+     - 4 to 9 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on; a third tran without the tone raises en at 5 ns, lowers it at 155 ns and raises it again at 255 ns, to 305 ns
      - settle_error_db, vce_max_v (the larger of vce_wake_v and vce_cycle_v, from the first and third runs)
-     - 451 to 555 s
+     - 227 to 348 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 40 to 54 s
+     - 18 to 32 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 80 s
+     - 42 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 12 to 14 s
+     - 5 to 6 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps, step held by a 60 GHz sine; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 569 to 994 s
+     - 292 to 555 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 49 to 59 s
+     - 20 to 28 s
    * - cmp
      - comparator alone, inp through a copy of det_int's load, filter, wire and pin, without the detector's cascodes, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 65 to 76 s
+     - 32 to 41 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 1358 to 1567 s
+     - 691 to 843 s
    * - zdrive
      - .ac 1 to 60 GHz in the three modes with a unit current into p1, q1c, the gm cells' collector, outc and the follower's base in turn, rfin on 50 ohm and rfout on the mixer model
      - re_min_ohm, and each node's least real part and its frequency
-     - 32 to 71 s
+     - 20 to 53 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 69 to 91 s
+     - 30 to 49 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
@@ -76,7 +76,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 155 s
+     - 76 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -333,9 +333,9 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit fd75079 took 30 minutes 17 s on the 8 cores of this machine and 207.5 CPU-minutes (12370 s user, 83 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). The run before it, at 771ed7f, which failed the vce_max and p1db_vce rows (design failures 29 and 30), took 31 minutes and 208 CPU-minutes. Table 6 gives each bench's share of the run at fd75079, as the time between the first and last file of each run folder, which includes any wait for a core.
+The clean-clone run of ``.ci/run`` at commit e4f9d73 took 16 minutes 43 s on the 8 cores of this machine and 110.3 CPU-minutes (6558 s user, 59 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). Table 6 gives each bench's share of that run, as the time between the first and last file of each run folder, which includes any wait for a core.
 
-.. list-table:: Table 6. Run time of each bench in the clean-clone run at fd75079
+.. list-table:: Table 6. Run time of each bench in the clean-clone run at e4f9d73
    :header-rows: 1
 
    * - Bench
@@ -344,78 +344,78 @@ The clean-clone run of ``.ci/run`` at commit fd75079 took 30 minutes 17 s on the
      - Total, min
    * - top
      - 4
-     - 1358 to 1567
-     - 97.9
+     - 691 to 843
+     - 50.9
    * - p1db
      - 4
-     - 569 to 994
-     - 49.9
+     - 292 to 555
+     - 27.4
    * - wake
      - 4
-     - 451 to 555
-     - 33.3
+     - 227 to 348
+     - 17.5
    * - det
      - 20
-     - 49 to 59
-     - 17.7
+     - 20 to 28
+     - 7.8
    * - cmp
      - 12
-     - 65 to 76
-     - 14.1
-   * - model
-     - 4
-     - 69 to 91
-     - 5.2
+     - 32 to 41
+     - 7.2
    * - sp
      - 14
-     - 17 to 27
-     - 4.8
-   * - fault startup_disconnected
-     - 5
-     - 31 to 76
-     - 3.6
+     - 11 to 23
+     - 3.5
+   * - fault lb_port3_model
+     - 4
+     - 38 to 53
+     - 2.8
+   * - model
+     - 4
+     - 30 to 49
+     - 2.4
    * - zdrive
      - 4
-     - 32 to 71
-     - 3.5
+     - 20 to 53
+     - 2.0
    * - startup
      - 4
-     - 40 to 54
-     - 3.2
+     - 18 to 32
+     - 1.6
+   * - fault startup_disconnected
+     - 4
+     - 15 to 24
+     - 1.3
    * - flow
      - 1
-     - 155
-     - 2.6
-   * - fault lb_port3_model
-     - 1
-     - 156
-     - 2.6
+     - 76
+     - 1.3
    * - fault lb_port3
-     - 5
-     - 16 to 48
-     - 2.0
+     - 4
+     - 9 to 19
+     - 0.9
    * - power
      - 1
-     - 80
-     - 1.3
-   * - pd
-     - 4
-     - 12 to 14
-     - 0.9
+     - 42
+     - 0.7
    * - noise
      - 4
-     - 5 to 9
+     - 4 to 9
      - 0.4
+   * - pd
+     - 4
+     - 5 to 6
+     - 0.3
    * - fault pass_bit_swapped
      - 1
-     - 1
+     - 0
      - 0.0
    * - logic
      - 1
      - 0
      - 0.0
 
-The whole is over the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 104 minutes, inside CI's 120-minute limit but not well inside it. Part of the rise is the machine: the comparator bench, whose deck and circuit did not change, took 65 to 76 s a run here against 37 to 43 s in the clean-clone run at cc4369c of the previous session, and the sp, wake and p1db benches rose by about the same factor of 1.7 to 2. The top bench rose by about 3 times, from 421 to 560 s a run to 1358 to 1567 s, with about the same number of time points (25,951 at typ against 25,500), so the drawn core with its leads costs it about 1.5 times as much per point. Outside CI, with one other run beside it on the idle machine, the top bench at typ took 750 s of CPU at fd75079, so a fully loaded machine nearly doubles the CPU time of a run; with the leads' inductances taken out of a scratch copy of the lead netlist it took 1173 s, so the leads' inductance is not the cause. The cause was not found in this session, and the CPU aim is not met.
+The whole is inside the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 55 minutes. The wake bench's cycle run adds about 20 s to each of its runs. The clean-clone run at fd75079, whose benches were the same but for the cycle run, took 30 minutes 17 s and 207.5 CPU-minutes, and its comparator bench, whose deck and circuit have not changed since, took 65 to 76 s a run against 32 to 41 s here, about the factor by which the whole run differs. The difference therefore lies in the machine and not in the design, and its cause was not found.
 
 7. Simulation settings and their limits
 =======================================

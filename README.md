@@ -14,37 +14,37 @@ trilna is a 24 to 30 GHz low-noise amplifier for the receive channel of a 5G mil
 
 ## Results
 
-The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, layout/bias_block.py): every RF device sits at its coil pin, each pin's lead is at most 25 um on the top metals, and the script writes the leads' series R-L into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils, the pad and the mixer. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit fd75079, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which stand in `signoff/pending`, the stretch compression point missed (a goal of trilna.toml, out of reach after three recorded attempts), and its four planted faults caught. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator, leads and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (Table 5) gives every row at every corner.
+The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, layout/bias_block.py): every RF device sits at its coil pin, each pin's lead is at most 25 um on the top metals, and the script writes the leads' series R-L into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils, the pad and the mixer. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit e4f9d73, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which stand in `signoff/pending`, the stretch compression point missed (a goal of trilna.toml, out of reach after three recorded attempts), and its four planted faults caught. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator, leads and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (Table 5) gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain into the mixer load, 24 to 30 GHz | at least 10 | 20.399 | dB | slow_hot | 20.399 | 27.91 | met on the schematic |
+| Gain into the mixer load, 24 to 30 GHz | at least 10 | 20.399 | dB | slow_hot | 20.399 | 27.911 | met on the schematic |
 | Noise figure from .noise, 24 to 30 GHz | at most 5 | 3.9398 | dB | slow_hot | 1.6174 | 3.9398 | met on the schematic |
 | S11, 24 to 30 GHz | at most -7 | -9.4016 | dB | slow_hot | -13.112 | -9.4016 | met on the schematic |
 | Gain at 30 GHz, wideband mode less low-band mode | at least 10 | 13.511 | dB | slow_hot | 13.511 | 20.032 | met on the schematic |
-| Least mu from 1 to 60 GHz, wideband mode | at least 1 | 1.0087 |  | fast_cold | 1.0087 | 1.0155 | met on the schematic |
+| Least mu from 1 to 60 GHz, wideband mode | at least 1 | 1.0088 |  | fast_cold | 1.0088 | 1.0155 | met on the schematic |
 | Least mu from 1 to 60 GHz, low-band mode | at least 1 | 1.0088 |  | fast_cold | 1.0088 | 1.0155 | met on the schematic |
-| Least mu from 1 to 60 GHz, high-band mode | at least 1 | 1.0084 |  | fast_cold | 1.0084 | 1.0155 | met on the schematic |
-| Output amplitude against its final value, from 100 ns after enable | at most 1 | 0.0421 | dB | slow_cold | 0.0113 | 0.0421 | met on the schematic |
-| Largest collector-emitter voltage of any HBT, in power-down, wake and operation | at most 1.6 | 1.4376 | V | fast_cold | 1.2872 | 1.4376 | met on the schematic |
-| Supply power in operation | at most 60 | 41.839 | mW | typ | 41.839 | 41.839 | met on the schematic |
-| Bias reference current 100 ns after enable from power-down, over its final value | at least 0.9, at most 1.1 | 0.99249 |  | fast_cold | 0.99249 | 1.0014 | met on the schematic |
-| Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C | at most 2 | 0.2535 | dB | slow_cold | 0.0171 | 0.2535 | met |
-| Output 1 dB compression point at 28 GHz | at least -5 | -8.1332 | dBm | slow_cold | -8.1332 | -4.8624 | missed on the schematic (stretch) |
+| Least mu from 1 to 60 GHz, high-band mode | at least 1 | 1.0085 |  | fast_cold | 1.0085 | 1.0155 | met on the schematic |
+| Output amplitude against its final value, from 100 ns after enable | at most 1 | 0.045 | dB | slow_cold | 0.0159 | 0.045 | met on the schematic |
+| Largest collector-emitter voltage of any HBT, in power-down, wake and operation | at most 1.6 | 1.5745 | V | fast_cold | 1.2873 | 1.5745 | met on the schematic |
+| Supply power in operation | at most 60 | 41.845 | mW | typ | 41.845 | 41.845 | met on the schematic |
+| Bias reference current 100 ns after enable from power-down, over its final value | at least 0.9, at most 1.1 | 0.99238 |  | fast_cold | 0.99238 | 1.0014 | met on the schematic |
+| Detector reading against output power, -25 to -10 dBm at 28 GHz, one offset taken at 27 C | at most 2 | 0.2493 | dB | slow_hot | 0.0022 | 0.2493 | met |
+| Output 1 dB compression point at 28 GHz | at least -5 | -8.1205 | dBm | slow_cold | -8.1205 | -4.8582 | missed on the schematic (stretch) |
 | Supply current in power-down at 85 C | at most 10 | 4.4134 | uA | fast_cold temp=85 | 2.3423 | 4.4134 | met on the schematic (stretch) |
 | Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 27.836 | dB | typ | 27.836 | 27.836 | met on the schematic |
-| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 22.437 | dB | slow_hot | 22.437 | 31.497 | met on the schematic |
+| Whole circuit in transient, wideband gain at 28 GHz after wake | at least 10 | 22.438 | dB | slow_hot | 22.438 | 31.498 | met on the schematic |
 | Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5) | at least 5, at most 5 | 5 |  | typ | 5 | 5 | met on the schematic |
 | Pass bits of the self-test at 30 GHz, wideband 1, low-band 0, high-band 1 (code 5) | at least 5, at most 5 | 5 |  | typ | 5 | 5 | met on the schematic |
-| Gain into the mixer load, 24 to 30 GHz, mismatch samples | at least 10 | 24.727 | dB | typ sample 7 | 24.727 | 27.586 | met on the schematic |
-| Detector reading error at both ends of temperature after the 27 C offset, mismatch samples | at most 2 | 0.4014 | dB | typ temp=85 sample 1 | 0.0356 | 0.4014 | met |
+| Gain into the mixer load, 24 to 30 GHz, mismatch samples | at least 10 | 24.725 | dB | typ sample 7 | 24.725 | 27.587 | met on the schematic |
+| Detector reading error at both ends of temperature after the 27 C offset, mismatch samples | at most 2 | 0.4103 | dB | typ temp=85 sample 1 | 0.0765 | 0.4103 | met |
 | Behavioural model against transistors, gain at 28 GHz, worst of the three modes | at most 1 | 0.0005 | dB | fast_cold | 0.0003 | 0.0005 | met on the schematic |
 | Errors of the self-checking sequencer bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup or hold slack of the routed sequencer, slow corner | at least 0 | 0.2933 | ns | typ | 0.2933 | 0.2933 | met |
 | Worst setup or hold slack of the routed sequencer, fast corner | at least 0 | 0.1239 | ns | typ | 0.1239 | 0.1239 | met |
 | Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz | at most 1.6 | 1.4332 | V | fast_cold | 1.1337 | 1.4332 | met on the schematic |
+| Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz | at most 1.6 | 1.4104 | V | fast_cold | 1.1341 | 1.4104 | met on the schematic |
 | Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz | at most 3 | 17.967 | dB | typ | 17.267 | 17.967 | missed on the schematic |
 | Gain at 24 GHz, wideband mode less high-band mode | at least 10 | 5.5788 | dB | slow_hot | 5.5788 | 6.8904 | missed on the schematic |
 | Gain at 30 GHz, wideband mode less low-band mode, behavioural model | at least 10 | 13.511 | dB | slow_hot | 13.511 | 20.032 | met on the schematic |
@@ -52,7 +52,7 @@ The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, la
 | Comparator input offset, with a copy of det_int's load and filter as its source, worst of both search directions | at most 5 | 1.4062 | mV | fast_cold | 0.78125 | 1.4062 | met on the schematic |
 | Comparator input offset, with a copy of det_int's load and filter as its source, mismatch samples | at most 5 | 4.2188 | mV | typ sample 2 | 0.15625 | 4.2188 | met on the schematic |
 
-The last seven rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 207.5 CPU-minutes, over the 120 aimed at (verification notes, section 6).
+The last seven rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 110.3 CPU-minutes, inside the 120 aimed at (verification notes, section 6).
 
 ## Commands
 
