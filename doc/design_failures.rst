@@ -171,7 +171,7 @@ The same run failed the p1db_vce row of the project's own at fast_cold with 1.65
 31. Detector cascodes above 1.6 V at the power-down edge
 ========================================================
 
-The wake bench's runs each started from an operating point, so no bench took en from high to low. With a third run added that wakes at 5 ns, powers down at 155 ns for 100 ns and wakes again, without the tone, the vce_max row failed at fast_cold with 1.6623 V on the detector's reference cascode, above 1.6 V from 5 to 29 ns after en fell (``signoff sim`` of the wake bench at fast_cold, extracted core, schematic detector). Scratch copies of that run at 2.1 V and -40 C gave 1.695 V at ss, 4.7 ns into the wake that followed, and 1.660 V at tt. At 1.9 V, and at 2.1 V and 85 C, every HBT stayed below 1.6 V.
+The wake bench's runs each started from an operating point, so no bench took en from high to low. With a third run added that wakes at 5 ns, powers down at 155 ns for 100 ns and wakes again, without the tone, the vce_max row failed at fast_cold with 1.6623 V on the detector's reference cascode (``signoff sim`` of the wake bench at fast_cold, extracted core, schematic detector). A scratch copy of that run gave the same figure, above 1.6 V from 5 to 29 ns after en fell. Scratch copies of that run at 2.1 V and -40 C gave 1.695 V at ss, 4.7 ns into the wake that followed, and 1.660 V at tt. At 1.9 V, and at 2.1 V and 85 C, every HBT stayed below 1.6 V.
 
 When ib stops, each branch's load lifts its collector node to vdd within about 4 ns, while the cascodes' emitters float near their operating level, 0.40 V at fast_cold. The hold acted only once asleep, pulled up by 1.5 uA, crossed the awake inverter's threshold about 9 ns after en fell, and its NMOS followers then lifted the cascode bases slowly, at ss and -40 C hardly at all (1.15 to 1.19 V in 100 ns). A wake that followed therefore started with the bases at their operating level, and the square-law units pulled the emitters down to 0.37 V while det_int was still near vdd.
 
@@ -180,4 +180,4 @@ Four changes were tried alone in the scratch copies: headroom resistors of 68 k 
 32. A power-down run held at 1 ps steps
 =======================================
 
-The first cycle run of the wake bench did not finish within signoff's 15-minute time-out at fast_cold. Its tone source and step-limit sine had a zero amplitude, but their gate opened at 102 ns as in the first run, and from there ngspice held the step near 1 ps. The tone gate now stays shut in the cycle run, which then takes about 20 s of the bench's time.
+The first cycle run of the wake bench did not finish within signoff's 15-minute time-out at fast_cold. Its tone source and step-limit sine were multiplied by zero but left ungated, and scratch copies showed ngspice holding the step near 1 ps wherever their gate was open. The tone gate now stays shut in the cycle run, which then takes about 20 s of the bench's time.
