@@ -5,7 +5,7 @@
 """Flattens circuits/*.sp from the trilna subcircuit down and lists, for
 every npn13G2, its collector and emitter as ngspice node names under the
 bench instance xdut. `python3 benches/hbt_nets.py --write` renews
-benches/vce_save.inc, which the wake bench includes."""
+benches/vce_save.inc, which the wake, p1db and powerup benches include."""
 
 import argparse
 import re

@@ -21,6 +21,7 @@ SOURCES = {
     "sp":      "extracted core",
     "noise":   "extracted core",
     "wake":    "extracted core",
+    "powerup": "extracted core",
     "startup": "extracted core",
     "power":   "extracted core",
     "pd":      "extracted core",

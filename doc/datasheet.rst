@@ -72,7 +72,7 @@ The top subcircuit is ``trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_ou
      - DC
      - detector and reference branch through 200 kohm each; det_out falls as output power rises
 
-At power-up, vddd must be up before vdd starts to rise, and vdd must ramp over 1 us or more. With vdd up while vddd is absent, or with a faster vdd ramp, Qcas or the detector's cascodes hold more than 1.6 V.
+At power-up, vddd must be up before vdd starts to rise, and vdd must ramp over 20 us or more, whether en is low or high. With vdd up while vddd is absent, or with a faster vdd ramp, Qcas or the detector's cascodes hold more than 1.6 V.
 
 3. Modes
 ========

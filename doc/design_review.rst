@@ -154,7 +154,7 @@ The first whole circuit on transistors was checked against the specification by 
 3. Findings on the landed design and on the plan's later sections
 =================================================================
 
-The landed design, whose core was then drawn through a channel router, was read as a design review reads it, with the port admittances of the extracted core solved with the coils as a linear network. The plan's sections on the RF floorplan, the band modes and the drawn passives were then reviewed by reading alone. E6 and E7 were found later, by simulation of the landed design. Table 3 lists each finding with its severity, its fix and the run that covers it, or the work still to do where it is open.
+The landed design, whose core was then drawn through a channel router, was read as a design review reads it, with the port admittances of the extracted core solved with the coils as a linear network. The plan's sections on the RF floorplan, the band modes and the drawn passives were then reviewed by reading alone. E6 to E8 were found later, by simulation of the landed design. Table 3 lists each finding with its severity, its fix and the run that covers it, or the work still to do where it is open.
 
 .. list-table:: Table 3. Findings on the landed design and on the plan's later sections
    :header-rows: 1
@@ -199,7 +199,12 @@ The landed design, whose core was then drawn through a channel router, was read 
      - vdd up without vddd half-sets the level shifters, so Qcas holds 2.09 V. The cmp rows leave out the detector's cascodes on det_int.
      - minor
      - Datasheet section 2 gives the power-up order; the cmp rows say what they measure.
-     - no bench
+     - powerup bench, in the stated order only
+   * - E8
+     - With vdd ramped over 1 us, Qcas (en low) or the detector's cascodes (en high) reached 2.09 V.
+     - serious
+     - Datasheet section 2 asks for 20 us ramps.
+     - powerup bench, powerup_vce row
    * - P1
      - Two high-Q secondaries tuned in band shape wideband mode with a zero of Z11 near 25 to 27 GHz.
      - serious

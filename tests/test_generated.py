@@ -112,3 +112,49 @@ def test_largest_vce_over_no_run_fails():
     except ValueError:
         return
     raise AssertionError("no run must fail")
+
+
+# --------------------------------------------------------------------------
+# Power-up bench
+# --------------------------------------------------------------------------
+
+def write_powerup_run(path, peak_pair, peak):
+    """An en_low or en_high file in wrdata's layout: every HBT at 1.0 V but
+    peak_pair, whose collector reaches peak over an emitter at 0.1 V."""
+    found = hbt_nets.pairs()
+    nets = sorted({hbt_nets.column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
+    rows = []
+    for time in (0.0, 1e-6, 2e-6):
+        values = {net: (1.0 if net == "vdd" else 0.0) for net in nets}
+        if time == 1e-6:
+            values[peak_pair[0]] = peak
+            if peak_pair[1] not in hbt_nets.GROUNDS:
+                values[peak_pair[1]] = 0.1
+        rows.append(" ".join(f"{value:.6e}" for value in [time] + [values[net] for net in nets]))
+    path.write_text(" ".join(["time"] + nets) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_powerup_post_worst_run_whichever_order(tmp_path):
+    import powerup_post
+    # two HBTs whose collector is not vdd and whose emitter is not ground
+    inner = [pair for pair in hbt_nets.pairs() if pair[0] != "vdd" and pair[1] not in hbt_nets.GROUNDS]
+    first, second = inner[0], inner[-1]
+    assert first != second
+    for low, high, worst in (((first, 1.75), (second, 1.65), first),
+                             ((first, 1.65), (second, 1.75), second)):
+        write_powerup_run(tmp_path / "en_low.txt", *low)
+        write_powerup_run(tmp_path / "en_high.txt", *high)
+        result, pair = powerup_post.figures(tmp_path)
+        assert abs(result["vce_max_v"] - 1.65) < 1e-9 and pair == worst
+        assert abs(result["vce_en_low_v"] - (low[1] - 0.1)) < 1e-9
+        assert abs(result["vce_en_high_v"] - (high[1] - 0.1)) < 1e-9
+
+
+def test_powerup_post_missing_run_fails(tmp_path):
+    import powerup_post
+    write_powerup_run(tmp_path / "en_low.txt", hbt_nets.pairs()[0], 1.5)
+    try:
+        powerup_post.figures(tmp_path)
+    except ValueError:
+        return
+    raise AssertionError("a missing en_high.txt must fail")
