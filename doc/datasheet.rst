@@ -72,7 +72,7 @@ The top subcircuit is ``trilna rfin rfout en mode1 mode0 cmp_clk cmp vthr det_ou
      - DC
      - detector and reference branch through 200 kohm each; det_out falls as output power rises
 
-At power-up, vddd must be up before vdd starts to rise, and vdd must ramp over 20 us or more, whether en is low or high. With vdd up while vddd is absent, or with a faster vdd ramp, Qcas or the detector's cascodes hold more than 1.6 V.
+At power-up, vddd must be up before vdd starts to rise, and vdd must ramp over 20 us or more, whether en is low or high. With vdd up while vddd is absent, or with a faster vdd ramp, Qcas or the detector's cascodes hold more than 1.6 V. The powerup bench ramps the supplies in that order over 20 us each, once with en low and once with en high, and its largest Vce of any HBT is 1.4638 V, on Qcas at fast_cold with en low (row powerup_vce, Table 4, extracted core).
 
 3. Modes
 ========
@@ -141,7 +141,7 @@ Port 1 carries its devices' capacitance, Q2's collectors and Cc with gm_main's i
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit e4f9d73, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit e0fc8eb, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1
@@ -369,6 +369,14 @@ Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit e4f9d
      - fast_cold
      - 1.1341
      - 1.4104
+     - met on the schematic
+   * - Largest collector-emitter voltage of any HBT while vddd and then vdd ramp from zero over 20 us each, en low and en high
+     - at most 1.6
+     - 1.4638
+     - V
+     - fast_cold
+     - 1.2445
+     - 1.4638
      - met on the schematic
    * - Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz
      - at most 3

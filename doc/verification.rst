@@ -24,59 +24,63 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 11 to 23 s
+     - 13 to 24 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 4 to 9 s
+     - 6 to 9 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on; a third tran without the tone raises en at 5 ns, lowers it at 155 ns and raises it again at 255 ns, to 305 ns
      - settle_error_db, vce_max_v (the larger of vce_wake_v and vce_cycle_v, from the first and third runs)
-     - 227 to 348 s
+     - 357 to 436 s
+   * - powerup
+     - tran with uic from every node at zero: vddd ramps over 20 us, then vdd over the next 20 us, to 41.5 us, 10 ns step limit, no tone; once with en low and raised 0.5 us after vdd is up, once with en following vddd through the usual 100 ohm
+     - vce_max_v (the larger of vce_en_low_v and vce_en_high_v)
+     - 99 to 114 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 18 to 32 s
+     - 30 to 35 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 42 s
+     - 54 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 5 to 6 s
+     - 8 to 10 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps, step held by a 60 GHz sine; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 292 to 555 s
+     - 432 to 751 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 20 to 28 s
+     - 35 to 60 s
    * - cmp
      - comparator alone, inp through a copy of det_int's load, filter, wire and pin, without the detector's cascodes, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 32 to 41 s
+     - 52 to 73 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 691 to 843 s
+     - 1038 to 1201 s
    * - zdrive
      - .ac 1 to 60 GHz in the three modes with a unit current into p1, q1c, the gm cells' collector, outc and the follower's base in turn, rfin on 50 ohm and rfout on the mixer model
      - re_min_ohm, and each node's least real part and its frequency
-     - 20 to 53 s
+     - 43 to 94 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 30 to 49 s
+     - 60 to 87 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
-     - 0 s
+     - 1 s
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 76 s
+     - 119 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -111,7 +115,7 @@ The figures that the project computes itself are product code with pytest tests 
      - a gain that falls 0.5 dB per dB from a known knee
    * - largest Vce
      - benches/hbt_nets.py
-     - two devices in both orders, a grounded emitter, a swapped pair that reads negative, and names below the drawn core
+     - two devices in both orders, a grounded emitter, a swapped pair that reads negative, names below the drawn core, the worse of two runs in both orders, and a power-up run's file missing
    * - detector error
      - measurement/detector_error.py
      - ratio offset, reading, reading law and worst error, swapped pins and signs, the settled value of three windows
@@ -136,7 +140,7 @@ Every measurement raises on missing, empty, non-finite, garbled or mismatched in
 3. Step dependence of the transient figures
 ===========================================
 
-Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 on the earlier channel-routed core; the check was not repeated on the drawn RF core (the start-up bench with its 0.25 ns limit of commit 8ce96fd). Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
+Each transient figure was read again with its step limit halved, at one corner, with the benches of commit b1200f1 on the earlier channel-routed core; the check was not repeated on the drawn RF core (the start-up bench with its 0.25 ns limit of commit 8ce96fd). The power-up bench was checked later, on the drawn core with its leads, on the commit that added it, by copies of its run folders: at fast_cold with both tran limits at 5 ns (Table 3), and at typ with 20, 5 and 2 ns, which gave the typ figures again, 1.3479 V with en low and 1.1138 V with en high. With 40 ns the en-high figure at typ fell to 0.7116 V, because the steps passed over its short peak, so the bench keeps 10 ns. Table 3 gives how far it moved. The wake and p1db benches and the top bench's gain window hold their step with a sine of step_tone or gain_tone on an isolated capacitor, which the truncation-error control follows at about 16 points a cycle of that sine, so halving the limit means doubling that frequency. The other benches use the maximum step of their tran line.
 
 .. list-table:: Table 3. Move of each transient figure when the step limit is halved
    :header-rows: 1
@@ -200,6 +204,11 @@ Each transient figure was read again with its step limit halved, at one corner, 
      - typ, 85 C
      - 100 ps and 2 ns
      - 3.1032, 3.1032 uA
+     - none
+   * - powerup.vce_max_v
+     - fast_cold
+     - 10 and 5 ns
+     - 1.4638, 1.4638 V
      - none
 
 In these checks every figure of a row moved by less than 0.1 dB, or its equivalent, when its limit was halved. The top bench's 30 GHz readings do not. They are read under truncation-error control alone, about 16 points a cycle, where trapezoidal integration reads the tone as if it were 1 to 2 % higher in frequency (design failure 26). With a 120 GHz sine in every 30 GHz window at slow_hot, the tester's wideband reading rose from 9.30 to 11.02 mV and the strobed readings by 0.55 to 1.07 dB, while the readings against the threshold moved by 0.08 dB (wideband), 0.20 dB (high band) and 0.33 dB (low band) and the code stayed 5. That run took 1275 s against about 430 s, because it holds 72,000 points against 25,500, so the bench keeps its 30 GHz windows under truncation-error control and prints the readings as diagnostics, not as figures of a row. The step checks above were single runs at one corner each; the other corners were not checked.
@@ -333,9 +342,9 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit e4f9d73 took 16 minutes 43 s on the 8 cores of this machine and 110.3 CPU-minutes (6558 s user, 59 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). Table 6 gives each bench's share of that run, as the time between the first and last file of each run folder, which includes any wait for a core.
+The clean-clone run of ``.ci/run`` at commit e0fc8eb took 24 minutes 21 s on the 8 cores of this machine and 168.5 CPU-minutes (10109 s user, 62 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). Table 6 gives each bench's share of that run, as the time between the first and last file of each run folder, which includes any wait for a core.
 
-.. list-table:: Table 6. Run time of each bench in the clean-clone run at e4f9d73
+.. list-table:: Table 6. Run time of each bench in the clean-clone run at e0fc8eb
    :header-rows: 1
 
    * - Bench
@@ -344,82 +353,86 @@ The clean-clone run of ``.ci/run`` at commit e4f9d73 took 16 minutes 43 s on the
      - Total, min
    * - top
      - 4
-     - 691 to 843
-     - 50.9
+     - 1038 to 1201
+     - 74.8
    * - p1db
      - 4
-     - 292 to 555
-     - 27.4
+     - 432 to 751
+     - 37.5
    * - wake
      - 4
-     - 227 to 348
-     - 17.5
+     - 357 to 436
+     - 25.3
    * - det
      - 20
-     - 20 to 28
-     - 7.8
+     - 35 to 60
+     - 14.0
    * - cmp
      - 12
-     - 32 to 41
-     - 7.2
-   * - sp
-     - 14
-     - 11 to 23
-     - 3.5
-   * - fault lb_port3_model
+     - 52 to 73
+     - 12.1
+   * - powerup
      - 4
-     - 38 to 53
-     - 2.8
+     - 99 to 114
+     - 6.9
    * - model
      - 4
-     - 30 to 49
-     - 2.4
+     - 60 to 87
+     - 4.6
    * - zdrive
      - 4
-     - 20 to 53
-     - 2.0
+     - 43 to 94
+     - 4.0
+   * - sp
+     - 14
+     - 13 to 24
+     - 3.9
+   * - fault lb_port3_model
+     - 4
+     - 45 to 75
+     - 3.8
    * - startup
      - 4
-     - 18 to 32
-     - 1.6
-   * - fault startup_disconnected
-     - 4
-     - 15 to 24
-     - 1.3
+     - 30 to 35
+     - 2.2
    * - flow
      - 1
-     - 76
-     - 1.3
+     - 119
+     - 2.0
+   * - fault startup_disconnected
+     - 4
+     - 18 to 28
+     - 1.6
    * - fault lb_port3
      - 4
-     - 9 to 19
-     - 0.9
+     - 12 to 24
+     - 1.1
    * - power
      - 1
-     - 42
-     - 0.7
-   * - noise
-     - 4
-     - 4 to 9
-     - 0.4
+     - 54
+     - 0.9
    * - pd
      - 4
-     - 5 to 6
-     - 0.3
+     - 8 to 10
+     - 0.6
+   * - noise
+     - 4
+     - 6 to 9
+     - 0.5
    * - fault pass_bit_swapped
      - 1
      - 0
      - 0.0
    * - logic
      - 1
-     - 0
+     - 1
      - 0.0
 
-The whole is inside the 120 CPU-minutes aimed at, and spread evenly over 2 cores it would take about 55 minutes. The wake bench's cycle run adds about 20 s to each of its runs. The clean-clone run at fd75079, whose benches were the same but for the cycle run, took 30 minutes 17 s and 207.5 CPU-minutes, and its comparator bench, whose deck and circuit have not changed since, took 65 to 76 s a run against 32 to 41 s here, about the factor by which the whole run differs. The difference therefore lies in the machine and not in the design, and its cause was not found.
+The whole is over the 120 CPU-minutes aimed at; spread evenly over 2 cores it would take about 85 minutes. The powerup bench's four runs account for 6.9 minutes of it. The rest is slower than in the clean-clone run at e4f9d73, whose benches were the same but for the powerup bench: that run took 16 minutes 43 s and 110.3 CPU-minutes, and its comparator bench, whose deck and circuit have not changed since, took 32 to 41 s a run against 52 to 73 s here, about the factor by which the whole run differs. The clean-clone run at fd75079 was slower again, 207.5 CPU-minutes with that bench at 65 to 76 s. The difference therefore lies in the machine and not in the design, and its cause was not found.
 
 7. Simulation settings and their limits
 =======================================
 
 The transient benches use trapezoidal integration at reltol 1e-3 with trtol 1, and keep the tone on only where a figure is measured. XSPICE sets trtol back to 1 in a run with digital devices. The wake and p1db benches and the top bench's 28 GHz gain window hold their step with a sine on an isolated capacitor (section 3), and the top bench leaves its 30 GHz windows to truncation-error control. ngspice's reset drops what the option command set, so a bench that resets sets its options again (design failure 25). The benches use ngspice's Sparse 1.3 solver, because KLU failed the top bench's power-down operating point at slow_hot (design failure 19).
 
-The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports. The p1db and wake benches name the HBT nets as the extracted netlist does, so their Vce figures need the extracted core; with ``--schematic`` their post scripts stop.
+The power-up bench alone starts from every node at zero (uic) with the supplies at 0 V, and ramps them; it runs no tone, so its step is the 10 ns limit or less. The wake and startup benches start from the power-down operating point, the state after a sleep of any length, so the cascode bases begin at their keep-alive level (1.345 V at typ) and the drivers slew the whole step. Noise is from .noise only; the devices are silent in transient. The tester's readings in the top bench are taken behind the 200 kohm pin resistors, where the pins settle to at DC. Under a planted layout fault only nets labelled in lna_core's top cell can be probed, so the startup bench reads only the core's ports. The p1db, wake and powerup benches name the HBT nets as the extracted netlist does, so their Vce figures need the extracted core; with ``--schematic`` their post scripts stop.

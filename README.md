@@ -45,6 +45,7 @@ The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, la
 | Worst setup or hold slack of the routed sequencer, fast corner | at least 0 | 0.1239 | ns | typ | 0.1239 | 0.1239 | met |
 | Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Largest collector-emitter voltage of any HBT over the p1db sweep, -48 to -20 dBm available at 28 GHz | at most 1.6 | 1.4104 | V | fast_cold | 1.1341 | 1.4104 | met on the schematic |
+| Largest collector-emitter voltage of any HBT while vddd and then vdd ramp from zero over 20 us each, en low and en high | at most 1.6 | 1.4638 | V | fast_cold | 1.2445 | 1.4638 | met on the schematic |
 | Low-band mode against wideband mode, largest gain difference from 24 to 26 GHz | at most 3 | 17.967 | dB | typ | 17.267 | 17.967 | missed on the schematic |
 | Gain at 24 GHz, wideband mode less high-band mode | at least 10 | 5.5788 | dB | slow_hot | 5.5788 | 6.8904 | missed on the schematic |
 | Gain at 30 GHz, wideband mode less low-band mode, behavioural model | at least 10 | 13.511 | dB | slow_hot | 13.511 | 20.032 | met on the schematic |
@@ -52,7 +53,7 @@ The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, la
 | Comparator input offset, with a copy of det_int's load and filter as its source, worst of both search directions | at most 5 | 1.4062 | mV | fast_cold | 0.78125 | 1.4062 | met on the schematic |
 | Comparator input offset, with a copy of det_int's load and filter as its source, mismatch samples | at most 5 | 4.2188 | mV | typ sample 2 | 0.15625 | 4.2188 | met on the schematic |
 
-The last seven rows are the project's own: the largest Vce over the p1db sweep, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 110.3 CPU-minutes, inside the 120 aimed at (verification notes, section 6).
+The last eight rows are the project's own: the largest Vce over the p1db sweep and while the supplies ramp up in the order of datasheet section 2, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 168.5 CPU-minutes, over the 120 aimed at, on a machine that ran the unchanged comparator bench 1.6 times as slowly as in the previous such run; spread over 2 cores it would take about 85 minutes (verification notes, section 6).
 
 ## Commands
 
