@@ -8,6 +8,7 @@ bench instance xdut. `python3 benches/hbt_nets.py --write` renews
 benches/vce_save.inc, which the wake, p1db and powerup benches include."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -132,6 +133,15 @@ def largest_vce_over(tables, found):
     if not tables:
         raise ValueError("no run to judge")
     return max((largest_vce(table, found) for table in tables), key=lambda result: result[0])
+
+
+def print_figures(figures):
+    """Prints the figures that figures($SIGNOFF_DIR) returns, then the device with the largest Vce."""
+    result, pair = figures(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    print(f"vce_max device: collector {pair[0]}, emitter {pair[1]}")
+    return 0
 
 
 def node(name):

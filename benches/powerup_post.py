@@ -3,7 +3,6 @@
 # ==========================================================================
 """Reads en_low.txt and en_high.txt from $SIGNOFF_DIR."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -27,14 +26,5 @@ def figures(folder):
     return result, worst_pair
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    result, pair = figures(folder)
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    print(f"vce_max device: collector {pair[0]}, emitter {pair[1]}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hbt_nets.print_figures(figures))
