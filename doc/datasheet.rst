@@ -141,7 +141,7 @@ Port 1 carries its devices' capacitance, Q2's collectors and Cc with gm_main's i
 6. Electrical characteristics
 =============================
 
-Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit e0fc8eb, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
+Table 4 gives the figures of ``signoff run signoff/trilna.toml`` at commit 4aaf087, run by ``.ci/run`` in a clean clone, over the four corners of the locked limits. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached; the detector rows are judged on schematic blocks, and the detector, comparator, leads and coils are schematic in every row. The worst corner is named under Where.
 
 .. list-table:: Table 4. Electrical characteristics, extracted core
    :header-rows: 1

@@ -24,63 +24,63 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
    * - sp
      - .sp 1 to 60 GHz in the three modes
      - gain_min_db, s11_max_db, lb_rejection_db, mu_min_wb, mu_min_lb, mu_min_hb, lb_offset_24_26_db, hb_rejection_24_db
-     - 13 to 24 s
+     - 8 to 12 s
    * - noise
      - .noise 24 to 30 GHz with a noiseless 50 ohm source, whose 4kTR at 290 K the post script adds, and a noiseless mixer load
      - nf_max_db
-     - 6 to 9 s
+     - 3 to 6 s
    * - wake
      - tran from the power-down operating point, en at 5 ns, -40 dBm tone from 102 ns; a second tran from the awake operating point gives the final amplitude; both hold their step with a 60 GHz sine while the tone is on; a third tran without the tone raises en at 5 ns, lowers it at 155 ns and raises it again at 255 ns, to 305 ns
      - settle_error_db, vce_max_v (the larger of vce_wake_v and vce_cycle_v, from the first and third runs)
-     - 357 to 436 s
+     - 162 to 221 s
    * - powerup
      - tran with uic from every node at zero: vddd ramps over 20 us, then vdd over the next 20 us, to 41.5 us, 10 ns step limit, no tone; once with en low and raised 0.5 us after vdd is up, once with en following vddd through the usual 100 ohm
      - vce_max_v (the larger of vce_en_low_v and vce_en_high_v)
-     - 99 to 114 s
+     - 47 to 53 s
    * - startup
      - the drawn core, coils and detector from the power-down operating point, en at 5 ns; ib_det is metered into the detector's mirror
      - ref_ratio
-     - 30 to 35 s
+     - 12 to 17 s
    * - power
      - supply power from a transient, awake
      - power_mw
-     - 54 s
+     - 23 s
    * - pd
      - supply current from a transient, power-down, at 85 C
      - current_ua
-     - 8 to 10 s
+     - 4 to 5 s
    * - p1db
      - 28 GHz tone stepped from -48 to -20 dBm available in 1 ns steps, step held by a 60 GHz sine; Vce of every HBT over the sweep
      - op1db_dbm, vce_max_v
-     - 432 to 751 s
+     - 207 to 413 s
    * - det
      - command: schematic bias cell, gm stage, output buffer and detector driven at port 1 from 40 ohm; 27 C ratio offset with the tone off, then five 4.5 ns steps of a 28 GHz tone aimed at -24.6 to -10.3 dBm output, each read by extrapolating three 1 ns windows
      - error_max_db
-     - 35 to 60 s
+     - 17 to 23 s
    * - cmp
      - comparator alone, inp through a copy of det_int's load, filter, wire and pin, without the detector's cascodes, thr stiff, strobe through the schematic level shifter; after a strobe 40 mV below or above, the flip is searched in a 20 mV bracket halved six times
      - offset_abs_mv
-     - 52 to 73 s
+     - 31 to 34 s
    * - top
      - whole circuit with the sequencer in d_cosim: wake, 28 GHz gain read by a carrier fit with the step held by a 120 GHz sine, the tester's threshold, self-test at 30 GHz with the tone on from 9 ns before each strobe
      - gain_db, selftest_code, readings at the strobes
-     - 1038 to 1201 s
+     - 492 to 622 s
    * - zdrive
      - .ac 1 to 60 GHz in the three modes with a unit current into p1, q1c, the gm cells' collector, outc and the follower's base in turn, rfin on 50 ohm and rfout on the mixer model
      - re_min_ohm, and each node's least real part and its frequency
-     - 43 to 94 s
+     - 21 to 45 s
    * - model
      - command: the extracted core as a multi-port .sp in each mode with the coils removed, the detector schematic at two tone levels, the behavioural model from those blocks, and the whole amplifier's .sp at 28 and 30 GHz
      - gain_error_db, model_lb_rejection_db, the model's gains and margins
-     - 60 to 87 s
+     - 27 to 42 s
    * - logic
      - command: the sequencer's self-checking testbench (eleven cases) and reset test in Icarus; no corners
      - bench_errors, reset_unknown
-     - 1 s
+     - under 1 s
    * - flow
      - command: the sequencer through the stock OpenROAD flow for ihp-sg13g2, then OpenSTA at the slow and fast Liberty corners with a 5 % derate and the routed parasitics; no corners
      - slack_slow_ns, slack_fast_ns, violations
-     - 119 s
+     - 70 s
 
 The locked mismatch rows add 10 runs of sp (gain_mismatch) and 16 runs of det (detector_mismatch, 8 samples at -40 C and at 85 C), and the project's own cmp_offset_mismatch row adds 8 runs of cmp.
 
@@ -342,9 +342,9 @@ Under the port fault the model follows the coils as the top level wires them, so
 6. CPU time
 ===========
 
-The clean-clone run of ``.ci/run`` at commit e0fc8eb took 24 minutes 21 s on the 8 cores of this machine and 168.5 CPU-minutes (10109 s user, 62 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). Table 6 gives each bench's share of that run, as the time between the first and last file of each run folder, which includes any wait for a core.
+The clean-clone run of ``.ci/run`` at commit 4aaf087 took 12 minutes 33 s on the 8 cores of this machine and 85.3 CPU-minutes (5076 s user, 45 s system, from ``/usr/bin/time`` around the whole script, which also installs the Python packages, draws the core and signs off lna_core). Table 6 gives each bench's share of that run, as the time between the first and last file of each run folder, which includes any wait for a core.
 
-.. list-table:: Table 6. Run time of each bench in the clean-clone run at e0fc8eb
+.. list-table:: Table 6. Run time of each bench in the clean-clone run at 4aaf087
    :header-rows: 1
 
    * - Bench
@@ -353,82 +353,82 @@ The clean-clone run of ``.ci/run`` at commit e0fc8eb took 24 minutes 21 s on the
      - Total, min
    * - top
      - 4
-     - 1038 to 1201
-     - 74.8
+     - 492 to 622
+     - 37.2
    * - p1db
      - 4
-     - 432 to 751
-     - 37.5
+     - 207 to 413
+     - 19.3
    * - wake
      - 4
-     - 357 to 436
-     - 25.3
+     - 162 to 221
+     - 12.2
    * - det
      - 20
-     - 35 to 60
-     - 14.0
+     - 17 to 23
+     - 6.8
    * - cmp
      - 12
-     - 52 to 73
-     - 12.1
+     - 31 to 34
+     - 6.4
    * - powerup
      - 4
-     - 99 to 114
-     - 6.9
+     - 47 to 53
+     - 3.3
    * - model
      - 4
-     - 60 to 87
-     - 4.6
-   * - zdrive
-     - 4
-     - 43 to 94
-     - 4.0
+     - 27 to 42
+     - 2.2
    * - sp
      - 14
-     - 13 to 24
-     - 3.9
+     - 8 to 12
+     - 2.1
    * - fault lb_port3_model
      - 4
-     - 45 to 75
-     - 3.8
-   * - startup
+     - 26 to 39
+     - 2.0
+   * - zdrive
      - 4
-     - 30 to 35
-     - 2.2
+     - 21 to 45
+     - 1.9
    * - flow
      - 1
-     - 119
-     - 2.0
+     - 70
+     - 1.2
+   * - startup
+     - 4
+     - 12 to 17
+     - 1.0
    * - fault startup_disconnected
      - 4
-     - 18 to 28
-     - 1.6
+     - 11 to 15
+     - 0.8
    * - fault lb_port3
      - 4
-     - 12 to 24
-     - 1.1
+     - 7 to 13
+     - 0.6
    * - power
      - 1
-     - 54
-     - 0.9
+     - 23
+     - 0.4
    * - pd
      - 4
-     - 8 to 10
-     - 0.6
+     - 4 to 5
+     - 0.3
    * - noise
      - 4
-     - 6 to 9
-     - 0.5
+     - 3 to 6
+     - 0.3
    * - fault pass_bit_swapped
      - 1
      - 0
      - 0.0
    * - logic
      - 1
-     - 1
+     - 0
      - 0.0
 
-The whole is over the 120 CPU-minutes aimed at; spread evenly over 2 cores it would take about 85 minutes. The powerup bench's four runs account for 6.9 minutes of it. The rest is slower than in the clean-clone run at e4f9d73, whose benches were the same but for the powerup bench: that run took 16 minutes 43 s and 110.3 CPU-minutes, and its comparator bench, whose deck and circuit have not changed since, took 32 to 41 s a run against 52 to 73 s here, about the factor by which the whole run differs. The clean-clone run at fd75079 was slower again, 207.5 CPU-minutes with that bench at 65 to 76 s. The difference therefore lies in the machine and not in the design, and its cause was not found.
+The whole is under the 120 CPU-minutes aimed at; spread evenly over 2 cores it would take about 43 minutes. The powerup bench's four runs account for 3.3 minutes of it. The clean-clone run at e0fc8eb, whose benches and figures were the same, took 24 minutes 21 s and 168.5 CPU-minutes, and its comparator bench, whose deck and circuit have not changed since, took 52 to 73 s a run against 31 to 34 s here, about the factor by which the whole run differs. The difference therefore lies in the machine and not in the design, and its cause was not found.
 
 7. Simulation settings and their limits
 =======================================

@@ -53,7 +53,7 @@ The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, la
 | Comparator input offset, with a copy of det_int's load and filter as its source, worst of both search directions | at most 5 | 1.4062 | mV | fast_cold | 0.78125 | 1.4062 | met on the schematic |
 | Comparator input offset, with a copy of det_int's load and filter as its source, mismatch samples | at most 5 | 4.2188 | mV | typ sample 2 | 0.15625 | 4.2188 | met on the schematic |
 
-The last eight rows are the project's own: the largest Vce over the p1db sweep and while the supplies ramp up in the order of datasheet section 2, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run took 168.5 CPU-minutes, over the 120 aimed at, on a machine that ran the unchanged comparator bench 1.6 times as slowly as in the previous such run; spread over 2 cores it would take about 85 minutes (verification notes, section 6).
+The last eight rows are the project's own: the largest Vce over the p1db sweep and while the supplies ramp up in the order of datasheet section 2, the low-band and high-band modes against the plan's targets, the model's own low-band rejection, the least real part of the driving-point impedance inside the amplifier's loops, and the comparator's offset with a copy of det_int's load and filter as its source. The band modes select no band yet, because the low secondary is tuned out of the band and the high one is a single broad resonance; their redesign with a band-pass stage per auxiliary path is the next piece of work, and both rows stand in `signoff/pending` with their figures. The drawn transformer, which the specification names as later work, is not built and stands there too. The clean-clone run at 4aaf087 took 85.3 CPU-minutes, under the 120 aimed at (verification notes, section 6).
 
 ## Commands
 
