@@ -34,7 +34,7 @@ Table 1 lists the benches, with the run time of one run in the clean-clone run o
      - settle_error_db, vce_max_v (the larger of vce_wake_v and vce_cycle_v, from the first and third runs)
      - 162 to 221 s
    * - powerup
-     - tran with uic from every node at zero: vddd ramps over 20 us, then vdd over the next 20 us, to 41.5 us, 10 ns step limit, no tone; once with en low and raised 0.5 us after vdd is up, once with en following vddd through the usual 100 ohm
+     - tran with uic from every node at zero: vddd ramps over 20 us, then vdd over the next 20 us, to 41.5 us, 10 ns step limit, no tone; once with en low and raised 0.5 us after vdd is up, once with en following vddd; en comes from a source that follows vddd, through 100 ohm as in the other benches, and mode1, mode0 and cmp_clk are held at 0 V
      - vce_max_v (the larger of vce_en_low_v and vce_en_high_v)
      - 47 to 53 s
    * - startup
@@ -115,7 +115,7 @@ The figures that the project computes itself are product code with pytest tests 
      - a gain that falls 0.5 dB per dB from a known knee
    * - largest Vce
      - benches/hbt_nets.py
-     - two devices in both orders, a grounded emitter, a swapped pair that reads negative, names below the drawn core, the worse of two runs in both orders, and a power-up run's file missing
+     - two devices in both orders, a grounded emitter, a swapped pair that reads negative, names below the drawn core, the worse of two runs in both orders, and a power-up run's file missing or garbled
    * - detector error
      - measurement/detector_error.py
      - ratio offset, reading, reading law and worst error, swapped pins and signs, the settled value of three windows

@@ -119,8 +119,9 @@ def test_largest_vce_over_no_run_fails():
 # --------------------------------------------------------------------------
 
 def write_powerup_run(path, peak_pair, peak):
-    """An en_low or en_high file in wrdata's layout: every HBT at 1.0 V but
-    peak_pair, whose collector reaches peak over an emitter at 0.1 V."""
+    """An en_low or en_high file in wrdata's layout: vdd at 1.0 V and every
+    other net at 0 V, but at 1 us peak_pair's collector reaches peak over its
+    emitter at 0.1 V (over ground where the emitter is grounded)."""
     found = hbt_nets.pairs()
     nets = sorted({hbt_nets.column(net) for pair in found for net in pair if net not in hbt_nets.GROUNDS})
     rows = []
@@ -158,3 +159,18 @@ def test_powerup_post_missing_run_fails(tmp_path):
     except ValueError:
         return
     raise AssertionError("a missing en_high.txt must fail")
+
+
+def test_powerup_post_garbled_run_fails(tmp_path):
+    import powerup_post
+    write_powerup_run(tmp_path / "en_low.txt", hbt_nets.pairs()[0], 1.5)
+    write_powerup_run(tmp_path / "en_high.txt", hbt_nets.pairs()[0], 1.5)
+    good = (tmp_path / "en_high.txt").read_text().splitlines()
+    for garbled in (good[:2] + [good[2].replace(good[2].split()[1], "1.0e+0x", 1)] + good[3:],
+                    good[:2] + [" ".join(good[2].split()[:-1])] + good[3:]):
+        (tmp_path / "en_high.txt").write_text("\n".join(garbled) + "\n")
+        try:
+            powerup_post.figures(tmp_path)
+        except ValueError:
+            continue
+        raise AssertionError("a garbled en_high.txt must fail")
