@@ -201,7 +201,7 @@ The landed design, whose core was then drawn through a channel router, was read 
      - Datasheet section 2 gives the power-up order; the cmp rows say what they measure.
      - powerup bench, in the stated order only
    * - E8
-     - With vdd ramped over 1 us, Qcas (en low) or the detector's cascodes (en high) reached 2.09 V.
+     - With vdd ramped over 1 us, Qcas reached 2.09 V with en low at fast_cold (a copy of the powerup bench's run, extracted core).
      - serious
      - Datasheet section 2 asks for 20 us ramps.
      - powerup bench, powerup_vce row
