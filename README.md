@@ -14,7 +14,7 @@ trilna is a 24 to 30 GHz low-noise amplifier for the receive channel of a 5G mil
 
 ## Results
 
-The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, layout/bias_block.py): every RF device sits at its coil pin, each pin's lead is at most 25 um on the top metals, and the script writes the leads' series R-L into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils, the pad and the mixer. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit e4f9d73, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which stand in `signoff/pending`, the stretch compression point missed (a goal of trilna.toml, out of reach after three recorded attempts), and its four planted faults caught. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator, leads and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (Table 5) gives every row at every corner.
+The core lna_core is drawn as an RF layout (layout/lna_core.py, layout/rf.py, layout/bias_block.py): every RF device sits at its coil pin, each pin's lead is at most 25 um on the top metals, and the script writes the leads' series R-L into build/layout/lna_core_leads.sp, which every configuration places between the core and the coils, the pad and the mixer. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, its supply current met at the four corners and its planted fault caught. The table below is copied from `spec/table.md` of `signoff run signoff/trilna.toml` at commit 4aaf087, run by `.ci/run` in a clean clone on this machine, which ended SIGNOFF OPEN, with every row met except the two band-mode rows of the project's own, which stand in `signoff/pending`, the stretch compression point missed (a goal of trilna.toml, out of reach after three recorded attempts), and its four planted faults caught. lna_core is simulated from its extracted layout with its drawn leads and the lumped coils attached in every amplifier row. The detector rows, which signoff marks "met", are judged on schematic transistors as the specification asks, and the detector, comparator, leads and coils are always schematic, which is why signoff writes "on the schematic" in the Status column. The model row compares the behavioural model with the extracted core, and the logic and flow rows judge the sequencer's RTL in Icarus and its routed layout. The worst of the four corners (and of the mismatch samples, where a row has them) is given. The datasheet (Table 5) gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
